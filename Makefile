@@ -1,0 +1,49 @@
+# violet-match: build, test and sign off the LNA blocks
+
+export PDK := ihp-sg13g2
+export PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+KIT := $(PDK_ROOT)/$(PDK)
+VENV := .venv
+PY := $(abspath $(VENV))/bin/python
+BLOCKS := ccc_lna
+
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+# xschem runs started in one second can fail without an in-memory undo buffer
+# and xschem keeps only the last --tcl, so each call gets one
+XSCHEM_TCL = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; set top_is_subckt
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout PYTHONPATH=$(CURDIR) klayout -zz
+
+.PHONY: setup $(BLOCKS) views signoff test clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+# every view of a block from its committed design file
+$(BLOCKS): %: setup
+	mkdir -p build/$@/xschem build/$@/benches "$(HOME)/.xschem"
+	$(PY) -m violet_match.schematic designs/$@.json build/$@/xschem
+	$(XSCHEM) --tcl '$(XSCHEM_TCL) 1' -o build/$@ -N $@.spice build/$@/xschem/$@.sch
+	for bench in op sp; do $(XSCHEM) --tcl '$(XSCHEM_TCL) 0' -o build/$@/benches -N $$bench.spice xschem/tb_$$bench.sch || exit 1; done
+	! grep -l 'IS MISSING' build/$@/$@.spice build/$@/benches/*.spice
+	$(KLAYOUT) -rd design=designs/$@.json -rd out=build/$@/$@.gds -r violet_match/layout/$@.py
+
+# copy the generated schematic and symbol into xschem/ for committing
+views: $(BLOCKS)
+	for block in $(BLOCKS); do cp build/$$block/xschem/$$block.sch build/$$block/xschem/$$block.sym xschem/; done
+
+signoff: $(BLOCKS)
+	status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; exit $$status
+
+test: setup $(BLOCKS)
+	$(PY) -m pytest -q
+	$(MAKE) signoff
+	@echo "signoff/pending:"; cat signoff/pending
+
+clean:
+	rm -rf build

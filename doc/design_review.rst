@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was read by three reviewers who had no part in it, before any design
+work began. They worked concrete cases through it, several with short ngspice
+runs on the kit's models, and reported nine faults they could show. We fixed the
+plan before the first cut. A second review of the plan and the specification
+later found three more cases by reading alone, with nothing simulated. The tables
+give each case, what we did about it and the test or run that covers it. Where
+that test or run does not exist yet, the step that will bring it is named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1\. M_ref sits at V_GS while the pair's drains sit at vdd, so at
+       L = 0.13 um the pair carries 1.58 to 1.78 times the width ratio's
+       current. The worst supply current (ff, 85 C, 1.32 V) was in no corner.
+     - high
+     - ff_hot is a locked CI corner. The tables carry V_DS and V_SB, and the
+       sizing takes the bias from an .op of the real bias branch with 0.15 mA
+       of margin. ss at -40 C with 9 uA joins the crossings.
+     - op.idd_ma at all four CI corners on the schematic in every signoff run.
+       The 5% pair-current test against the bias branch at tt and ff_hot comes
+       with issue 3, bias from the real branch.
+   * - 2\. ngspice 45 reads ``temp=`` on a resistor as an offset from TNOM, so
+       the 50 ohm source is at 317 K at every corner and NF is 0.15 to 0.26 dB
+       off at the limit.
+     - high
+     - The source resistors and the mixer load are ``noisy=0``, and the post
+       script adds the source noise at 290 K analytically.
+     - Noise bench not built. The lone-resistor test and the resistive pad
+       check come with order of work step 4.
+   * - 3\. The sizing's noise factor assumes device and source at one
+       temperature. At ss_hot a predicted 4.0 dB is really 4.57 dB.
+     - medium
+     - Every device and loss noise term is scaled by T/290 in the sizing and
+       in the prediction.
+     - One common-gate stage against .noise at ss_hot within 0.3 dB, issue 3,
+       ccc_lna equations.
+   * - 4\. The NF and gain margins equal the prediction misses we accept, so a
+       design predicted at 4.0 dB can land at 5.0 dB at ss_hot before routing.
+     - medium
+     - The design is simulated at every CI corner with the spiral model and a
+       routing estimate, and corrected for at most eight iterations.
+     - Margin test on designs/ccc_lna.json, issue 3, correction loop. Spec rows
+       after extraction, issue 4.
+   * - 5\. A fixed 11 mohm/sq with no temperature coefficient leaves the spiral's
+       R 22% low at 85 C and the gain 0.8 dB high. Schematic and extraction
+       share the model, so signoff cannot see it.
+     - medium
+     - The corners carry rsh_tm1 and rsh_tm2, applied with 3700 ppm/K
+       (TopMetal1) and 3800 ppm/K (TopMetal2).
+     - tests/test_passives.py holds R at 85 C to 1.2204 times R at 27 C within
+       1% in models/inductor2.lib and in passives.py. Gain at ss_hot is printed
+       in every signoff run.
+   * - 6\. Magic counts the spiral metal as wiring (0.5 to 0.9 pF for four
+       spirals) while our netlist left the IND marker out, so pex would refuse
+       it for holding under half of Magic's capacitance.
+     - medium
+     - Each spiral's oxide and substrate capacitances are written as explicit
+       capacitors, and the spiral is instantiated with its own capacitances
+       off (parameter ``caps`` of models/inductor2.lib).
+     - The pex check and the test that the spiral's capacitance is the same
+       inside and outside the subcircuit, issue 4.
+   * - 7\. With C_c open the gate follows its source through C_gs, so the input
+       conductance falls to about a sixth, not a half. S11 still rises to
+       about -1 to -2 dB.
+     - low
+     - The plan gives the real mechanism. The fault stays locked, failing
+       spec:s11, and its patch claims no halving.
+     - cc_open is locked. Its patch comes with the faults, order of work
+       step 5.
+   * - 8\. Each IND marker reaches 30 um past the winding, so four 8 nH spirals
+       take 360,000 um2 or more against the 200,000 um2 stretch row.
+     - low
+     - The estimate is corrected. The area step moves to centre-tapped
+       inductor3 pairs placed closer, with their mutual inductance in the
+       benches.
+     - Area printed in every signoff run as a stretch row.
+   * - 9\. The mixer and SKY130 rows keep the first release open until built.
+     - low
+     - Not changed. The pending list must hold every requirement not built
+       yet, and we accept that the first release includes both.
+     - The rows stay pending (``mixer:*``, ``sky130:*``) until order of work
+       step 11.
+
+Second review
+-------------
+
+The second review gave no severities, so the ones below are ours, rated from the
+figures each case gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1\. Mismatch of the shared M_ref moves both sides together, so balance
+       stays clean while supply current, S11 and NF shift. One sigma is about
+       9% of the pair current, so roughly one chip in ten exceeds 1.5 mA at
+       ff_hot, and no sampled row measured it.
+     - high
+     - signoff/ccc_lna.toml adds idd_mc, s11_mc and gain_mc at the locked
+       limits with 30 mismatch samples, and nf_mc with the noise bench.
+       Sizing the mirror against them is issue 3. cascode_lna gets the same
+       rows with its configuration (order of work step 7).
+     - idd_mc, s11_mc and gain_mc in every signoff run, pending with the spec
+       rows.
+   * - 2\. The crossings were to run only the shortest bench, op. Passive
+       corners and ss at -40 C barely move idd but shift the tanks and the
+       cross-coupling, so a miss in S11, gain, NF or S12 there goes unseen.
+     - medium
+     - Every crossing runs op, sp, noise and twotone on the extracted netlist
+       and compares every binding row with its limit.
+     - Not built. Order of work step 10. Until then ``crossings:ccc_lna:*``
+       and ``crossings:cascode_lna:*`` stay pending.
+   * - 3\. Balance from the four-port S-parameters puts 50 ohm on each output
+       and hides tank imbalance. 10 fF more on one 900 ohm tank gives 7.9
+       degrees with the mixer load alone, 0.4 degrees with the ports on.
+     - medium
+     - The sp bench takes both balance figures from the voltages at outp and
+       outn with only the mixer load on the outputs.
+     - tests/test_benches.py checks both figures against a known capacitance
+       difference between the outputs.

@@ -1,0 +1,131 @@
+"""IHP SG13G2: devices, model libraries, corners, layers, layer stack and rule values."""
+
+import os
+from pathlib import Path
+
+NAME = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+
+
+def root():
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(pdk_root) / NAME
+    if not path.is_dir():
+        raise FileNotFoundError(f"no {NAME} under PDK_ROOT={pdk_root}")
+    return path
+
+
+def tech():
+    return root() / "libs.tech"
+
+
+# devices
+NMOS = "sg13_lv_nmos"
+MIM = "cap_cmim"
+RPPD = "rppd"
+SPIRAL = "inductor2"
+SPIRAL_PCELL = "inductor2"
+PCELL_LIBRARY = "SG13_dev"
+
+# ngspice model libraries and their sections
+MODEL_LIBS = {
+    "mos": ("cornerMOSlv.lib", {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}),
+    "res": ("cornerRES.lib", {"typ": "res_typ", "wcs": "res_wcs", "bcs": "res_bcs"}),
+    "cap": ("cornerCAP.lib", {"typ": "cap_typ", "wcs": "cap_wcs", "bcs": "cap_bcs"}),
+}
+
+
+def model_dir():
+    return tech() / "ngspice" / "models"
+
+
+def spiceinit():
+    return tech() / "ngspice" / ".spiceinit"
+
+
+def xschemrc():
+    return tech() / "xschem" / "xschemrc"
+
+
+def klayout_path():
+    return tech() / "klayout"
+
+
+def layer_stack():
+    return tech() / "parasitics" / "itf" / "sg13g2_typ.itf"
+
+
+# layers as (layer, datatype); pins are datatype 2, labels (text) datatype 25
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "nSD": (7, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Via1": (19, 0),
+    "RES": (24, 0),
+    "IND": (27, 0),
+    "SalBlock": (28, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "MIM": (36, 0),
+    "Substrate": (40, 0),
+    "PWell": (46, 0),
+    "PWellBlock": (46, 21),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "TEXT": (63, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "EXTBlock": (111, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "PolyRes": (128, 0),
+    "Vmim": (129, 0),
+    "TopVia2": (133, 0),
+    "TopMetal2": (134, 0),
+    "NoRCX": (148, 0),
+}
+PIN_DATATYPE = 2
+LABEL_DATATYPE = 25
+
+# TopMetal sheet resistance temperature coefficients (process specification, section 2.13)
+TC_TM1 = 3700e-6
+TC_TM2 = 3800e-6
+
+# layout rules in um (um2 for areas), named as the KLayout DRC deck reports them
+# (values from libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json)
+RULES = {
+    "grid": 0.005,
+    "Act.a": 0.15, "Act.b": 0.21, "Act.c": 0.23,
+    "Gat.a": 0.13, "Gat.b": 0.18, "Gat.c": 0.18, "Gat.d": 0.07,
+    "pSD.a": 0.31, "pSD.b": 0.31, "pSD.c1": 0.03, "pSD.d": 0.18, "pSD.j": 0.30,
+    "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.b1": 0.20, "Cnt.c": 0.07, "Cnt.d": 0.07,
+    "Cnt.e": 0.14, "Cnt.f": 0.11,
+    "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05,
+    "V1.a": 0.19, "V1.b": 0.22, "V1.c": 0.01, "V1.c1": 0.05,
+    "M2.a": 0.20, "M2.b": 0.21, "M2.c": 0.005, "M2.c1": 0.05, "M2.e": 0.24,
+    "Sal.c": 0.20, "Sal.e": 0.20,
+    "Rppd.a": 0.50, "Rppd.b": 0.18, "Rppd.c": 0.20, "Rppd.d": 0.18, "Rppd.e": 0.50,
+    "MIM.a": 1.14, "MIM.c": 0.60, "MIM.d": 0.36, "MIM.f": 1.30, "MIM.g": 5625.0,
+    "TV1.a": 0.42, "TV1.d": 0.42,
+    "TM1.a": 1.64,
+    "LU.d1": 6.0,
+}
+
+# device ranges of the kit's PCells (sg13g2_tech.json)
+NMOS_MAX_W = 10.0
+NMOS_MAX_L = 10.0
+NMOS_MAX_NG = 100
+SPIRAL_MIN_W = 2.0
+SPIRAL_MIN_S = 2.1
+SPIRAL_MIN_D = 15.48
+
+# cap_cmim per um2 and per um of edge (cornerCAP.lib cap_typ, capacitors_mod.lib cmim_core)
+CMIM_AREA_CAP = 1.5e-15
+CMIM_EDGE_CAP = 40e-18
+# Vmim spacing of the kit's cmim PCell; the deck does not check it
+CMIM_VIA_SPACE = 0.84
