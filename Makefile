@@ -13,7 +13,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 # and xschem keeps only the last --tcl, so each call gets one
 XSCHEM_TCL = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem; set top_is_subckt
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
-KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout PYTHONPATH=$(CURDIR) klayout -zz
+KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
 .PHONY: setup $(BLOCKS) views signoff test clean
 

@@ -96,6 +96,19 @@ LABEL_DATATYPE = 25
 TC_TM1 = 3700e-6
 TC_TM2 = 3800e-6
 
+# inductor2 PCell geometry (ihp/inductors_code.py), lengths in um; minimums below
+SPIRAL_GRID = 0.005
+SPIRAL_W_GRID = 0.01   # w and d are halved, snapped to SPIRAL_GRID and doubled
+SPIRAL_TURN_STEP = 0.01   # added to the pitch of every turn
+SPIRAL_LEAD = 30.0   # pins sit this far below the outer winding
+SPIRAL_VIA_PITCH = 1.96   # TopVia2 arrays: round((w + 0.06) / 1.96 - 0.5) vias a side
+SPIRAL_VIA_MARGIN = 0.06
+
+# silicon below the spiral, from the SG13G2 stack of the kit's openEMS examples
+# (IHP-Open-PDK, libs.tech/openems), which the installed kit leaves out
+SUBSTRATE_CONDUCTIVITY = 2.0   # S/m, 50 ohm cm
+SILICON_PERMITTIVITY = 11.9
+
 # layout rules in um (um2 for areas), named as the KLayout DRC deck reports them
 # (values from libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json)
 RULES = {
@@ -105,7 +118,7 @@ RULES = {
     "pSD.a": 0.31, "pSD.b": 0.31, "pSD.c1": 0.03, "pSD.d": 0.18, "pSD.j": 0.30,
     "Cnt.a": 0.16, "Cnt.b": 0.18, "Cnt.b1": 0.20, "Cnt.c": 0.07, "Cnt.d": 0.07,
     "Cnt.e": 0.14, "Cnt.f": 0.11,
-    "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05,
+    "M1.a": 0.16, "M1.b": 0.18, "M1.c1": 0.05, "M1.d": 0.09,
     "V1.a": 0.19, "V1.b": 0.22, "V1.c": 0.01, "V1.c1": 0.05,
     "M2.a": 0.20, "M2.b": 0.21, "M2.c": 0.005, "M2.c1": 0.05, "M2.e": 0.24,
     "Sal.c": 0.20, "Sal.e": 0.20,

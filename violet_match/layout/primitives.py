@@ -14,13 +14,16 @@ GRID = RULE["grid"]
 # derived sizes
 SD_WIDTH = RULE["Cnt.a"] + 2 * RULE["Cnt.f"]          # source/drain Activ between gates
 CONTACT_HEAD = RULE["Cnt.a"] + 2 * RULE["Cnt.d"]      # poly that holds one contact row
-TIE_WIDTH = RULE["Cnt.a"] + 2 * RULE["Cnt.c"]         # Activ that holds one contact row
-MOS_MIN_W = TIE_WIDTH
+CONTACT_ACTIV = RULE["Cnt.a"] + 2 * RULE["Cnt.c"]     # Activ that holds one contact row
+TIE_WIDTH = CONTACT_ACTIV
 MOS_M1_WIDTH = 0.22                                   # Via1 plus V1.c, rounded up to 10 nm
 MOS_M2_WIDTH = RULE["V1.a"] + 2 * RULE["M2.c"]
 MOS_STRAP = 0.50
 MOS_GATE_JOIN = 0.26
 MOS_TIE_GAP = 0.25
+# The kit allows 0.15 um fingers, but one contact row needs CONTACT_ACTIV.
+# We do not draw dog-bone diffusion, so narrower fingers are refused.
+MOS_MIN_W = CONTACT_ACTIV
 GUARD_MIN_WIDTH = 1.0
 GUARD_CLEARANCE = RULE["pSD.b"]
 MIM_MIN_SIDE = RULE["MIM.a"]
@@ -78,6 +81,12 @@ def _tag(value):
 
 # drawing helpers
 
+def _new_cell(layout, name):
+    if not isinstance(layout, db.Layout):
+        raise TypeError(f"layout must be a klayout.db.Layout, got {layout!r}")
+    return layout.create_cell(name)
+
+
 def _layer(layout, name, datatype=None):
     number, default = kit.LAYERS[name]
     return layout.layer(number, default if datatype is None else datatype)
@@ -112,15 +121,14 @@ def mos(layout, w, l, fingers):
     w = _length("w", w, MOS_MIN_W, kit.NMOS_MAX_W)
     l = _length("l", l, RULE["Gat.a"], kit.NMOS_MAX_L)
     fingers = _count("fingers", fingers, 1, kit.NMOS_MAX_NG)
-    cell = layout.create_cell(f"nmos_w{_tag(w)}_l{_tag(l)}_nf{fingers}")
+    cell = _new_cell(layout, f"nmos_w{_tag(w)}_l{_tag(l)}_nf{fingers}")
 
     pitch = l + SD_WIDTH
     activ_right = fingers * pitch + SD_WIDTH
     gates = [SD_WIDTH + index * pitch for index in range(fingers)]
     centres = [SD_WIDTH / 2 + index * pitch for index in range(fingers + 1)]
     reach = RULE["Gat.c"] + CONTACT_HEAD
-    top_strap = db.DBox(0, w + reach, 0, w + reach + MOS_STRAP)
-    bottom_strap = db.DBox(0, -reach - MOS_STRAP, 0, -reach)
+    top, bottom = w + reach + MOS_STRAP, -reach - MOS_STRAP
 
     # diffusion and gates
     _rect(layout, cell, "Activ", 0, 0, activ_right, w)
@@ -131,22 +139,24 @@ def mos(layout, w, l, fingers):
     overhang = max(0.0, _snap_up((CONTACT_HEAD - (gates[-1] + l - gates[0])) / 2))
     bar_left, bar_right = gates[0] - overhang, gates[-1] + l + overhang
     contacts = _row(bar_left + RULE["Cnt.d"], bar_right - RULE["Cnt.d"], RULE["Cnt.a"], RULE["Cnt.b"])
-    join_right = centres[0] - MOS_M1_WIDTH / 2 - RULE["M1.b"]
+    # short fingers are widened to keep M1.d
+    sd_metal = max(MOS_M1_WIDTH, math.ceil(RULE["M1.d"] / w / (2 * GRID) - 1e-9) * 2 * GRID)
+    join_right = centres[0] - sd_metal / 2 - RULE["M1.b"]
     join_left = join_right - MOS_GATE_JOIN
     metal_right = contacts[-1] + RULE["Cnt.a"] + RULE["M1.c1"]
     grow = RULE["M1.c1"] - RULE["Cnt.d"]
-    for bottom in (w + RULE["Gat.c"], -reach):
-        top = bottom + CONTACT_HEAD
-        _rect(layout, cell, "GatPoly", bar_left, bottom, bar_right, top)
+    for low in (w + RULE["Gat.c"], -reach):
+        high = low + CONTACT_HEAD
+        _rect(layout, cell, "GatPoly", bar_left, low, bar_right, high)
         for x in contacts:
-            _rect(layout, cell, "Cont", x, bottom + RULE["Cnt.d"], x + RULE["Cnt.a"], top - RULE["Cnt.d"])
-        _rect(layout, cell, "Metal1", join_left, bottom - grow, metal_right, top + grow)
+            _rect(layout, cell, "Cont", x, low + RULE["Cnt.d"], x + RULE["Cnt.a"], high - RULE["Cnt.d"])
+        _rect(layout, cell, "Metal1", join_left, low - grow, metal_right, high + grow)
     gate = _rect(layout, cell, "Metal1", join_left, -reach - grow, join_right, w + reach + grow)
 
     # source and drain fingers
     contact_rows = _row(RULE["Cnt.c"], w - RULE["Cnt.c"], RULE["Cnt.a"], RULE["Cnt.b"])
     via_rows = _row(RULE["V1.c1"], w - RULE["V1.c1"], RULE["V1.a"], RULE["V1.b"])
-    half_m1, half_m2, half_via = MOS_M1_WIDTH / 2, MOS_M2_WIDTH / 2, RULE["V1.a"] / 2
+    half_m1, half_m2, half_via = sd_metal / 2, MOS_M2_WIDTH / 2, RULE["V1.a"] / 2
     for index, x in enumerate(centres):
         _rect(layout, cell, "Metal1", x - half_m1, 0, x + half_m1, w)
         for y in contact_rows:
@@ -154,20 +164,18 @@ def mos(layout, w, l, fingers):
         for y in via_rows:
             _rect(layout, cell, "Via1", x - half_via, y, x + half_via, y + RULE["V1.a"])
         if index % 2 == 0:
-            _rect(layout, cell, "Metal2", x - half_m2, via_rows[0] - RULE["M2.c1"], x + half_m2, top_strap.top)
+            _rect(layout, cell, "Metal2", x - half_m2, via_rows[0] - RULE["M2.c1"], x + half_m2, top)
         else:
-            _rect(layout, cell, "Metal2", x - half_m2, bottom_strap.bottom,
-                  x + half_m2, via_rows[-1] + RULE["V1.a"] + RULE["M2.c1"])
+            _rect(layout, cell, "Metal2", x - half_m2, bottom, x + half_m2, via_rows[-1] + RULE["V1.a"] + RULE["M2.c1"])
 
     # straps
     sources, drains = centres[0::2], centres[1::2]
-    source = _rect(layout, cell, "Metal2", sources[0] - half_m2, top_strap.bottom, sources[-1] + half_m2, top_strap.top)
-    drain = _rect(layout, cell, "Metal2", drains[0] - half_m2, bottom_strap.bottom,
-                  drains[-1] + half_m2, bottom_strap.top)
+    source = _rect(layout, cell, "Metal2", sources[0] - half_m2, top - MOS_STRAP, sources[-1] + half_m2, top)
+    drain = _rect(layout, cell, "Metal2", drains[0] - half_m2, bottom, drains[-1] + half_m2, bottom + MOS_STRAP)
 
     # substrate tie
     tie_left = activ_right + MOS_TIE_GAP
-    tie = db.DBox(tie_left, bottom_strap.bottom, tie_left + TIE_WIDTH, top_strap.top)
+    tie = db.DBox(tie_left, bottom, tie_left + TIE_WIDTH, top)
     bulk = _tie(layout, cell, tie)
 
     return Drawn(cell, {
@@ -220,7 +228,7 @@ def mim(layout, w, l):
         raise ValueError(f"MIM area {w * l:g} um2 is below the {RULE['MIM.f']:g} um2 minimum")
     if w * l > RULE["MIM.g"] + 1e-9:
         raise ValueError(f"MIM area {w * l:g} um2 is above the {RULE['MIM.g']:g} um2 maximum")
-    cell = layout.create_cell(f"cmim_w{_tag(w)}_l{_tag(l)}")
+    cell = _new_cell(layout, f"cmim_w{_tag(w)}_l{_tag(l)}")
 
     _rect(layout, cell, "MIM", 0, 0, w, l)
     grow = RULE["MIM.c"]
@@ -250,7 +258,7 @@ def rppd(layout, w, l):
     """rppd: a straight w x l body with a contact head at each end."""
     w = _length("w", w, RULE["Rppd.a"])
     l = _length("l", l, RULE["Rppd.e"])
-    cell = layout.create_cell(f"rppd_w{_tag(w)}_l{_tag(l)}")
+    cell = _new_cell(layout, f"rppd_w{_tag(w)}_l{_tag(l)}")
 
     # The body is drawn on PolyRes alone, as the kit's PCell draws it, so that the
     # deck measures l between the heads and the SalBlock edges sit on them.
@@ -287,7 +295,7 @@ def guard(layout, inner_box, width):
     if not isinstance(inner_box, db.DBox) or inner_box.empty() or inner_box.width() <= 0 or inner_box.height() <= 0:
         raise TypeError(f"inner_box must be a non-empty db.DBox, got {inner_box!r}")
     width = _length("width", width, GUARD_MIN_WIDTH)
-    cell = layout.create_cell(f"guard_w{_tag(width)}")
+    cell = _new_cell(layout, f"guard_w{_tag(width)}")
 
     margin = RULE["pSD.c1"]
     hole = db.DBox(_snap(inner_box.left), _snap(inner_box.bottom), _snap_up(inner_box.right), _snap_up(inner_box.top))
@@ -317,6 +325,24 @@ def guard(layout, inner_box, width):
 
 # inductor2
 
+def _off_grid(layout, cell):
+    """Vertices off the grid and slanted edges that are not at 45 degrees."""
+    step = round(GRID / layout.dbu)
+    faults = 0
+    for index in layout.layer_indexes():
+        found = cell.begin_shapes_rec(index)
+        while not found.at_end():
+            shape = found.shape()
+            if shape.is_polygon() or shape.is_box() or shape.is_path():
+                points = list(shape.polygon.transformed(found.trans()).each_point_hull())
+                for start, end in zip(points, points[1:] + points[:1]):
+                    faults += bool(start.x % step or start.y % step)
+                    run, rise = abs(end.x - start.x), abs(end.y - start.y)
+                    faults += bool(run and rise and run != rise)
+            found.next()
+    return faults
+
+
 def spiral(layout, w, s, d, turns):
     """The kit's inductor2 PCell in a cell of its own. Needs the KLayout application."""
     w = _length("w", w, kit.SPIRAL_MIN_W)
@@ -332,6 +358,11 @@ def spiral(layout, w, s, d, turns):
     pcell = layout.create_cell(kit.SPIRAL_PCELL, kit.PCELL_LIBRARY, params)
     if pcell is None:
         raise RuntimeError(f"{kit.PCELL_LIBRARY} has no PCell {kit.SPIRAL_PCELL}")
+    faults = _off_grid(layout, pcell)
+    if faults:
+        layout.delete_cell(pcell.cell_index())
+        raise ValueError(f"the kit's inductor2 PCell draws {faults} vertices off the {GRID:g} um grid or "
+                         f"edges off 45 degrees for w={w:g} s={s:g} d={d:g} nr_r={turns}")
     cell = layout.create_cell(f"spiral_w{_tag(w)}_s{_tag(s)}_d{_tag(d)}_n{turns}")
     cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
 
