@@ -55,8 +55,11 @@ r_geometry_below_pcell_minimum LA LA 1 inductor2_geometry_below_pcell_minimum
 .param on_tm2 = {winding - crossing + (n < 1.5 ? 2*lead : 0)}
 .param on_tm1 = {crossing + (n < 1.5 ? 0 : 2*lead)}
 
-* the PCell rounds half to even, so at w = 5.82, 9.74, 13.66 um this count is one higher
-.param vias = {floor((wu + 0.06)/1.96)}
+* vias a side, rounded half to even as the PCell's Python does (w = 5.82 um gives 2, not 3)
+.param via_side = {(wu + 0.06)/1.96 - 0.5}
+.param via_floor = {floor(via_side)}
+.param via_fraction = {via_side - via_floor}
+.param vias = {via_fraction > 0.5 ? via_floor + 1 : (via_fraction < 0.5 ? via_floor : via_floor + via_floor - 2*floor(via_floor/2))}
 .param arrays = {n < 1.5 ? 0 : 2*n}
 
 * series R at 27 C and 2.44 GHz; TopMetal1 follows rsh_tm2 at the typical ratio

@@ -23,7 +23,8 @@ OMEGA = 2 * math.pi * FREQUENCY
 # the suggested L_s and L_d and a small three-turn spiral, as in doc/inductor_model.rst
 TABLE = [(9.0, 2.1, 142.91, 5), (8.5, 2.1, 166.94, 4), (5.0, 2.1, 100.0, 3)]
 DEFAULT = (2.0, 2.1, 15.48, 1)
-GEOMETRIES = TABLE + [DEFAULT, (10.0, 3.0, 96.0, 2)]
+# the PCell rounds its via count half to even, as at w = 5.82 um and 21.5 um
+GEOMETRIES = TABLE + [DEFAULT, (10.0, 3.0, 96.0, 2), (5.82, 2.1, 100.0, 3), (21.5, 2.1, 190.0, 2)]
 
 # the PCell's own estimate for its default geometry
 L_ESTIM = 33.303e-12
@@ -134,8 +135,8 @@ def test_pcell_default_is_the_default():
     assert kit.SPIRAL_MIN_D == DEFAULT[2]
 
 
-@pytest.mark.xfail(strict=True, reason="model reads 50.46 pH against lEstim 33.303 pH (+51.5%): the current "
-                   "sheet ignores the 3 um thickness of a 2 um winding, and the model adds 15 pH of leads")
+@pytest.mark.xfail(strict=True, reason="model reads 50.46 pH against lEstim 33.303 pH (+51.5%), of which 15.2 pH "
+                   "is the lead pair; the current sheet takes no account of 3 um of metal on a 2 um winding")
 def test_pcell_estimate_inductance():
     inductance = passives.series_inductance(spiral(DEFAULT))
     difference = inductance / L_ESTIM - 1
@@ -143,8 +144,8 @@ def test_pcell_estimate_inductance():
     assert abs(difference) <= 0.10
 
 
-@pytest.mark.xfail(strict=True, reason="model reads 637.0 mOhm at DC against rEstim 577.7 mOhm (+10.3%), "
-                   "most of it the two 31 um leads")
+@pytest.mark.xfail(strict=True, reason="model reads 637.0 mOhm at DC against rEstim 577.7 mOhm (+10.3%); it "
+                   "counts both 31 um leads (341 mOhm), and the PCell does not say what rEstim includes")
 def test_pcell_estimate_resistance():
     resistance = passives.series_resistance(spiral(DEFAULT), frequency=0)
     difference = resistance / R_ESTIM - 1
@@ -164,7 +165,7 @@ found = []
 for w, s, d, turns in json.loads(GEOMETRIES):
     cell = layout.create_cell("inductor2", "SG13_dev", {"w": f"{w}u", "s": f"{s}u", "d": f"{d}u", "nr_r": turns})
     row = {}
-    for name, layer in (("tm2", (134, 0)), ("tm1", (126, 0))):
+    for name, layer in (("tm2", (134, 0)), ("tm1", (126, 0)), ("via", (133, 0))):
         region = pya.Region(cell.begin_shapes_rec(layout.layer(*layer)))
         region.merge()
         row[name] = [region.area() * layout.dbu ** 2, region.bbox().width() * layout.dbu]
@@ -175,7 +176,7 @@ open(OUT, "w").write(json.dumps(found))
 
 def test_geometry_matches_the_pcell(tmp_path):
     # the last two ask for less than the minimum d, which the PCell quietly raises
-    geometries = TABLE + [DEFAULT, (10.0, 3.0, 80.0, 2), (8.0, 2.1, 100.0, 5)]
+    geometries = GEOMETRIES + [(10.0, 3.0, 80.0, 2), (8.0, 2.1, 100.0, 5)]
     script = tmp_path / "draw.py"
     out = tmp_path / "drawn.json"
     script.write_text(f"GEOMETRIES = {json.dumps(json.dumps(geometries))}\nOUT = {str(out)!r}\n" + PCELL_SCRIPT)
@@ -193,6 +194,7 @@ def test_geometry_matches_the_pcell(tmp_path):
         if d < least:
             continue
         model = spiral((w, s, d, turns))
+        assert round(row["via"][0] * UM * UM / passives.stack().via_area) == model.via_arrays * model.vias_per_array, (w, s, d, turns)
         on_tm2 = model.winding_length - model.crossing_length + (2 * model.lead_length if turns == 1 else 0)
         assert row["tm2"][0] / w * UM == pytest.approx(on_tm2, rel=0.05), (w, s, d, turns)
 

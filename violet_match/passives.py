@@ -92,6 +92,7 @@ class Stack:
     tm2: Metal
     tm1: Metal
     via_resistance: float   # ohm per TopVia2
+    via_area: float   # m2
     via_height: float   # TopMetal1 top to TopMetal2 bottom, m
     via_permittivity: float
 
@@ -120,9 +121,10 @@ def _stack(path):
     tm2 = _metal(layers, "TopMetal2")
     tm1 = _metal(layers, "TopMetal1")
     via = next((layer for layer in layers if layer.kind == "VIA" and layer.name == "TopVia2"), None)
-    if via is None:
-        raise ValueError("layer stack has no via TopVia2")
-    return Stack(tm2, tm1, via.values["RPV"], tm2.height - tm1.height - tm1.thickness, tm1.permittivity_around)
+    if via is None or "AREA" not in via.values:
+        raise ValueError("layer stack has no via TopVia2 with an AREA")
+    return Stack(tm2, tm1, via.values["RPV"], via.values["AREA"] * UM * UM,
+                 tm2.height - tm1.height - tm1.thickness, tm1.permittivity_around)
 
 
 def stack(path=None):
@@ -225,7 +227,9 @@ class Spiral:
 
     @property
     def vias_per_array(self):
-        side = round((self.w / UM + kit.SPIRAL_VIA_MARGIN) / kit.SPIRAL_VIA_PITCH - 0.5)
+        # the PCell's count, which rounds half to even, from w in um as the PCell snaps it
+        width = math.floor(self.w * 1e8 + 0.001) * kit.SPIRAL_W_GRID
+        side = round((width + kit.SPIRAL_VIA_MARGIN) / kit.SPIRAL_VIA_PITCH - 0.5)
         return side * side
 
     @property

@@ -27,6 +27,7 @@ MOS_MIN_W = CONTACT_ACTIV
 GUARD_MIN_WIDTH = 1.0
 GUARD_CLEARANCE = RULE["pSD.b"]
 MIM_MIN_SIDE = RULE["MIM.a"]
+SPIRAL_MAX_TURNS = 10
 
 
 @dataclass(frozen=True)
@@ -343,12 +344,38 @@ def _off_grid(layout, cell):
     return faults
 
 
+def _pcell_fix(value):
+    return math.floor(value / GRID + 1e-3) * GRID
+
+
+def spiral_min_d(w, s, turns):
+    """Least inner diameter of inductor2 in um, the PCell's own inductor_minD."""
+    root = math.sqrt(2)
+    if turns == 1:
+        return _pcell_fix((s + 2 * w) * (1 + root) / 2 + 0.02) * 2
+    cross = _pcell_fix(w / root + s / 2) + _pcell_fix(s * 0.4143)
+    if turns == 2:
+        return _pcell_fix((cross + 0.02 + w) * 2 * (1 + root) + 0.01)
+    return _pcell_fix((cross * 2 + 2 * s + 4 * w) * (1 + root))
+
+
 def spiral(layout, w, s, d, turns):
     """The kit's inductor2 PCell in a cell of its own. Needs the KLayout application."""
+    if not isinstance(layout, db.Layout):
+        raise TypeError(f"layout must be a klayout.db.Layout, got {layout!r}")
     w = _length("w", w, kit.SPIRAL_MIN_W)
     s = _length("s", s, kit.SPIRAL_MIN_S)
     d = _length("d", d, kit.SPIRAL_MIN_D)
-    turns = _count("turns", turns, 1, 10)
+    turns = _count("turns", turns, 1, SPIRAL_MAX_TURNS)
+
+    # The PCell rounds w and d down to 10 nm and raises d to its minimum without
+    # a word, so we refuse such values rather than draw another spiral.
+    for name, value in (("w", w), ("d", d)):
+        if abs(value / 0.01 - round(value / 0.01)) > 1e-6:
+            raise ValueError(f"{name} = {value:g} um is off the 0.01 um step of inductor2")
+    least = spiral_min_d(w, s, turns)
+    if d < least - 1e-9:
+        raise ValueError(f"d = {d:g} um is below the {least:g} um that inductor2 needs for w={w:g} s={s:g} nr_r={turns}")
     library = db.Library.library_by_name(kit.PCELL_LIBRARY)
     if library is None:
         raise RuntimeError(f"PCell library {kit.PCELL_LIBRARY} is not loaded: run under `klayout -zz -r` "
