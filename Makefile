@@ -15,7 +15,7 @@ XSCHEM_TCL = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem;
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
-.PHONY: setup $(BLOCKS) views signoff test clean
+.PHONY: setup $(BLOCKS) views figures signoff test clean
 
 setup: $(VENV)/.installed
 
@@ -37,13 +37,22 @@ $(BLOCKS): %: setup
 views: $(BLOCKS)
 	for block in $(BLOCKS); do cp build/$$block/xschem/$$block.sch build/$$block/xschem/$$block.sym xschem/; done
 
+# schematic figures of every bench at every corner and under mismatch, while the
+# rows after extraction are still pending
+figures: $(BLOCKS)
+	for block in $(BLOCKS); do for bench in op sp; do \
+	  signoff sim signoff/$$block.toml $$bench --schematic > build/$$block/$$bench.schematic.txt || exit 1; \
+	  cat build/$$block/$$bench.schematic.txt; \
+	done; done
+
 signoff: $(BLOCKS)
-	status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; exit $$status
+	status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: setup $(BLOCKS)
 	$(PY) -m pytest -q
+	$(MAKE) figures
 	$(MAKE) signoff
-	@echo "signoff/pending:"; cat signoff/pending
 
 clean:
 	rm -rf build

@@ -62,7 +62,7 @@ r_geometry_below_pcell_minimum LA LA 1 inductor2_geometry_below_pcell_minimum
 .param vias = {via_fraction > 0.5 ? via_floor + 1 : (via_fraction < 0.5 ? via_floor : via_floor + via_floor - 2*floor(via_floor/2))}
 .param arrays = {n < 1.5 ? 0 : 2*n}
 
-* series R at 27 C and 2.44 GHz; TopMetal1 follows rsh_tm2 at the typical ratio
+* series R at 27 C and 2.44 GHz, with TopMetal1 at the typical ratio to rsh_tm2
 .param rsh_tm1 = {rsh_tm2*sheet_ratio}
 .param y_tm2 = {2*t_tm2/(sqrt(rsh_tm2*t_tm2*1e-6/(pi*freq*mu0))*1e6)}
 .param y_tm1 = {2*t_tm1/(sqrt(rsh_tm1*t_tm1*1e-6/(pi*freq*mu0))*1e6)}

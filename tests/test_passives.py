@@ -136,7 +136,7 @@ def test_pcell_default_is_the_default():
 
 
 @pytest.mark.xfail(strict=True, reason="model reads 50.46 pH against lEstim 33.303 pH (+51.5%), of which 15.2 pH "
-                   "is the lead pair; the current sheet takes no account of 3 um of metal on a 2 um winding")
+                   "is the lead pair, and the current sheet takes no account of 3 um of metal on a 2 um winding")
 def test_pcell_estimate_inductance():
     inductance = passives.series_inductance(spiral(DEFAULT))
     difference = inductance / L_ESTIM - 1
@@ -144,7 +144,7 @@ def test_pcell_estimate_inductance():
     assert abs(difference) <= 0.10
 
 
-@pytest.mark.xfail(strict=True, reason="model reads 637.0 mOhm at DC against rEstim 577.7 mOhm (+10.3%); it "
+@pytest.mark.xfail(strict=True, reason="model reads 637.0 mOhm at DC against rEstim 577.7 mOhm (+10.3%). It "
                    "counts both 31 um leads (341 mOhm), and the PCell does not say what rEstim includes")
 def test_pcell_estimate_resistance():
     resistance = passives.series_resistance(spiral(DEFAULT), frequency=0)

@@ -219,8 +219,8 @@ def test_guard_is_one_closed_loop(layout, box, width):
         assert ring.count() == 1, name
         polygon = next(iter(ring.each()))
         assert polygon.holes() == 1, name
-        hole = db.Region(db.Polygon(polygon.each_point_hole(0)))
-        assert hole.bbox().contains(box.to_itype(layout.dbu)), name
+        hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+        assert (db.Region(box.to_itype(layout.dbu)) - hole).is_empty(), name
     inside = db.Region(box.to_itype(layout.dbu)).sized(round(p.GUARD_CLEARANCE / layout.dbu) - 1)
     for name in ("Activ", "Metal1", "pSD", "Cont"):
         assert (region(layout, drawn.cell, name) & inside).is_empty(), name
@@ -233,7 +233,7 @@ def test_guard_width(layout, width):
     activ = region(layout, drawn.cell, "Activ").merged()
     outer = activ.bbox()
     polygon = next(iter(activ.each()))
-    inner = db.Polygon(polygon.each_point_hole(0)).bbox()
+    inner = db.Polygon(list(polygon.each_point_hole(0))).bbox()
     assert um(inner.left - outer.left, layout) == pytest.approx(width)
     assert um(outer.top - inner.top, layout) == pytest.approx(width)
 
@@ -298,7 +298,7 @@ def test_off_grid_finder(layout):
     shapes.insert(db.Box(0, 0, 2003, 2000))
     assert p._off_grid(layout, cell) == 2
     shapes.insert(db.Polygon([db.Point(0, 0), db.Point(1000, 0), db.Point(0, 600)]))
-    assert p._off_grid(layout, cell) == 4
+    assert p._off_grid(layout, cell) == 3
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,6 @@
 """The inductor2 spiral model of models/inductor2.lib, in metres as the PCell is written."""
 
+import argparse
 import math
 import re
 from dataclasses import dataclass
@@ -149,7 +150,7 @@ def _min_diameter_um(w, s, turns):
 
 
 def min_inner_diameter(w, s, nr_r):
-    """The smallest d that the PCell draws as asked; below it the PCell silently draws this."""
+    """The smallest d that the PCell draws as asked. Below it the PCell quietly draws this one."""
     return _min_diameter_um(w / UM, s / UM, nr_r) * UM
 
 
@@ -193,7 +194,7 @@ class Spiral:
 
     @property
     def outer_diameter(self):
-        """Across the flats of the outer winding; the IND marker adds 30 um on every side."""
+        """Across the flats of the outer winding. The IND marker adds 30 um on every side."""
         return self.d + 2 * self.w + 2 * (self.nr_r - 1) * self.pitch
 
     def _crossing(self):
@@ -241,8 +242,8 @@ class Spiral:
 # figures
 
 def _skin(thickness, sheet, frequency):
-    # current entering through one face, as Yue and Wong (1998) assume, solved for a slab
-    # of finite thickness; their delta (1 - exp(-t / delta)) reads 35% higher at TopMetal2
+    # Current entering through one face, as Yue and Wong (1998) assume, solved for a slab of
+    # finite thickness. Their delta (1 - exp(-t / delta)) reads about 35% higher at TopMetal2.
     if frequency <= 0:
         return 1.0
     depth = math.sqrt(sheet * thickness / (math.pi * frequency * MU0))
@@ -408,7 +409,7 @@ class Choice:
 
 
 def best_of(choices):
-    """Highest Q; a tie goes to the smaller outer diameter, then to the order given."""
+    """Highest Q. A tie goes to the smaller outer diameter, then to the first given."""
     choices = list(choices)
     if not choices:
         raise ValueError("no spiral to choose from")
@@ -477,7 +478,6 @@ def _parse_geometry(text):
 
 
 def main(argv=None):
-    import argparse
     parser = argparse.ArgumentParser(description="Figures of the inductor2 model as rows of an RST table.")
     parser.add_argument("geometry", nargs="*", help="w,s,d,nr_r in m, e.g. 9e-6,2.1e-6,142.9e-6,5")
     parser.add_argument("--choose", type=float, action="append", default=[], metavar="H",
