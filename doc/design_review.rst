@@ -27,9 +27,11 @@ First review
      - ff_hot is a locked CI corner. The tables carry V_DS and V_SB, and the
        sizing takes the bias from an .op of the real bias branch with 0.15 mA
        of margin. ss at -40 C with 9 uA joins the crossings.
-     - op.idd_ma at all four CI corners on the schematic in every signoff run.
-       The 5% pair-current test against the bias branch at tt and ff_hot comes
-       with issue 3, bias from the real branch.
+     - op.idd_ma at all four CI corners: on the schematic in ``make figures``
+       and tests/test_op_corners.py (ff_hot highest), after extraction in
+       signoff once pex passes (issue 4). The 5% pair-current test against the
+       bias branch at tt and ff_hot comes with issue 3, bias from the real
+       branch.
    * - 2\. ngspice 45 reads ``temp=`` on a resistor as an offset from TNOM, so
        the 50 ohm source is at 317 K at every corner and NF is 0.15 to 0.26 dB
        off at the limit.
@@ -60,7 +62,8 @@ First review
        (TopMetal1) and 3800 ppm/K (TopMetal2).
      - tests/test_passives.py holds R at 85 C to 1.2204 times R at 27 C within
        1% in models/inductor2.lib and in passives.py. Gain at ss_hot is printed
-       in every signoff run.
+       on the schematic by ``make figures``, and judged after extraction once
+       pex passes (issue 4).
    * - 6\. Magic counts the spiral metal as wiring (0.5 to 0.9 pF for four
        spirals) while our netlist left the IND marker out, so pex would refuse
        it for holding under half of Magic's capacitance.
@@ -111,12 +114,16 @@ figures each case gives.
        9% of the pair current, so roughly one chip in ten exceeds 1.5 mA at
        ff_hot, and no sampled row measured it.
      - high
-     - signoff/ccc_lna.toml adds idd_mc, s11_mc and gain_mc at the locked
-       limits with 30 mismatch samples, and nf_mc with the noise bench.
-       Sizing the mirror against them is issue 3. cascode_lna gets the same
-       rows with its configuration (order of work step 7).
-     - idd_mc, s11_mc and gain_mc in every signoff run, pending with the spec
-       rows.
+     - signoff/ccc_lna.toml adds idd_mc (tt, ff_hot), s11_mc (tt, ss_hot,
+       ff_hot), gain_mc and nf_mc (tt, ss_hot) at the locked limits with 30
+       mismatch samples. The case held on the schematic: with a 3.8 um
+       reference one of 30 samples drew 1.561 mA at ff_hot. The first cut
+       uses 4.0 um, which meets every sampled row on the schematic with thin
+       margins (1.484 mA, 12.89 dB). Sizing the mirror properly is issue 3.
+       cascode_lna gets the same rows with its configuration (order of work
+       step 7).
+     - The four rows in every signoff run, pending with the spec rows until
+       pex passes, and on the schematic in ``make figures``.
    * - 2\. The crossings were to run only the shortest bench, op. Passive
        corners and ss at -40 C barely move idd but shift the tanks and the
        cross-coupling, so a miss in S11, gain, NF or S12 there goes unseen.
