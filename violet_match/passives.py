@@ -139,19 +139,9 @@ def _grid_fix(value):
     return math.floor(value / kit.SPIRAL_GRID + 0.001) * kit.SPIRAL_GRID
 
 
-def _min_diameter_um(w, s, turns):
-    root = math.sqrt(2)
-    if turns == 1:
-        return _grid_fix((s + 2 * w) * (1 + root) / 2 + 0.02) * 2
-    cross = _grid_fix(w / root + s / 2) + _grid_fix(s * 0.4143)
-    if turns == 2:
-        return _grid_fix((cross + 0.02 + w) * 2 * (1 + root) + 0.01)
-    return _grid_fix((cross * 2 + 2 * s + 4 * w) * (1 + root))
-
-
 def min_inner_diameter(w, s, nr_r):
     """The smallest d that the PCell draws as asked. Below it the PCell quietly draws this one."""
-    return _min_diameter_um(w / UM, s / UM, nr_r) * UM
+    return kit.spiral_min_d(w / UM, s / UM, nr_r) * UM
 
 
 def _on_grid(value_um, grid):
@@ -183,7 +173,7 @@ class Spiral:
         for name, value, grid in (("w", w, kit.SPIRAL_W_GRID), ("s", s, kit.SPIRAL_GRID), ("d", d, kit.SPIRAL_W_GRID)):
             if not _on_grid(value, grid):
                 raise ValueError(f"spiral {name} = {value:g} um is off the PCell's {grid} um grid")
-        least = _min_diameter_um(w, s, self.nr_r)
+        least = kit.spiral_min_d(w, s, self.nr_r)
         if d < least - 1e-6:
             raise ValueError(f"spiral d = {d:g} um is below the PCell minimum of {least:.2f} um "
                              f"for w = {w:g} um, s = {s:g} um and {self.nr_r} turns")

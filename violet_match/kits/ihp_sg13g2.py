@@ -1,5 +1,6 @@
 """IHP SG13G2: devices, model libraries, corners, layers, layer stack and rule values."""
 
+import math
 import os
 from pathlib import Path
 
@@ -142,3 +143,18 @@ CMIM_AREA_CAP = 1.5e-15
 CMIM_EDGE_CAP = 40e-18
 # Vmim spacing of the kit's cmim PCell; the deck does not check it
 CMIM_VIA_SPACE = 0.84
+
+
+def spiral_min_d(w, s, turns):
+    """Least inner diameter in um that the inductor2 PCell draws; it raises a smaller d to this."""
+    # inductor_minD as genLayout calls it, with a grid argument of 0.01
+    def fix(value):
+        return math.floor(value / SPIRAL_GRID + 1e-3) * SPIRAL_GRID
+
+    root = math.sqrt(2)
+    if turns == 1:
+        return fix((s + 2 * w) * (1 + root) / 2 + 0.02) * 2
+    cross = fix(w / root + s / 2) + fix(s * 0.4143)
+    if turns == 2:
+        return fix((cross + 0.02 + w) * 2 * (1 + root) + 0.01)
+    return fix((cross * 2 + 2 * s + 4 * w) * (1 + root))

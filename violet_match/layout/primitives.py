@@ -292,7 +292,7 @@ def rppd(layout, w, l):
 # ptap guard ring
 
 def guard(layout, inner_box, width):
-    """Closed ptap ring whose every shape stays GUARD_CLEARANCE outside inner_box."""
+    """Closed ptap ring around inner_box, every shape GUARD_CLEARANCE (pSD.b) clear of it."""
     if not isinstance(inner_box, db.DBox) or inner_box.empty() or inner_box.width() <= 0 or inner_box.height() <= 0:
         raise TypeError(f"inner_box must be a non-empty db.DBox, got {inner_box!r}")
     width = _length("width", width, GUARD_MIN_WIDTH)
@@ -344,19 +344,7 @@ def _off_grid(layout, cell):
     return faults
 
 
-def _pcell_fix(value):
-    return math.floor(value / GRID + 1e-3) * GRID
-
-
-def spiral_min_d(w, s, turns):
-    """Least inner diameter of inductor2 in um, the PCell's own inductor_minD."""
-    root = math.sqrt(2)
-    if turns == 1:
-        return _pcell_fix((s + 2 * w) * (1 + root) / 2 + 0.02) * 2
-    cross = _pcell_fix(w / root + s / 2) + _pcell_fix(s * 0.4143)
-    if turns == 2:
-        return _pcell_fix((cross + 0.02 + w) * 2 * (1 + root) + 0.01)
-    return _pcell_fix((cross * 2 + 2 * s + 4 * w) * (1 + root))
+spiral_min_d = kit.spiral_min_d
 
 
 def spiral(layout, w, s, d, turns):
