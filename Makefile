@@ -15,7 +15,7 @@ XSCHEM_TCL = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem;
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
-.PHONY: setup $(BLOCKS) views figures signoff test clean
+.PHONY: setup $(BLOCKS) views figures guard-check signoff test clean
 
 setup: $(VENV)/.installed
 
@@ -45,12 +45,18 @@ figures: $(BLOCKS)
 	  cat build/$$block/$$bench.schematic.txt; \
 	done; done
 
+# the input pair's guard ring in a built layout
+BLOCK ?= ccc_lna
+guard-check: setup
+	$(PY) rules/guard_check.py build/$(BLOCK)/$(BLOCK).gds
+
 signoff: $(BLOCKS)
 	status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: setup $(BLOCKS)
 	$(PY) -m pytest -q
+	for block in $(BLOCKS); do $(MAKE) guard-check BLOCK=$$block || exit 1; done
 	$(MAKE) figures
 	$(MAKE) signoff
 
