@@ -117,9 +117,10 @@ figures each case gives.
      - signoff/ccc_lna.toml adds idd_mc (tt, ff_hot), s11_mc (tt, ss_hot,
        ff_hot), gain_mc and nf_mc (tt, ss_hot) at the locked limits with 30
        mismatch samples. The case held on the schematic: with a 3.8 um
-       reference one of 30 samples drew 1.561 mA at ff_hot. The first cut
-       uses 4.0 um, which meets every sampled row on the schematic with thin
-       margins (1.484 mA, 12.89 dB). Sizing the mirror properly is issue 3.
+       reference, ``signoff sim signoff/ccc_lna.toml op --schematic`` gave
+       1.561 mA in one of 30 samples at ff_hot. The first cut uses 4.0 um,
+       which meets every sampled row in ``make figures`` with thin margins
+       (1.484 mA, 12.89 dB). Sizing the mirror properly is issue 3.
        cascode_lna gets the same rows with its configuration (order of work
        step 7).
      - The four rows in every signoff run, pending with the spec rows until

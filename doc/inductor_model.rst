@@ -168,7 +168,9 @@ violet_match.passives 9e-6,2.1e-6,142.91e-6,5 8.5e-6,2.1e-6,166.94e-6,4 5e-6,2.1
 L is the series inductance and L_eff the inductance seen at 2.44 GHz into one end with the
 other end and the substrate grounded. R is at 2.44 GHz, and Q and the self-resonance are
 taken the same way as L_eff. The first two are the geometries that
-``passives.choose_spiral`` picks for an effective 8 nH and 6 nH within 250 um, our L_s and L_d.
+``passives.choose_spiral`` picks for an effective 8 nH and 6 nH within 250 um. The hand-sized
+first cut in designs/ccc_lna.json does not use them. Its L_s (w = 9 um, d = 138 um, 5 turns) and
+L_d (w = 9 um, d = 168 um, 4 turns) were tuned on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -270,8 +272,8 @@ Limits
 - R has no current crowding in the inner turns and no proximity effect, which makes Q read high
   for wide tracks. The skin factor is a one-dimensional estimate.
 - R is evaluated at 2.44 GHz only, so an operating point sees it too (6.90 ohm instead of 5.00
-  ohm at DC for L_s). The skin factor stays at its 27 C value while the whole R follows
-  3800 ppm/K. With the skin depth growing with resistivity, R of L_s would rise only about 1.10
+  ohm at DC for the first geometry above). The skin factor stays at its 27 C value while the whole R follows
+  3800 ppm/K. With the skin depth growing with resistivity, R of that spiral would rise only about 1.10
   times from 27 C to 85 C, so the model reads about 10% high when hot.
 - TopMetal1 follows rsh_tm2 at the typical sheet ratio instead of the corner's own rsh_tm1, and
   the vias do not follow the corner.

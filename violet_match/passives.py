@@ -134,11 +134,6 @@ def stack(path=None):
 
 # geometry
 
-def _grid_fix(value):
-    # the PCell's GridFix, in um
-    return math.floor(value / kit.SPIRAL_GRID + 0.001) * kit.SPIRAL_GRID
-
-
 def min_inner_diameter(w, s, nr_r):
     """The smallest d that the PCell draws as asked. Below it the PCell quietly draws this one."""
     return kit.spiral_min_d(w / UM, s / UM, nr_r) * UM
@@ -189,8 +184,7 @@ class Spiral:
 
     def _crossing(self):
         w, s = self.w / UM, self.s / UM
-        x_cross = _grid_fix(w / math.sqrt(2) + s / 2)
-        x_via = x_cross + _grid_fix(s * 0.4143) + 2 * 0.01
+        x_via = kit.spiral_crossing(w, s) + 2 * 0.01
         lead = (w + s) / 2 if self.nr_r <= 2 else x_via + 1.5 * w + s
         return x_via * UM, lead * UM
 

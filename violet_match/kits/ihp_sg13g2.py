@@ -145,16 +145,23 @@ CMIM_EDGE_CAP = 40e-18
 CMIM_VIA_SPACE = 0.84
 
 
+def spiral_fix(value):
+    """The PCell's GridFix, in um."""
+    return math.floor(value / SPIRAL_GRID + 1e-3) * SPIRAL_GRID
+
+
+def spiral_crossing(w, s):
+    """Offset in um of the PCell's underpass crossing from the axis, before the via step."""
+    return spiral_fix(w / math.sqrt(2) + s / 2) + spiral_fix(s * 0.4143)
+
+
 def spiral_min_d(w, s, turns):
     """Least inner diameter in um that the inductor2 PCell draws; it raises a smaller d to this."""
     # inductor_minD as genLayout calls it, with a grid argument of 0.01
-    def fix(value):
-        return math.floor(value / SPIRAL_GRID + 1e-3) * SPIRAL_GRID
-
     root = math.sqrt(2)
     if turns == 1:
-        return fix((s + 2 * w) * (1 + root) / 2 + 0.02) * 2
-    cross = fix(w / root + s / 2) + fix(s * 0.4143)
+        return spiral_fix((s + 2 * w) * (1 + root) / 2 + 0.02) * 2
+    cross = spiral_crossing(w, s)
     if turns == 2:
-        return fix((cross + 0.02 + w) * 2 * (1 + root) + 0.01)
-    return fix((cross * 2 + 2 * s + 4 * w) * (1 + root))
+        return spiral_fix((cross + 0.02 + w) * 2 * (1 + root) + 0.01)
+    return spiral_fix((cross * 2 + 2 * s + 4 * w) * (1 + root))
