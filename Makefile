@@ -15,7 +15,7 @@ XSCHEM_TCL = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem;
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
-.PHONY: setup $(BLOCKS) views figures guard-check signoff test clean
+.PHONY: setup benches $(BLOCKS) size sized views figures guard-check signoff test clean
 
 setup: $(VENV)/.installed
 
@@ -24,14 +24,31 @@ $(VENV)/.installed: pyproject.toml
 	$(PY) -m pip install -q -e '.[test]'
 	touch $@
 
+# testbenches, which do not depend on the design
+BENCHES := op sp noise
+benches: setup
+	mkdir -p "$(HOME)/.xschem"
+	for block in $(BLOCKS); do mkdir -p build/$$block/benches; for bench in $(BENCHES); do \
+	  $(XSCHEM) --tcl '$(XSCHEM_TCL) 0' -o build/$$block/benches -N $$bench.spice xschem/tb_$$bench.sch || exit 1; \
+	done; done
+	! grep -l 'IS MISSING' build/*/benches/*.spice
+
 # every view of a block from its committed design file
-$(BLOCKS): %: setup
-	mkdir -p build/$@/xschem build/$@/benches "$(HOME)/.xschem"
+$(BLOCKS): %: setup benches
+	mkdir -p build/$@/xschem "$(HOME)/.xschem"
 	$(PY) -m violet_match.schematic designs/$@.json build/$@/xschem
 	$(XSCHEM) --tcl '$(XSCHEM_TCL) 1' -o build/$@ -N $@.spice build/$@/xschem/$@.sch
-	for bench in op sp; do $(XSCHEM) --tcl '$(XSCHEM_TCL) 0' -o build/$@/benches -N $$bench.spice xschem/tb_$$bench.sch || exit 1; done
-	! grep -l 'IS MISSING' build/$@/$@.spice build/$@/benches/*.spice
+	! grep -l 'IS MISSING' build/$@/$@.spice
 	$(KLAYOUT) -rd design=designs/$@.json -rd out=build/$@/$@.gds -r violet_match/layout/$@.py
+
+# design files from the spec files; `sized` writes them into build/ for signoff's [[rebuilt]]
+size: benches
+	for block in $(BLOCKS); do $(PY) -m violet_match.cli size specs/$$block.toml || exit 1; done
+
+sized: benches
+	for block in $(BLOCKS); do \
+	  $(PY) -m violet_match.cli size specs/$$block.toml --out build/size/$$block.json --runs build/size/$$block || exit 1; \
+	done
 
 # copy the generated schematic and symbol into xschem/ for committing
 views: $(BLOCKS)
@@ -40,7 +57,7 @@ views: $(BLOCKS)
 # schematic figures of every bench at every corner and under mismatch, while the
 # rows after extraction are still pending
 figures: $(BLOCKS)
-	for block in $(BLOCKS); do for bench in op sp; do \
+	for block in $(BLOCKS); do for bench in $(BENCHES); do \
 	  signoff sim signoff/$$block.toml $$bench --schematic > build/$$block/$$bench.schematic.txt || exit 1; \
 	  cat build/$$block/$$bench.schematic.txt; \
 	done; done
@@ -54,7 +71,7 @@ signoff: $(BLOCKS)
 	status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: setup $(BLOCKS)
+test: setup $(BLOCKS) sized
 	$(PY) -m pytest -q
 	for block in $(BLOCKS); do $(MAKE) guard-check BLOCK=$$block || exit 1; done
 	$(MAKE) figures

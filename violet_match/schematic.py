@@ -111,6 +111,35 @@ def symbol(design):
     return "\n".join(rest[:6] + pins + rest[6:]) + "\n"
 
 
+# symbol pin order as xschem writes the instance lines
+SPICE_PINS = {
+    "sg13g2_pr/sg13_lv_nmos.sym": ("D", "G", "S", "B"),
+    "sg13g2_pr/cap_cmim.sym": ("c0", "c1"),
+    "sg13g2_pr/rppd.sym": ("P", "M"),
+    "inductor2.sym": ("LA", "LB", "SUB"),
+}
+SPICE_MODELS = {"sg13g2_pr/rppd.sym": lambda values: f"{values['body']} {values['model']}",
+                "inductor2.sym": lambda values: "inductor2"}
+SPICE_PARAMETERS = {
+    "sg13g2_pr/sg13_lv_nmos.sym": ("w", "l", "ng", "m"),
+    "sg13g2_pr/cap_cmim.sym": ("w", "l", "m"),
+    "sg13g2_pr/rppd.sym": ("w", "l", "m", "b"),
+    "inductor2.sym": ("w", "s", "d", "nr_r"),
+}
+
+
+def spice(design):
+    """The block's subcircuit as xschem netlists it, for simulating a design without xschem."""
+    lines = [f".subckt {design['block']} {' '.join(design['ports'])}"]
+    for symbol, values, nets in BLOCKS[design["block"]](design["devices"]):
+        pins = " ".join(nets[pin] for pin in SPICE_PINS[symbol])
+        parameters = " ".join(f"{name}={values[name]}" for name in SPICE_PARAMETERS[symbol])
+        model = SPICE_MODELS.get(symbol, lambda values: values["model"])(values)
+        lines.append(f"{values['spiceprefix']}{values['name']} {pins} {model} {parameters}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2:

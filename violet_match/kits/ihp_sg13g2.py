@@ -40,6 +40,21 @@ def model_dir():
     return tech() / "ngspice" / "models"
 
 
+def osdi_models():
+    return sorted((tech() / "ngspice" / "osdi").glob("*.osdi"))
+
+
+def model_lines(process, res="typ", cap="typ"):
+    """The .lib lines of one corner, with absolute paths."""
+    lines = []
+    for kind, section in (("mos", process), ("res", res), ("cap", cap)):
+        library, sections = MODEL_LIBS[kind]
+        if section not in sections:
+            raise ValueError(f"unknown {kind} corner '{section}' (known: {', '.join(sections)})")
+        lines.append(f".lib {model_dir() / library} {sections[section]}")
+    return lines
+
+
 def spiceinit():
     return tech() / "ngspice" / ".spiceinit"
 

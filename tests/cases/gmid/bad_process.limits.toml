@@ -1,0 +1,5 @@
+[[corner]]
+name = "xx"
+process = "xx"
+vdd = 1.2
+temp = 27

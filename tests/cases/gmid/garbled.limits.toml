@@ -1,0 +1,4 @@
+# a corner table cut off in the middle
+[[corner]]
+name = "tt
+process = "tt"

@@ -1,0 +1,221 @@
+"""The noise bench on passive cells whose noise figure is known by hand, and on the built LNA."""
+
+import dataclasses
+import math
+import re
+import tomllib
+
+import numpy as np
+import pytest
+
+from test_benches import CASES, ROOT, chain, netlist, series, shunt
+from violet_match import ngspice
+
+FIGURES = ("nf_max_db", "nf_db")
+LIMITS = ROOT / "signoff" / "ccc_lna.limits.toml"
+LNA = ROOT / "build" / "ccc_lna" / "ccc_lna.spice"
+SPIRAL = ROOT / "models" / "inductor2.lib"
+
+T0 = 290.0
+KELVIN = 273.15
+BAND = np.linspace(2.40e9, 2.48e9, 33)
+CENTRE = 16
+
+# the bench's source and pad, per side
+R_SOURCE = 50.0
+C_BLOCK = 1e-6
+C_PAD = 100e-15
+
+# series RLC cells
+R_NOISE = 20.0
+L_NOISE = 10e-9
+R_DC = 1e9
+
+
+def corners():
+    spec = tomllib.loads(LIMITS.read_text())
+    return {entry["name"]: ngspice.Corner(entry["name"], entry["process"], entry["vdd"], entry["temp"],
+                                          entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("params", {}))
+            for entry in spec["corner"]}
+
+
+def at_temperature(celsius):
+    return dataclasses.replace(corners()["tt"], name=f"tt_{celsius:g}c", temp=celsius)
+
+
+@pytest.fixture(scope="module")
+def deck(tmp_path_factory):
+    return netlist("tb_noise", tmp_path_factory.mktemp("netlist"))
+
+
+def with_loads(body, loads):
+    for name, value in loads.items():
+        body, count = re.subn(rf"(?m)^(\.param\b.*\b{name}=)\S+", rf"\g<1>{value}", body)
+        assert count == 1, f"no .param {name} in the deck"
+    return body
+
+
+def run_bench(deck, folder, cell, corner, loads=None, includes=()):
+    body = with_loads(ngspice.bench_body(deck), loads or {})
+    return ngspice.run(body, folder, corner, includes=[*includes, cell], title="tb_noise", expect=FIGURES).figures
+
+
+# hand calculation: a passive half circuit at one temperature behind the bench's source at T0
+
+def noise_figure_db(frequency, cell, kelvin):
+    """NF of a chain whose resistors are all at `kelvin`, from the open-circuit output noise 4kT Re(Z_out)."""
+    w = 2 * np.pi * np.asarray(frequency, dtype=float)
+    source = R_SOURCE + 1 / (1j * w * C_BLOCK)
+    m = chain(shunt(1j * w * C_PAD), cell)
+    a, b, c, d = m[..., 0, 0], m[..., 0, 1], m[..., 1, 0], m[..., 1, 1]
+    gain = 1 / (a + c * source)
+    z_out = (d * source + b) / (c * source + a)
+    own = z_out.real / (source.real * abs(gain) ** 2) - 1
+    return 10 * np.log10(1 + kelvin / T0 * own)
+
+
+def t_pad(frequency):
+    points = len(frequency)
+    return chain(series(np.full(points, 50 / 3)), shunt(np.full(points, 3 / 200)), series(np.full(points, 50 / 3)))
+
+
+def shunt_rlc(frequency, capacitance):
+    w = 2 * np.pi * np.asarray(frequency, dtype=float)
+    return shunt(1 / R_DC + 1 / (R_NOISE + 1j * w * L_NOISE + 1 / (1j * w * capacitance)))
+
+
+# matched pad
+
+@pytest.mark.parametrize("celsius", [27, 85])
+def test_matched_pad_reads_its_loss_and_temperature(deck, tmp_path, celsius):
+    kelvin = celsius + KELVIN
+    loss = 4.0
+    formula = 10 * math.log10(1 + (loss - 1) * kelvin / T0)
+
+    bare = run_bench(deck, tmp_path / "bare", CASES / "t_pad_6db.spice", at_temperature(celsius), {"c_pad": 0})
+    print(f"pad at {celsius} C, no pad capacitance: {bare} (formula {formula:.4f} dB)")
+    assert bare["nf_max_db"] == pytest.approx(formula, abs=0.05)
+    assert bare["nf_db"] == pytest.approx(formula, abs=0.05)
+
+    # with the pad capacitance the source is no longer matched, so the chain is solved by hand
+    loaded = run_bench(deck, tmp_path / "loaded", CASES / "t_pad_6db.spice", at_temperature(celsius))
+    hand = noise_figure_db(BAND, t_pad(BAND), kelvin)
+    print(f"pad at {celsius} C, bench loads: {loaded} (hand {hand.max():.4f} dB)")
+    assert loaded["nf_max_db"] == pytest.approx(hand.max(), abs=0.01)
+    assert loaded["nf_db"] == pytest.approx(hand[CENTRE], abs=0.01)
+
+
+# source temperature
+
+def lone_resistor_deck(deck):
+    """A 50 ohm resistor written as the bench writes its source, beside a plain one and one with temp=."""
+    source = re.search(r"(?m)^Rsource_inp\s.*$", deck)[0]
+    assert "noisy=0" in source.split() and "temp" not in source.lower()
+    name, _, _, *rest = source.split()
+    arithmetic = re.findall(r"(?m)^\s*let (?:boltzmann|t0|source_noise) = .*$", deck)
+    assert len(arithmetic) == 3, deck
+
+    def measure(node, added):
+        return [f"noise v({node}) vdrive lin 3 2.40e9 2.48e9", "setplot previous", *arithmetic,
+                f"let kelvin_{node} = (inoise_spectrum[1]^2 + {added}) / (4 * boltzmann * r_differential)",
+                f"print kelvin_{node}"]
+
+    # r_differential is the bench's name for the resistance that source_noise stands for
+    return "\n".join([
+        ".param r_source=50",
+        ".csparam r_differential={r_source}",
+        "Vdrive drive 0 dc 0 ac 1",
+        " ".join([name, "drive", "bench_way", *rest]),
+        "Rplain drive plain {r_source}",
+        "Roffset drive offset {r_source} temp=16.85",
+        ".control",
+        "set num_threads=1",
+        *measure("bench_way", "source_noise"),
+        *measure("plain", 0),
+        *measure("offset", 0),
+        ".endc",
+    ])
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold", "ff_hot"])
+def test_source_noise_is_held_at_290_k(deck, tmp_path, corner):
+    condition = corners()[corner]
+    figures = ngspice.run(lone_resistor_deck(deck), tmp_path, condition, title="lone 50 ohm resistor").figures
+    print(f"{corner}: {figures}")
+
+    # the bench way: noisy=0 and the control script's 4 k T0 R
+    assert figures["kelvin_bench_way"] == pytest.approx(T0, rel=1e-9)
+
+    # a plain resistor follows .temp, which shows that the corner's temperature took effect
+    assert figures["kelvin_plain"] == pytest.approx(condition.temp + KELVIN, abs=0.01)
+
+    # temp= is an offset from TNOM (27 C), so 16.85 gives 317.0 K at every corner, not 290 K
+    assert figures["kelvin_offset"] == pytest.approx(317.0, abs=0.01)
+
+
+# worst point over the band
+
+@pytest.mark.parametrize("cell, capacitance, worst", [
+    ("shunt_rlc_2g1.spice", 0.5744e-12, 0),
+    ("shunt_rlc_2g8.spice", 0.3231e-12, len(BAND) - 1),
+], ids=["falls", "rises"])
+def test_worst_over_the_band(deck, tmp_path, cell, capacitance, worst):
+    corner = corners()["tt"]
+    figures = run_bench(deck, tmp_path, CASES / cell, corner)
+    hand = noise_figure_db(BAND, shunt_rlc(BAND, capacitance), corner.temp + KELVIN)
+    print(f"{cell}: {figures} (hand {hand[0]:.4f} to {hand[-1]:.4f} dB)")
+    assert np.argmax(hand) == worst
+    assert abs(hand[0] - hand[-1]) > 0.4
+    assert figures["nf_max_db"] == pytest.approx(hand[worst], abs=0.01)
+    assert figures["nf_db"] == pytest.approx(hand[CENTRE], abs=0.01)
+
+
+# damaged runs
+
+def no_centre_point(body):
+    return body.replace("lin 33 2.40e9 2.48e9", "lin 32 2.40e9 2.48e9")
+
+
+def unknown_source(body):
+    return re.sub(r"(?m)^(\s*noise v\(outp,outn\)) vdrive ", r"\1 vnone ", body)
+
+
+def garbled_figure(body):
+    return re.sub(r"(?m)^(\s*)print nf_max_db$", r"\1echo nf_max_db = 6.1e+0O", body)
+
+
+DAMAGES = {
+    "dead output": (None, "outputs_at_vss.spice", "no signal from vdrive reaches"),
+    "no 2.44 GHz point": (no_centre_point, "t_pad_6db.spice", "argument out of range for divide"),
+    "missing vector": (unknown_source, "t_pad_6db.spice", "ngspice exited with 1"),
+    "unparsed figure": (garbled_figure, "t_pad_6db.spice", "no nf_max_db in the output"),
+}
+
+
+@pytest.mark.parametrize("damage", DAMAGES, ids=list(DAMAGES))
+def test_damaged_run_fails_with_one_line(deck, tmp_path, damage):
+    change, cell, message = DAMAGES[damage]
+    body = ngspice.bench_body(deck)
+    if change is not None:
+        changed = change(body)
+        assert changed != body
+        body = changed
+    with pytest.raises(ngspice.NgspiceError) as error:
+        ngspice.run(body, tmp_path, corners()["tt"], includes=[CASES / cell], expect=FIGURES)
+    assert "\n" not in str(error.value)
+    assert message in str(error.value)
+
+
+# the built LNA
+
+def test_lna_noise_figure_peaks_at_ss_hot(deck, tmp_path):
+    if not LNA.is_file():
+        raise FileNotFoundError(f"{LNA.relative_to(ROOT)} is missing: run `make ccc_lna` first")
+    figures = {name: run_bench(deck, tmp_path / name, LNA, corner, includes=[SPIRAL])
+               for name, corner in corners().items()}
+    print(" ".join(f"{name} {values['nf_max_db']:.3f} dB ({values['nf_db']:.3f} at 2.44 GHz)"
+                   for name, values in figures.items()))
+    for values in figures.values():
+        assert 0 < values["nf_db"] <= values["nf_max_db"]
+    worst = {name: values["nf_max_db"] for name, values in figures.items()}
+    assert max(worst, key=worst.get) == "ss_hot"

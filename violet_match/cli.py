@@ -1,0 +1,67 @@
+"""The violet-match command."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import gmid, ngspice, spec as spec_reader
+from .topologies import get as topology
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def size(argv):
+    parser = argparse.ArgumentParser(prog="violet-match size", description="Size a block from its spec file.")
+    parser.add_argument("spec", help="specs/BLOCK.toml")
+    parser.add_argument("--out", help="design file to write (default designs/BLOCK.json)")
+    parser.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables, built when missing")
+    parser.add_argument("--benches", help="folder of the netlisted benches (default build/BLOCK/benches)")
+    parser.add_argument("--runs", help="folder for the ngspice runs (default build/BLOCK/size)")
+    args = parser.parse_args(argv)
+
+    try:
+        spec = spec_reader.load(args.spec)
+    except spec_reader.SpecError as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 2
+    benches = Path(args.benches or f"build/{spec.block}/benches")
+    missing = [bench for bench in ("op", "sp") if not (benches / f"{bench}.spice").is_file()]
+    if missing:
+        print(f"size: no {', '.join(missing)} bench in {benches}; run make {spec.block} first", file=sys.stderr)
+        return 2
+
+    module = topology(spec.topology)
+    tables = {corner.name: gmid.table(corner, args.tables) for corner in spec.corners}
+    runner = module.Runner(Path(args.runs or f"build/{spec.block}/size"), benches, [ROOT / "models" / "inductor2.lib"])
+    try:
+        design = module.size(spec, tables, runner)
+    except (ValueError, ngspice.NgspiceError, gmid.TableError) as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 1
+
+    out = Path(args.out or f"designs/{spec.block}.json")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(design, indent=2) + "\n")
+    state = "converged" if design["converged"] else f"not converged, {len(design['misses'])} misses"
+    print(f"{out}: {state} after {design['iterations']} iterations")
+    return 0
+
+
+COMMANDS = {
+    "size": size,
+    "tables": gmid.main,
+    "check-spec": spec_reader.main,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in COMMANDS:
+        print(f"usage: violet-match {{{','.join(COMMANDS)}}} ...", file=sys.stderr)
+        return 2
+    return COMMANDS[argv[0]](argv[1:]) or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
