@@ -1,0 +1,248 @@
+"""The ccc_cg equations against hand calculations and ngspice, and the design file the sizing wrote."""
+
+import json
+import math
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from violet_match import cli, gmid, ngspice
+from violet_match import spec as spec_reader
+from violet_match.topologies import ccc_cg
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "ccc_lna.json"
+SPEC = ROOT / "specs" / "ccc_lna.toml"
+CASES = ROOT / "tests" / "cases" / "sizing"
+BENCHES = ROOT / "build" / "ccc_lna" / "benches"
+TABLES = ROOT / "build" / "gmid"
+BOLTZMANN = 1.380649e-23
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return spec_reader.load(SPEC)
+
+
+@pytest.fixture(scope="module")
+def design():
+    return json.loads(DESIGN.read_text())
+
+
+def corner(spec, name):
+    return next(corner for corner in spec.corners if corner.name == name)
+
+
+def db(factor):
+    return 10 * math.log10(factor)
+
+
+# equations by hand
+
+def test_noise_factor_without_rds_is_the_textbook_one():
+    # eq. 2.36: F = 1 + (gamma/alpha) / (g_m R_s) for g_m = G_m,eff and r_ds without bound
+    value = ccc_cg.noise_factor(gm=0.02, g_eff=0.02, r_ds=1e15, r_s=50, r_p=500, gamma=0.9, kelvin=290)
+    assert value == pytest.approx(1 + 0.9 / (0.02 * 50), rel=1e-9)
+
+
+def test_boosted_noise_factor_is_eq_5_8():
+    # F = 1 + (gamma/alpha) g_m R_s / (G_m,eff R_s)^2, a quarter of the channel term for G = 2 g_m
+    plain = ccc_cg.noise_factor(gm=0.01, g_eff=0.01, r_ds=1e15, r_s=50, r_p=500, gamma=1.0, kelvin=290)
+    boosted = ccc_cg.noise_factor(gm=0.01, g_eff=0.02, r_ds=1e15, r_s=50, r_p=500, gamma=1.0, kelvin=290)
+    assert boosted - 1 == pytest.approx((plain - 1) / 4, rel=1e-9)
+
+
+def test_device_noise_follows_the_corner_temperature():
+    # finding 3: at 85 C the device and loss terms are 358.15 / 290 of their 290 K value
+    common = dict(gm=0.012, g_eff=0.02, r_ds=2500, r_s=50, r_p=600, gamma=0.9, g_shunt=1e-3)
+    cold = ccc_cg.noise_factor(kelvin=290, **common)
+    hot = ccc_cg.noise_factor(kelvin=358.15, **common)
+    assert hot - 1 == pytest.approx((cold - 1) * 358.15 / 290, rel=1e-9)
+
+
+def test_load_noise_at_match_is_four_g_rs():
+    # a matched common-gate stage with r_ds unbounded: F_load = 4 G_loss R_s
+    value = ccc_cg.load_noise(g_eff=0.02, r_ds=1e15, r_s=50, y_source=1 / 50, y_load=1 / 500, g_loss=1 / 500, kelvin=290)
+    assert value == pytest.approx(4 * 50 / 500, rel=1e-6)
+
+
+def test_load_noise_stays_as_rds_grows():
+    # the term the thesis's eq. 2.38 writes for the load vanishes here, ours must not
+    finite = ccc_cg.load_noise(0.02, 3000, 50, 1 / 50, 1 / 500, 1 / 500, 290)
+    unbounded = ccc_cg.load_noise(0.02, 1e15, 50, 1 / 50, 1 / 500, 1 / 500, 290)
+    assert 0.3 < finite < 0.5 and unbounded == pytest.approx(0.4, rel=1e-6)
+
+
+def test_boost_is_the_gate_node_divider():
+    # gate node: C_c to the other input (-v_s), C_gs to the source (v_s), C_gd to the drain (A_v v_s)
+    c_c, c_gs, c_gd, drain_gain = 2e-12, 76e-15, 50e-15, 6.0
+    v_gate = (-c_c + c_gs + drain_gain * c_gd) / (c_c + c_gs + c_gd)
+    a = ccc_cg.boost(c_c, c_gs, c_gd, drain_gain)
+    assert v_gate - 1 == pytest.approx(-(1 + a), rel=1e-12)
+    assert a == pytest.approx((2000 - 76 - 300) / 2126, rel=1e-9)
+    assert ccc_cg.boost(1e-6, c_gs) == pytest.approx(1, abs=1e-6)
+
+
+def test_input_resistance_is_eq_3_1():
+    # R_in = (r_ds + R_p) / (1 + G r_ds)
+    admittance = ccc_cg.channel_admittance(0.02, 2500.0, 600.0)
+    assert 1 / admittance == pytest.approx((2500 + 600) / (1 + 0.02 * 2500), rel=1e-12)
+    assert ccc_cg.voltage_gain(0.02, 2500.0, 600.0) == pytest.approx(600 * admittance, rel=1e-12)
+
+
+# equations against ngspice
+
+@pytest.mark.parametrize("load_noisy", [False, True], ids=["load_noiseless", "load_noisy"])
+def test_common_gate_stage_noise_at_ss_hot(spec, load_noisy, tmp_path):
+    """One common-gate stage with ideal passives: predicted NF within 0.3 dB of .noise at ss_hot."""
+    hot = corner(spec, "ss_hot")
+    table = gmid.table(hot, TABLES)
+    deck = (CASES / "cg_stage.spice").read_text()
+    if load_noisy:
+        deck = deck.replace("Rload drain vdd {r_load} noisy=0", "Rload drain vdd {r_load}")
+        assert "noisy=0" in deck and "{r_load}\n" in deck
+    biased = replace(hot, params={"vgate": 0.5})
+    first = ngspice.run(deck, tmp_path / "op", biased, expect=["id_ua"])
+    device = ccc_cg.operating_point(table, 100.0, first.figures["id_ua"] * 1e-6, hot.vdd)
+
+    # resonate the source node with the ideal inductor
+    omega = 2 * math.pi * 2.44e9
+    l_source = 1 / (omega ** 2 * (device.csb + device.cgs))
+    run = ngspice.run(deck.replace("l_source=6n", f"l_source={l_source:.6g}"), tmp_path / "noise", biased,
+                      expect=["id_ua", "s_in"])
+    simulated = 1 + run.figures["s_in"] / (4 * BOLTZMANN * 290 * 50)
+
+    r_load = 500.0
+    y_load = 1 / r_load + 1 / (1j * omega * 10e-6) + 1j * omega * (device.cdb + device.cgd)
+    kelvin = hot.temp + 273.15
+    g_eff = device.gm + device.gmb
+    predicted = ccc_cg.noise_factor(device.gm, g_eff, 1 / device.gds, 50, (1 / y_load).real, device.gamma, kelvin)
+    if load_noisy:
+        predicted += ccc_cg.load_noise(g_eff, 1 / device.gds, 50, 1 / 50 + 0j, y_load, 1 / r_load, kelvin)
+    print(f"NF simulated {db(simulated):.3f} dB, predicted {db(predicted):.3f} dB")
+    assert db(predicted) == pytest.approx(db(simulated), abs=0.3)
+
+
+# the design file
+
+def pair_current_from_op(spec, name, tmp_path):
+    body = ngspice.bench_body((BENCHES / "op.spice").read_text())
+    cell = tmp_path / "cell.spice"
+    cell.write_text((ROOT / "build" / "ccc_lna" / "ccc_lna.spice").read_text())
+    run = ngspice.run(body, tmp_path / name, corner(spec, name), includes=[ROOT / "models" / "inductor2.lib", cell],
+                      expect=["idd_ma"])
+    return (run.figures["idd_ma"] * 1e-3 - corner(spec, name).params["ibias"]) / 2
+
+
+@pytest.mark.parametrize("name", ["tt", "ff_hot"])
+def test_predicted_pair_current_is_the_op_of_the_block(spec, design, name, tmp_path):
+    # finding 1: the bias comes from the real branch, not from the width ratio
+    if not (ROOT / "build" / "ccc_lna" / "ccc_lna.spice").is_file():
+        raise FileNotFoundError("build/ccc_lna/ccc_lna.spice is missing: run `make ccc_lna` first")
+    predicted = design["bias"]["pair_current_ua"][name] * 1e-6
+    measured = pair_current_from_op(spec, name, tmp_path)
+    ratio = design["devices"]["input_pair"]["w"] * design["devices"]["input_pair"]["fingers"] / (
+        design["devices"]["reference"]["w"] * design["devices"]["reference"]["fingers"])
+    print(f"{name}: predicted {predicted * 1e6:.2f} uA, op {measured * 1e6:.2f} uA, "
+          f"width ratio alone {ratio * corner(spec, name).params['ibias'] * 1e6:.2f} uA")
+    assert predicted == pytest.approx(measured, rel=0.05)
+
+
+def test_design_keeps_every_margin_at_every_corner(spec, design):
+    # finding 4: every binding figure simulated on the schematic keeps the spec file's margin
+    goals = ccc_cg.targets(spec)
+    assert set(design["simulated"]) == {corner.name for corner in spec.corners}
+    for name, values in design["simulated"].items():
+        for figure in ccc_cg.FIGURES:
+            assert figure in values, f"{name}: no simulated {figure} in the design file"
+    found = ccc_cg.misses(design["simulated"], goals)
+    assert not found, "\n".join(f"{c} {f} = {v} (goal {g})" for c, f, v, g, _ in found)
+    assert design["converged"] and not design["misses"]
+
+
+def test_design_file_figures_are_those_of_its_devices(spec, design, tmp_path):
+    """The simulated figures in the design file are what its own devices give now, at tt."""
+    tt = corner(spec, "tt")
+    runner = ccc_cg.Runner(tmp_path, BENCHES, [ROOT / "models" / "inductor2.lib"])
+    benches = [bench for bench in ("op", "sp", "noise") if (BENCHES / f"{bench}.spice").is_file()]
+    assert benches == ["op", "sp", "noise"]
+    fresh = runner.simulate(design["devices"], spec, [tt], benches)["tt"]
+    for figure in ccc_cg.FIGURES:
+        assert fresh[figure] == pytest.approx(design["simulated"]["tt"][figure], abs=2e-3), figure
+
+
+def test_prediction_is_written_for_every_corner(spec, design):
+    for name in (corner.name for corner in spec.corners):
+        predicted = design["predicted"][name]
+        for figure in ("idd_ma", "s11_max_db", "av_min_db", "nf_max_db"):
+            assert math.isfinite(predicted[figure])
+
+
+# goals and misses
+
+def test_goals_are_the_limits_moved_in_by_the_margins(spec):
+    assert ccc_cg.targets(spec) == {
+        "idd_ma": ("max", pytest.approx(1.35)),
+        "s11_max_db": ("max", -13.0),
+        "av_min_db": ("min", 14.0),
+        "nf_max_db": ("max", 4.0),
+        "s12_max_db": ("max", -30.0),
+    }
+
+
+@pytest.mark.parametrize("figure, inside, outside", [
+    ("idd_ma", 1.3499, 1.3501),
+    ("s11_max_db", -13.001, -12.999),
+    ("av_min_db", 14.001, 13.999),
+    ("nf_max_db", 3.999, 4.001),
+    ("s12_max_db", -30.001, -29.999),
+])
+def test_a_figure_just_past_its_goal_is_a_miss(spec, figure, inside, outside):
+    goals = ccc_cg.targets(spec)
+    assert ccc_cg.misses({"tt": {figure: inside}}, goals) == []
+    found = ccc_cg.misses({"tt": {figure: outside}}, goals)
+    assert [(corner, name) for corner, name, _, _, _ in found] == [("tt", figure)]
+    assert found[0][4] == pytest.approx(0.0001 if figure == "idd_ma" else 0.001, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_score_adds_every_corner_in_either_order(spec, order):
+    values = {"tt": {"av_min_db": 13.5, "idd_ma": 1.40}, "ss_hot": {"av_min_db": 12.5, "idd_ma": 1.0}}
+    simulated = {name: values[name] for name in order}
+    found = ccc_cg.misses(simulated, ccc_cg.targets(spec))
+    assert sorted((corner, figure) for corner, figure, _, _, _ in found) == [
+        ("ss_hot", "av_min_db"), ("tt", "av_min_db"), ("tt", "idd_ma")]
+    assert ccc_cg.score(found) == pytest.approx(0.5 + 1.5 + 10 * 0.05)
+
+
+# the command and its inputs
+
+def test_size_refuses_a_spec_of_an_unknown_kit(tmp_path, capsys):
+    bad = tmp_path / "ccc_lna.toml"
+    bad.write_text(SPEC.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    out = tmp_path / "design.json"
+    assert cli.main(["size", str(bad), "--out", str(out), "--benches", str(BENCHES)]) == 2
+    assert "nokit" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_size_needs_the_benches(tmp_path, capsys):
+    out = tmp_path / "design.json"
+    assert cli.main(["size", str(SPEC), "--out", str(out), "--benches", str(tmp_path / "none")]) == 2
+    assert "no op, sp bench" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_reference_solve_fails_for_a_current_out_of_reach(spec, design, tmp_path):
+    runner = ccc_cg.Runner(tmp_path, BENCHES, [ROOT / "models" / "inductor2.lib"])
+    with pytest.raises(ValueError, match="no reference width"):
+        ccc_cg.solve_reference(runner, design["devices"], spec, corner(spec, "tt"), 20e-3)
+
+
+def test_reference_is_split_into_fingers_of_at_most_10_um():
+    assert ccc_cg.reference_size(3.6) == {"w": 3.6, "l": 0.13, "fingers": 1}
+    assert ccc_cg.reference_size(10.0) == {"w": 10.0, "l": 0.13, "fingers": 1}
+    assert ccc_cg.reference_size(10.01) == {"w": 5.0, "l": 0.13, "fingers": 2}
+    assert np.isclose(sum([ccc_cg.reference_size(23.4)["w"]] * ccc_cg.reference_size(23.4)["fingers"]), 23.4, atol=0.02)
