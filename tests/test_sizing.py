@@ -157,6 +157,7 @@ def test_design_keeps_every_margin_at_every_corner(spec, design):
     for name, values in design["simulated"].items():
         for figure in ccc_cg.FIGURES:
             assert figure in values, f"{name}: no simulated {figure} in the design file"
+        assert ("idd_mc_ma" in values) == (name in ccc_cg.MISMATCH_CORNERS)
     found = ccc_cg.misses(design["simulated"], goals)
     assert not found, "\n".join(f"{c} {f} = {v} (goal {g})" for c, f, v, g, _ in found)
     assert design["converged"] and not design["misses"]
@@ -189,6 +190,7 @@ def test_goals_are_the_limits_moved_in_by_the_margins(spec):
         "av_min_db": ("min", 14.0),
         "nf_max_db": ("max", 4.0),
         "s12_max_db": ("max", -30.0),
+        "idd_mc_ma": ("max", pytest.approx(1.5)),
     }
 
 
@@ -198,13 +200,14 @@ def test_goals_are_the_limits_moved_in_by_the_margins(spec):
     ("av_min_db", 14.001, 13.999),
     ("nf_max_db", 3.999, 4.001),
     ("s12_max_db", -30.001, -29.999),
+    ("idd_mc_ma", 1.4999, 1.5001),
 ])
 def test_a_figure_just_past_its_goal_is_a_miss(spec, figure, inside, outside):
     goals = ccc_cg.targets(spec)
     assert ccc_cg.misses({"tt": {figure: inside}}, goals) == []
     found = ccc_cg.misses({"tt": {figure: outside}}, goals)
     assert [(corner, name) for corner, name, _, _, _ in found] == [("tt", figure)]
-    assert found[0][4] == pytest.approx(0.0001 if figure == "idd_ma" else 0.001, rel=1e-6)
+    assert found[0][4] == pytest.approx(0.0001 if figure.startswith("idd") else 0.001, rel=1e-6)
 
 
 @pytest.mark.parametrize("order", [("tt", "ss_hot"), ("ss_hot", "tt")])

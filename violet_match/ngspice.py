@@ -29,12 +29,18 @@ class Corner:
     res: str = "typ"
     cap: str = "typ"
     params: dict = field(default_factory=dict)
+    sample: int = 0   # a mismatch sample from 1, or 0 for none
 
     def lines(self):
         lines = [f"* corner {self.name}: {self.process}, {self.vdd:g} V, {self.temp:g} C, res {self.res}, cap {self.cap}",
-                 *kit.model_lines(self.process, self.res, self.cap), f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
+                 *kit.model_lines(self.process, self.res, self.cap, mismatch=self.sample > 0),
+                 f".temp {self.temp:g}", f".param vdd={self.vdd:g}"]
         lines += [f".param {name}={value:g}" for name, value in sorted(self.params.items())]
         return lines
+
+    @property
+    def seed(self):
+        return self.sample if self.sample > 0 else SEED
 
 
 @dataclass(frozen=True)
@@ -85,7 +91,7 @@ def run(body, folder, corner=None, includes=(), title="violet-match run", expect
     lines = [f"* {title}"]
     if corner is not None:
         lines += corner.lines()
-    lines.append(f".option seed={SEED}")
+    lines.append(f".option seed={corner.seed if corner is not None else SEED}")
     lines += [f".include {Path(path).resolve()}" for path in includes]
     lines += [body, ".end"]
     (folder / ".spiceinit").write_text(spiceinit())

@@ -44,14 +44,14 @@ def osdi_models():
     return sorted((tech() / "ngspice" / "osdi").glob("*.osdi"))
 
 
-def model_lines(process, res="typ", cap="typ"):
-    """The .lib lines of one corner, with absolute paths."""
+def model_lines(process, res="typ", cap="typ", mismatch=False):
+    """The .lib lines of one corner, with absolute paths; the mismatch sections draw from .option seed."""
     lines = []
     for kind, section in (("mos", process), ("res", res), ("cap", cap)):
         library, sections = MODEL_LIBS[kind]
         if section not in sections:
             raise ValueError(f"unknown {kind} corner '{section}' (known: {', '.join(sections)})")
-        lines.append(f".lib {model_dir() / library} {sections[section]}")
+        lines.append(f".lib {model_dir() / library} {sections[section]}{'_mismatch' if mismatch else ''}")
     return lines
 
 

@@ -11,6 +11,12 @@ from violet_match.layout import wiring
 from violet_match.layout.wiring import label, stack, wire
 
 
+def centre(cell_box):
+    """Offset that centres a cell on x = 0, on the drawing grid even for an odd width."""
+    grid = kit.RULES["grid"]
+    return round(-(cell_box.left + cell_box.right) / 2 / grid) * grid
+
+
 def box(x1, y1, x2, y2):
     return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
@@ -195,7 +201,7 @@ def build(design):
     resistors = {}
     for side in (-1, 1):
         x = side * 28.0
-        trans = db.DTrans(2, False, x + (rb_box.left + rb_box.right) / 2, y_rb + rb_box.top)
+        trans = db.DTrans(2, False, x - centre(rb_box), y_rb + rb_box.top)
         resistors[side] = floor.place(r_b, trans)
     for side in (-1, 1):
         gate_net = "g1" if side < 0 else "g2"
@@ -216,7 +222,7 @@ def build(design):
     ref_box = reference.cell.dbbox()
     y_bias = nets["rb_top", -1].center().y
     y_ref = y_bias + 2.0
-    ref = floor.place(reference, db.DTrans(db.DVector(-(ref_box.left + ref_box.right) / 2, y_ref - ref_box.bottom)))
+    ref = floor.place(reference, db.DTrans(db.DVector(centre(ref_box), y_ref - ref_box.bottom)))
     gate = ref["g"].box
     floor.shape("Metal1", box(gate.left - 1.0, gate.bottom, gate.right, gate.bottom + 0.8))
     gate_pad = box(gate.left - 1.0, gate.bottom, gate.left - 0.1, gate.bottom + 0.8)
@@ -242,9 +248,9 @@ def build(design):
     # bias and supply capacitors above, bottom plates on the vss spine
     cb_box, cd_box = c_bias.cell.dbbox(), c_dec.cell.dbbox()
     y_cb = source_pad.top + 6.0
-    cbias = floor.place(c_bias, db.DTrans(db.DVector(-(cb_box.left + cb_box.right) / 2, y_cb - cb_box.bottom)))
+    cbias = floor.place(c_bias, db.DTrans(db.DVector(centre(cb_box), y_cb - cb_box.bottom)))
     y_cd = y_cb + cb_box.height() + 8.0
-    cdec = floor.place(c_dec, db.DTrans(db.DVector(-(cd_box.left + cd_box.right) / 2, y_cd - cd_box.bottom)))
+    cdec = floor.place(c_dec, db.DTrans(db.DVector(centre(cd_box), y_cd - cd_box.bottom)))
     floor.shape("Metal5", box(-spine, ring_bottom.bottom, spine, cdec["minus"].box.bottom + 1.0))
 
     # bias capacitor's top plate to the ibias bar, off the spine
@@ -263,7 +269,7 @@ def build(design):
     # drains up to the tank spirals on TopMetal2, with C_t between them
     ct_box = c_t.cell.dbbox()
     y_ct = y_out - 30.0
-    ct = floor.place(c_t, db.DTrans(db.DVector(-(ct_box.left + ct_box.right) / 2, y_ct)))
+    ct = floor.place(c_t, db.DTrans(db.DVector(centre(ct_box), y_ct)))
     for side in (-1, 1):
         net = "outp" if side < 0 else "outn"
         pad = nets[net]

@@ -421,6 +421,20 @@ class Runner:
         results = ngspice.run_all(self.jobs(devices, spec, corners, ("bias",)))
         return {corner.name: result.figures["pair_ua"] * 1e-6 for corner, result in zip(corners, results)}
 
+    def supply_under_mismatch(self, devices, spec, corners, samples):
+        """Largest supply current in mA of `samples` mismatch samples at each corner."""
+        from dataclasses import replace
+        from .. import ngspice
+        drawn = [replace(corner, sample=sample) for corner in corners for sample in range(1, samples + 1)]
+        jobs = self.jobs(devices, spec, drawn, ("op",))
+        for job, corner in zip(jobs, drawn):
+            job["folder"] = job["folder"].with_name(f"op_{corner.name}_sample_{corner.sample}")
+        results = ngspice.run_all(jobs)
+        worst = {}
+        for corner, result in zip(drawn, results):
+            worst[corner.name] = max(worst.get(corner.name, -math.inf), result.figures["idd_ma"])
+        return worst
+
     def simulate(self, devices, spec, corners, benches):
         from .. import ngspice
         from ..benches import sp_post
@@ -459,6 +473,11 @@ def solve_reference(runner, devices, spec, corner, current):
 MAX_ITERATIONS = 8
 FIGURES = ("idd_ma", "s11_max_db", "av_min_db", "nf_max_db", "s12_max_db")
 
+# The reference's mismatch moves the whole pair current, so the supply budget is also
+# kept in every one of these fixed-seed samples, as the idd_mc row of signoff samples it.
+MISMATCH_SAMPLES = 30
+MISMATCH_CORNERS = ("tt", "ff_hot")
+
 
 def targets(spec):
     """Each binding figure with its sense and the limit moved in by the spec file's margin."""
@@ -469,6 +488,7 @@ def targets(spec):
         "av_min_db": ("min", rows["gain"].min + margins["gain"]),
         "nf_max_db": ("max", rows["nf"].max - margins["nf"]),
         "s12_max_db": ("max", rows["s12"].max - margins["s12"]),
+        "idd_mc_ma": ("max", spec.idd_max * 1e3),
     }
 
 
@@ -551,7 +571,7 @@ def corrected(devices, current, simulated, spec, goals):
                 down = min(down, (1 / conductance) ** 1.25)
         elif figure == "nf_max_db":
             up = max(up, ((10 ** (value / 10) - 1) / (10 ** (goal / 10) - 1)) ** 1.25)
-        elif figure == "idd_ma":
+        elif figure in ("idd_ma", "idd_mc_ma"):
             down = min(down, (goal - spec.ibias * 1e3) / (value - spec.ibias * 1e3))
     scale = down if down < 1 else up
 
@@ -583,6 +603,9 @@ def size(spec, tables, runner, log=print):
     for iteration in range(1, MAX_ITERATIONS + 1):
         devices = with_reference(devices, solve_reference(runner, devices, spec, tt, current))
         simulated = runner.simulate(devices, spec, spec.corners, benches)
+        sampled = [corner for corner in spec.corners if corner.name in MISMATCH_CORNERS]
+        for name, value in runner.supply_under_mismatch(devices, spec, sampled, MISMATCH_SAMPLES).items():
+            simulated[name]["idd_mc_ma"] = value
         found = misses(simulated, goals)
         history.append((score(found), iteration, devices, simulated, found))
         log(f"iteration {iteration}: {len(found)} misses, score {score(found):.3f}, "
