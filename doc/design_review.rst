@@ -29,31 +29,39 @@ First review
        of margin. ss at -40 C with 9 uA joins the crossings.
      - op.idd_ma at all four CI corners: on the schematic in ``make figures``
        and tests/test_op_corners.py (ff_hot highest), after extraction in
-       signoff once pex passes (issue 4). The 5% pair-current test against the
-       bias branch at tt and ff_hot comes with issue 3, bias from the real
-       branch.
+       signoff once pex passes (issue 4). The sizing takes the pair current
+       from an .op of the whole block at every corner, and
+       tests/test_sizing.py holds the design file's pair current within 5% of
+       the op bench at tt and ff_hot. A reference that holds its drain at the
+       pair's V_DS is not built (issue 10).
    * - 2\. ngspice 45 reads ``temp=`` on a resistor as an offset from TNOM, so
        the 50 ohm source is at 317 K at every corner and NF is 0.15 to 0.26 dB
        off at the limit.
      - high
-     - The source resistors and the mixer load are ``noisy=0``, and the post
-       script adds the source noise at 290 K analytically.
-     - Noise bench not built. The lone-resistor test and the resistive pad
-       check come with order of work step 4.
+     - The source resistors and the mixer load are ``noisy=0``, and the
+       control script of xschem/tb_noise.sch adds the source noise at 290 K
+       analytically.
+     - tests/test_noise_bench.py: a lone 50 ohm resistor written as the bench
+       writes it reads 290 K at all four corners (and ``temp=16.85`` reads
+       317 K, asserted so the trap stays visible), and a matched 6.02 dB pad
+       reads F = 1 + 3 T / 290 within 0.05 dB at 27 C and 85 C.
    * - 3\. The sizing's noise factor assumes device and source at one
        temperature. At ss_hot a predicted 4.0 dB is really 4.57 dB.
      - medium
      - Every device and loss noise term is scaled by T/290 in the sizing and
        in the prediction.
-     - One common-gate stage against .noise at ss_hot within 0.3 dB, issue 3,
-       ccc_lna equations.
+     - tests/test_sizing.py: the T/290 scaling by hand, and one common-gate
+       stage with ideal passives against .noise at ss_hot within 0.3 dB, with
+       a noiseless and a noisy load.
    * - 4\. The NF and gain margins equal the prediction misses we accept, so a
        design predicted at 4.0 dB can land at 5.0 dB at ss_hot before routing.
      - medium
      - The design is simulated at every CI corner with the spiral model and a
        routing estimate, and corrected for at most eight iterations.
-     - Margin test on designs/ccc_lna.json, issue 3, correction loop. Spec rows
-       after extraction, issue 4.
+     - tests/test_sizing.py reads designs/ccc_lna.json and holds every binding
+       figure inside its margin at every corner, and re-simulates tt to show
+       the figures belong to the devices in the file. No routing estimate is
+       in the loop yet (issue 10). Spec rows after extraction, issue 4.
    * - 5\. A fixed 11 mohm/sq with no temperature coefficient leaves the spiral's
        R 22% low at 85 C and the gain 0.8 dB high. Schematic and extraction
        share the model, so signoff cannot see it.
@@ -141,3 +149,38 @@ figures each case gives.
        outn with only the mixer load on the outputs.
      - tests/test_benches.py checks both figures against a known capacitance
        difference between the outputs.
+
+Sizing
+------
+
+Writing the sizing equations and comparing them with the testbenches showed two cases in
+the thesis's equations, so we rated them ourselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1\. Eq. 2.38 writes the tank loss as a voltage in series with the load
+       and counts the current it drives, so the load's noise vanishes as r_ds
+       grows. A tank's loss is a noise current at the drain, 4 G_loss R_s for a
+       matched stage. Without it the predicted NF of the design sized in
+       commit 2cf60b7 was 0.4 to 1.3 dB below the noise bench.
+     - medium
+     - ``load_noise`` in violet_match/topologies/ccc_cg.py replaces the load
+       term. Predicted and simulated NF now agree within 0.13 dB at every
+       corner (doc/sizing.rst).
+     - tests/test_sizing.py: 4 G_loss R_s by hand, and the common-gate stage
+       with a noisy load against .noise at ss_hot within 0.3 dB.
+   * - 2\. Eq. 5.10's A = C_c / (C_c + C_gs) neglects C_gd, whose drain side
+       swings about seven times the source. For the sized design it gives
+       A = 0.979 where the gate node gives 0.845.
+     - low
+     - The sizing solves the gate node with C_gs and C_gd, and G_m,eff adds
+       g_mb because the bulk stays at vss.
+     - tests/test_sizing.py checks ``boost`` against the gate node's
+       equation. The predicted gain is within 0.15 dB of the sp bench at
+       every corner (doc/sizing.rst).

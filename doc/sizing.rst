@@ -70,8 +70,8 @@ Three departures from the thesis need a word.
   it drives through the stage, so its term vanishes as r_ds grows. A tank's loss is a noise
   current at the drain, which reaches the output through the drain impedance whatever r_ds
   is. We take that instead (``load_noise``), which is 4 G_loss R_s for a matched stage with
-  unbounded r_ds. Without it the prediction was 0.8 to 1.3 dB below the noise bench at every
-  corner, and with it the two agree within 0.13 dB.
+  unbounded r_ds. Without it the prediction for the design sized in commit 2cf60b7 was 0.4 to
+  1.3 dB below the noise bench, and with it the two agree within 0.13 dB.
 
 ``tests/test_sizing.py`` holds these against hand calculations, and one common-gate stage
 with ideal passives against a .noise run at ss_hot, with a noiseless and with a noisy load

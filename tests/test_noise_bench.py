@@ -187,7 +187,7 @@ def garbled_figure(body):
 DAMAGES = {
     "dead output": (None, "outputs_at_vss.spice", "no signal from vdrive reaches"),
     "no 2.44 GHz point": (no_centre_point, "t_pad_6db.spice", "argument out of range for divide"),
-    "missing vector": (unknown_source, "t_pad_6db.spice", "ngspice exited with 1"),
+    "missing vector": (unknown_source, "t_pad_6db.spice", "doAnalyses: not found"),
     "unparsed figure": (garbled_figure, "t_pad_6db.spice", "no nf_max_db in the output"),
 }
 

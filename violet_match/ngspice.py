@@ -103,11 +103,11 @@ def run(body, folder, corner=None, includes=(), title="violet-match run", expect
     except OSError as error:
         raise NgspiceError(f"{folder}: cannot start ngspice: {error.strerror}") from None
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise NgspiceError(f"{folder}: ngspice exited with {done.returncode}, see run.log")
     bad = [line for line in (done.stdout + done.stderr).splitlines() if FAILURE.search(line)]
     if bad:
         raise NgspiceError(f"{folder}: {bad[0].strip()}")
+    if done.returncode != 0:
+        raise NgspiceError(f"{folder}: ngspice exited with {done.returncode}, see run.log")
     values = figures(done.stdout)
     missing = [name for name in expect if name not in values]
     if missing:

@@ -5,14 +5,15 @@ gm/ID tables at tt. The design is then simulated at every corner of the specific
 corrected until the simulated figures keep the spec file's margins, at most eight times.
 """
 
-import cmath
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from scipy.optimize import brentq
 
-from .. import passives
+from .. import ngspice, passives
+from ..benches import sp_post
 from ..kits import ihp_sg13g2 as kit
+from ..schematic import spice
 from ..layout.primitives import mim_capacitance, mim_size_for
 from ..spec import display
 
@@ -137,14 +138,19 @@ class Device:
 GAMMA_VDS_MAX = 1.3
 
 
-def operating_point(table, width, current, vds, vsb=0.0, length=LENGTH):
+def operating_point(table, width, current, vds, length=LENGTH):
     """A pair device of `width` um carrying `current` A, from the tables."""
+    return device_at(table, width, table.vgs_for("id_w", current / (width * UM), length, vds), vds, length)
+
+
+def device_at(table, width, vgs, vds, length=LENGTH):
+    """A pair device of `width` um at `vgs`, its source at vss."""
     w = width * UM
-    vgs = table.vgs_for("id_w", current / w, length, vds, vsb)
 
     def value(name):
-        return table.lookup(name, length, vgs, vds, vsb)
+        return table.lookup(name, length, vgs, vds, 0.0)
 
+    current = value("id_w") * w
     return Device(current, vgs, value("gm_id") * current, value("gmb_id") * current, value("gds_id") * current,
                   value("cgs_w") * w, value("cgd_w") * w, value("cdb_w") * w, value("csb_w") * w,
                   table.lookup("gamma", length, vgs, min(vds, GAMMA_VDS_MAX), 0.0))
@@ -250,18 +256,6 @@ def predict(devices, device, spec, corner):
 
 # first design from the equations at tt
 
-def device_at(table, width, vgs, vds, length=LENGTH):
-    w = width * UM
-
-    def value(name):
-        return table.lookup(name, length, vgs, vds, 0.0)
-
-    current = value("id_w") * w
-    return Device(current, vgs, value("gm_id") * current, value("gmb_id") * current, value("gds_id") * current,
-                  value("cgs_w") * w, value("cgd_w") * w, value("cdb_w") * w, value("csb_w") * w,
-                  table.lookup("gamma", length, vgs, min(vds, GAMMA_VDS_MAX), 0.0))
-
-
 def coupling_for(device, gain, a=BOOST_TARGET):
     """C_c that gives the boost `a` at a drain gain, from boost() solved for C_c."""
     return (device.cgs * (1 + a) + device.cgd * (gain + a)) / (1 - a)
@@ -322,7 +316,7 @@ def first_design(table, spec, corner, limits):
                 continue
             device = device_at(table, width, vgs, corner.vdd)
             c_c, c_t, point = tuned(device, spec, corner, geometry, frequency)
-            if c_t * CAP_SCALE["wcs"] < mim_capacitance(C_T_MIN_SIDE, C_T_MIN_SIDE) or c_c > mim_capacitance(C_C_MAX_SIDE, C_C_MAX_SIDE):
+            if c_t < mim_capacitance(C_T_MIN_SIDE, C_T_MIN_SIDE) or c_c > mim_capacitance(C_C_MAX_SIDE, C_C_MAX_SIDE):
                 continue
             candidates.append(Candidate(width, vgs, geometry, c_c, c_t, device, point))
     if not candidates:
@@ -359,11 +353,6 @@ def devices_of(candidate, table, spec, corner):
 
 # simulations of a design
 
-def netlist(devices, spec):
-    from ..schematic import spice
-    return spice({"block": spec.block, "ports": list(PORTS), "devices": devices})
-
-
 PORTS = ("inp", "inn", "outp", "outn", "ibias", "vdd", "vss")
 PAIR_CURRENT = "@n.xdut.xm1.nsg13_lv_nmos[ids]"
 
@@ -377,6 +366,10 @@ let idd_ma = -1000 * i(vsupply)
 print pair_ua
 print idd_ma
 .endc"""
+
+
+def netlist(devices, spec):
+    return spice({"block": spec.block, "ports": list(PORTS), "devices": devices})
 
 
 def reference_size(width):
@@ -406,7 +399,6 @@ class Runner:
         return path
 
     def jobs(self, devices, spec, corners, benches):
-        from .. import ngspice
         cell = self.cell(devices, spec)
         jobs = []
         for corner in corners:
@@ -417,14 +409,11 @@ class Runner:
         return jobs
 
     def bias(self, devices, spec, corners):
-        from .. import ngspice
         results = ngspice.run_all(self.jobs(devices, spec, corners, ("bias",)))
         return {corner.name: result.figures["pair_ua"] * 1e-6 for corner, result in zip(corners, results)}
 
     def supply_under_mismatch(self, devices, spec, corners, samples):
         """Largest supply current in mA of `samples` mismatch samples at each corner."""
-        from dataclasses import replace
-        from .. import ngspice
         drawn = [replace(corner, sample=sample) for corner in corners for sample in range(1, samples + 1)]
         jobs = self.jobs(devices, spec, drawn, ("op",))
         for job, corner in zip(jobs, drawn):
@@ -436,8 +425,6 @@ class Runner:
         return worst
 
     def simulate(self, devices, spec, corners, benches):
-        from .. import ngspice
-        from ..benches import sp_post
         jobs = self.jobs(devices, spec, corners, benches)
         results = ngspice.run_all(jobs)
         figures = {corner.name: {} for corner in corners}
@@ -511,13 +498,11 @@ def score(found):
 
 
 def centre_index(network, spec):
-    from ..benches import sp_post
     return sp_post.point_index(network.f, spec.centre, "sizing")
 
 
 def side_admittance(input_two_port, spec):
     """Admittance of one input at the centre, from Sdd11 with the mixer load alone."""
-    from ..benches import sp_post
     sdd = sp_post.differential(input_two_port)
     s = sdd.s[centre_index(sdd, spec), 0, 0]
     z_dd = 2 * sp_post.Z0 * (1 + s) / (1 - s)
@@ -526,7 +511,6 @@ def side_admittance(input_two_port, spec):
 
 def output_susceptance(single_ended, spec):
     """Differential output susceptance at the centre, with the inputs terminated."""
-    from ..benches import sp_post
     sdd = sp_post.differential(single_ended)
     s = sdd.s[centre_index(sdd, spec), 1, 1]
     z_dd = 2 * sp_post.Z0 * (1 + s) / (1 - s)

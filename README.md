@@ -2,16 +2,16 @@
 
 violet-match sizes, draws and verifies 2.4 GHz low-power LNAs on IHP SG13G2 for radio chips that reuse them from one tape-out to the next. The first block, `ccc_lna`, is a differential common-gate LNA with capacitive cross-coupling: each input drives the source of its own input transistor and, through C_c, the gate of the other one, so the effective transconductance is (1 + A) g_m with A = C_c / (C_c + C_gs). The match to 50 ohm per side then needs about half the current of a plain common-gate stage. The block is built from sg13_lv_nmos, cap_cmim, rppd and the kit's inductor2 spirals at 1.2 V.
 
-From a design file (`designs/ccc_lna.json`) the tool writes the xschem schematic and symbol, netlists them and the testbenches with xschem, and draws the layout with klayout.db. `signoff` then judges the block.
+The tool sizes the block from its spec file (`specs/ccc_lna.toml`): it builds gm/ID tables of sg13_lv_nmos from ngspice, solves the thesis equations for a first design, takes the bias from an .op of the whole block, and then simulates the design at every corner and corrects it until the simulated figures keep the spec file's margins (doc/sizing.rst). The result is the design file `designs/ccc_lna.json`, from which the tool writes the xschem schematic and symbol, netlists them and the testbenches with xschem, and draws the layout with klayout.db. `signoff` then judges the block.
 
 ## Commands
 
 | Command | Does |
 |---|---|
-| `make ccc_lna` | the main job: creates the virtual environment on first use and builds every view of the block into `build/ccc_lna/` (schematic, netlist, benches, layout) |
-| `make test` | the tests: pytest, the guard-ring check on every layout, the schematic figures (`make figures`), then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
+| `make size ccc_lna` | the main job: creates the virtual environment on first use, sizes every block from its spec file into `designs/`, and builds every view of the block into `build/ccc_lna/` (schematic, netlist, benches, layout) |
+| `make test` | the tests: pytest, the guard-ring check on every layout, the sizing again into `build/size/` for signoff's rebuilt check, the schematic figures (`make figures`), then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
 
-Both set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing.
+`make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing. The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables` and `check-spec`.
 
 ## Tools
 
@@ -21,24 +21,25 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 
 | Path | Holds |
 |---|---|
-| `designs/` | design files, one per block |
-| `violet_match/` | the package: kit module, spiral model in Python, schematic writer, layout generators, bench post scripts |
+| `specs/` | spec files, one per block: design conditions, margins and the locked limits file they name |
+| `designs/` | design files written by `violet-match size`, one per block |
+| `violet_match/` | the package: spec reader, ngspice runner, gm/ID tables, sizing of each topology, kit module, spiral model in Python, schematic writer, layout generators, bench post scripts |
 | `models/inductor2.lib` | our lumped model of the kit's inductor2 spiral, which the kit does not model |
 | `xschem/` | testbenches, the spiral symbol, and the generated schematic and symbol of each block |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the spiral model and the design review |
+| `doc/` | the sizing, the spiral model and the design review |
 | `rules/` | our own layout checks beside the kit's deck (the input pair's guard ring) |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Status
 
-The first cut of `ccc_lna` is sized by hand. It passes drc, lvs and the rebuilt views in `signoff run`. The spec rows stay open because they are judged on the extracted netlist, and our own extraction is not written yet. Until then `make figures` prints the schematic figures. The table below comes from `make figures` (`signoff sim ... --schematic`, 30 mismatch samples) on `designs/ccc_lna.json` as last changed in commit 54db706.
+`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows stay open because they are judged on the extracted netlist, and our own extraction is not written yet. Until then `make figures` prints the schematic figures. The table below is the `simulated` part of the design file, from `make size` on the commit that added doc/sizing.rst, with the equations' predictions in parentheses.
 
-| Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | S12 max (dB) | K min |
-|---|---|---|---|---|---|
-| tt | 0.985 | -15.24 | 15.78 | -29.91 | 1.656 |
-| ss_hot | 0.809 | -13.67 | 14.02 | -29.88 | 1.676 |
-| ff_cold | 1.133 | -16.79 | 16.56 | -30.05 | 1.658 |
-| ff_hot | 1.221 | -17.00 | 15.42 | -30.01 | 1.692 |
+| Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | NF max (dB) | S12 max (dB) | K min |
+|---|---|---|---|---|---|---|
+| tt | 0.945 | -15.68 (-16.07) | 16.59 (16.62) | 2.76 (2.75) | -30.12 | 1.577 |
+| ss_hot | 0.776 | -14.26 (-13.94) | 14.25 (14.12) | 3.80 (3.70) | -30.01 | 1.602 |
+| ff_cold | 1.090 | -16.85 (-17.93) | 17.86 (17.88) | 1.95 (2.00) | -30.33 | 1.571 |
+| ff_hot | 1.175 | -16.93 (-18.57) | 16.50 (16.53) | 2.96 (2.95) | -30.30 | 1.607 |
 
-Under mismatch the worst samples are 1.484 mA at ff_hot (limit 1.5 mA), S11 of -11.59 dB and a gain of 12.89 dB at ss_hot (limits -10 dB and 12 dB), and a balance of 0.118 dB and 1.23 degrees at tt, the balance rows' corner (the samples at ss_hot and ff_hot reach 0.150 dB and 1.66 degrees against limits of 0.5 dB and 3 degrees). These margins are thin, and the sizing tool will size the bias mirror for them. The layout is 817.0 um by 814.1 um (665,128 um2), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
+In 30 mismatch samples the sizing finds at most 1.181 mA at tt and 1.427 mA at ff_hot (limit 1.5 mA). `make figures` (`signoff sim ... --schematic`, 30 samples) on the same design gave a worst S11 of -12.02 dB and gain of 13.09 dB at ss_hot (limits -10 dB and 12 dB), NF of 4.15 dB at ss_hot (limit 5 dB), and a balance of 0.089 dB and 1.54 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 734.4 um by 733.4 um (538,600 um2), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
