@@ -167,9 +167,7 @@ def test_design_file_figures_are_those_of_its_devices(spec, design, tmp_path):
     """The simulated figures in the design file are what its own devices give now, at tt."""
     tt = corner(spec, "tt")
     runner = ccc_cg.Runner(tmp_path, BENCHES, [ROOT / "models" / "inductor2.lib"])
-    benches = [bench for bench in ("op", "sp", "noise") if (BENCHES / f"{bench}.spice").is_file()]
-    assert benches == ["op", "sp", "noise"]
-    fresh = runner.simulate(design["devices"], spec, [tt], benches)["tt"]
+    fresh = runner.simulate(design["devices"], spec, [tt], ccc_cg.BENCHES)["tt"]
     for figure in ccc_cg.FIGURES:
         assert fresh[figure] == pytest.approx(design["simulated"]["tt"][figure], abs=2e-3), figure
 
@@ -234,7 +232,16 @@ def test_size_refuses_a_spec_of_an_unknown_kit(tmp_path, capsys):
 def test_size_needs_the_benches(tmp_path, capsys):
     out = tmp_path / "design.json"
     assert cli.main(["size", str(SPEC), "--out", str(out), "--benches", str(tmp_path / "none")]) == 2
-    assert "no op, sp bench" in capsys.readouterr().err
+    assert "no op, sp, noise bench" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_size_refuses_a_topology_it_cannot_size_yet(tmp_path, capsys):
+    # cascode_cg has a spec file but no sizing module yet
+    out = tmp_path / "design.json"
+    assert cli.main(["size", str(ROOT / "specs" / "cascode_lna.toml"), "--out", str(out),
+                     "--benches", str(BENCHES)]) == 2
+    assert "unknown topology 'cascode_cg'" in capsys.readouterr().err
     assert not out.exists()
 
 

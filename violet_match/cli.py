@@ -26,15 +26,19 @@ def size(argv):
         print(f"size: {error}", file=sys.stderr)
         return 2
     benches = Path(args.benches or f"build/{spec.block}/benches")
-    missing = [bench for bench in ("op", "sp") if not (benches / f"{bench}.spice").is_file()]
+    missing = [bench for bench in ("op", "sp", "noise") if not (benches / f"{bench}.spice").is_file()]
     if missing:
         print(f"size: no {', '.join(missing)} bench in {benches}; run make {spec.block} first", file=sys.stderr)
         return 2
 
-    module = topology(spec.topology)
-    tables = {corner.name: gmid.table(corner, args.tables) for corner in spec.corners}
+    try:
+        module = topology(spec.topology)
+    except ValueError as error:
+        print(f"size: {error}", file=sys.stderr)
+        return 2
     runner = module.Runner(Path(args.runs or f"build/{spec.block}/size"), benches, [ROOT / "models" / "inductor2.lib"])
     try:
+        tables = {corner.name: gmid.table(corner, args.tables) for corner in spec.corners}
         design = module.size(spec, tables, runner)
     except (ValueError, ngspice.NgspiceError, gmid.TableError) as error:
         print(f"size: {error}", file=sys.stderr)

@@ -458,6 +458,7 @@ def solve_reference(runner, devices, spec, corner, current):
 # correction loop
 
 MAX_ITERATIONS = 8
+BENCHES = ("op", "sp", "noise")
 FIGURES = ("idd_ma", "s11_max_db", "av_min_db", "nf_max_db", "s12_max_db")
 
 # The reference's mismatch moves the whole pair current, so the supply budget is also
@@ -581,7 +582,7 @@ def size(spec, tables, runner, log=print):
     limits = {"gain": spec.rows["gain"].min, "nf": spec.rows["nf"].max}
     candidate = first_design(tables[tt.name], spec, tt, limits)
     devices, current = devices_of(candidate, tables[tt.name], spec, tt)
-    benches = [bench for bench in ("op", "sp", "noise") if (runner.benches / f"{bench}.spice").is_file()]
+    benches = BENCHES
 
     history = []
     for iteration in range(1, MAX_ITERATIONS + 1):
