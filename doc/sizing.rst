@@ -9,8 +9,8 @@ sizing has three steps: equations on our gm/ID tables give a first design at tt,
 is taken from an .op of the whole block, and the design is then simulated at every corner
 and corrected until the simulated figures keep the spec file's margins.
 
-Run ``make size`` (or ``make size ccc_lna`` to also build the views). It takes about 40 s on
-8 cores, most of it in the correction loop.
+Run ``make size`` (or ``make size ccc_lna`` to also build the views). ``make size`` at commit
+7630388 took 37 s on 8 cores, most of it in the correction loop.
 
 gm/ID tables
 ------------
@@ -141,8 +141,9 @@ which issue 10 adds to the extraction and to the sizing.
 Result
 ------
 
-The table comes from ``make size`` on the commit that added this page, and is the
-``simulated`` and ``predicted`` part of ``designs/ccc_lna.json``. The loop converged in its
+The table comes from ``make size`` at commit 7630388, and is the ``simulated`` and
+``predicted`` part of ``designs/ccc_lna.json``, which ``make size`` wrote unchanged again
+at 9d12db8. The loop converged in its
 eighth and last iteration, at 20 fingers of 5 um, C_c 42.83 um square, C_t 10.835 um square,
 L_s 5 turns (w 8 um, d 128.25 um), L_d 5 turns (w 8 um, d 124.32 um) and a 4.15 um reference.
 Predicted values are in parentheses.

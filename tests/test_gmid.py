@@ -9,7 +9,6 @@ import pytest
 from violet_match import gmid, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "gmid"
 TT = ngspice.Corner("tt", "tt", 1.2, 27)
 LENGTHS = (0.13, 0.5)
 WIDTH = 20e-6
@@ -300,15 +299,12 @@ def test_table_rebuilds_for_another_temperature(built, tmp_path):
 # command
 
 @pytest.mark.parametrize("case, arguments, match", [
-    ("missing.limits.toml", [], "No such file"),
-    ("garbled.limits.toml", [], "not TOML"),
-    ("no_corner.limits.toml", [], r"no \[\[corner\]\] entries"),
-    ("no_temp.limits.toml", [], "corner tt: no temp"),
-    ("bad_process.limits.toml", [], "unknown mos corner 'xx'"),
-    (ROOT / "signoff" / "ccc_lna.limits.toml", ["--corners", "tt,hot"], "no corner .hot. \\(known: tt, ss_hot"),
+    (ROOT / "specs" / "missing.toml", [], "missing.toml"),
+    (ROOT / "tests" / "cases" / "spec" / "garbled_spec.toml", [], "garbled_spec.toml"),
+    (ROOT / "specs" / "ccc_lna.toml", ["--corners", "tt,hot"], "no corner .hot. \\(known: tt, ss_hot"),
 ])
 def test_command_errors(tmp_path, capsys, case, arguments, match):
-    status = gmid.main(["--limits", str(CASES / case), "--out", str(tmp_path), *arguments])
+    status = gmid.main([str(case), "--out", str(tmp_path), *arguments])
     error = capsys.readouterr().err
     assert status == 1
     assert len(error.strip().splitlines()) == 1

@@ -129,8 +129,7 @@ def test_common_gate_stage_noise_at_ss_hot(spec, load_noisy, tmp_path):
 
 def pair_current_from_op(spec, name, tmp_path):
     body = ngspice.bench_body((BENCHES / "op.spice").read_text())
-    cell = tmp_path / "cell.spice"
-    cell.write_text((ROOT / "build" / "ccc_lna" / "ccc_lna.spice").read_text())
+    cell = ROOT / "build" / "ccc_lna" / "ccc_lna.spice"
     run = ngspice.run(body, tmp_path / name, corner(spec, name), includes=[ROOT / "models" / "inductor2.lib", cell],
                       expect=["idd_ma"])
     return (run.figures["idd_ma"] * 1e-3 - corner(spec, name).params["ibias"]) / 2

@@ -5,7 +5,6 @@ import math
 import os
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,6 +13,7 @@ from scipy.interpolate import NdBSpline, RegularGridInterpolator, make_interp_sp
 from scipy.optimize import brentq
 
 from . import ngspice
+from . import spec as spec_reader
 from .kits import ihp_sg13g2 as kit
 
 # grid, lengths in um and voltages in V
@@ -373,40 +373,6 @@ def table(corner, folder, lengths=LENGTHS):
     return _CACHE[key]
 
 
-def read_corners(path):
-    path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{path}: not TOML ({error})") from None
-    entries = limits.get("corner")
-    if not isinstance(entries, list) or not entries:
-        raise TableError(f"{path}: no [[corner]] entries")
-
-    corners = []
-    for number, entry in enumerate(entries, 1):
-        where = f"{path}: corner {entry.get('name', number)}"
-        for key, kind in (("name", str), ("process", str), ("vdd", (int, float)), ("temp", (int, float))):
-            if key not in entry:
-                raise TableError(f"{where}: no {key}")
-            if not isinstance(entry[key], kind) or isinstance(entry[key], bool):
-                raise TableError(f"{where}: {key} = {entry[key]!r} has the wrong type")
-        params = entry.get("params", {})
-        if not isinstance(params, dict):
-            raise TableError(f"{where}: params must be a table")
-        corner = ngspice.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                                entry.get("res", "typ"), entry.get("cap", "typ"), dict(params))
-        try:
-            kit.model_lines(corner.process, corner.res, corner.cap)
-        except (ValueError, FileNotFoundError) as error:
-            raise TableError(f"{where}: {error}") from None
-        corners.append(corner)
-    return corners
-
-
 def spread(path):
     """Largest relative gap of gamma between the two noise frequencies where gm/ID is 20 or less."""
     stored = Table.load(path)
@@ -423,19 +389,19 @@ def spread(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="violet-match tables", description=f"Build gm/ID tables of {kit.NMOS}.")
-    parser.add_argument("--limits", required=True, help="limits file with the [[corner]] entries")
+    parser.add_argument("spec", help="spec file, whose limits file gives the corners")
     parser.add_argument("--corners", help="comma-separated corner names (default: every corner of the limits file)")
     parser.add_argument("--out", default="build/gmid", help="folder of the tables and their runs")
     args = parser.parse_args(argv)
 
     try:
-        corners = read_corners(args.limits)
+        corners = list(spec_reader.load(args.spec).corners)
         if args.corners:
             known = {corner.name: corner for corner in corners}
             names = [name.strip() for name in args.corners.split(",") if name.strip()]
             unknown = [name for name in names if name not in known]
             if unknown or not names:
-                raise TableError(f"{args.limits}: no corner {', '.join(unknown) or args.corners!r} "
+                raise TableError(f"{args.spec}: no corner {', '.join(unknown) or args.corners!r} "
                                  f"(known: {', '.join(known)})")
             corners = [known[name] for name in names]
 
@@ -449,7 +415,7 @@ def main(argv=None):
         for corner, (path, seconds) in zip(corners, results):
             print(f"{corner.name}: {path} in {seconds:.1f} s, gamma {NOISE_FREQUENCY / 1e9:g} GHz against "
                   f"{CHECK_FREQUENCY / 1e9:g} GHz within {100 * spread(path):.1f}% where gm/ID <= 20")
-    except (TableError, ngspice.NgspiceError) as error:
+    except (TableError, ngspice.NgspiceError, spec_reader.SpecError) as error:
         print(f"violet-match tables: {error}", file=sys.stderr)
         return 1
     return 0

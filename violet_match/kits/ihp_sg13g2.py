@@ -156,6 +156,8 @@ SPIRAL_MIN_D = 15.48
 # cap_cmim per um2 and per um of edge (cornerCAP.lib cap_typ, capacitors_mod.lib cmim_core)
 CMIM_AREA_CAP = 1.5e-15
 CMIM_EDGE_CAP = 40e-18
+# cap_cmim at the cap corners (cornerCAP.lib cap_carea and cap_cpara)
+CMIM_CORNER_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 # Vmim spacing of the kit's cmim PCell; the deck does not check it
 CMIM_VIA_SPACE = 0.84
 

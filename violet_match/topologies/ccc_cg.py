@@ -10,7 +10,7 @@ from dataclasses import dataclass, replace
 
 from scipy.optimize import brentq
 
-from .. import ngspice, passives
+from .. import gmid, ngspice, passives
 from ..benches import sp_post
 from ..kits import ihp_sg13g2 as kit
 from ..schematic import spice
@@ -22,9 +22,9 @@ T0 = 290.0
 KELVIN = 273.15
 UM = 1e-6
 
-# input pair, drawn as the tables are
-LENGTH = 0.13
-FINGER_WIDTH = 5.0
+# input pair, drawn as the tables are, at their shortest length
+LENGTH = gmid.LENGTHS[0]
+FINGER_WIDTH = gmid.FINGER_WIDTH
 MIN_FINGERS = 4
 MAX_FINGERS = 60
 
@@ -52,7 +52,6 @@ FIXED = {
     "r_b": {"w": 0.5, "l": 38.0},
 }
 
-CAP_SCALE = {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}
 
 
 # equations
@@ -135,7 +134,7 @@ class Device:
 
 
 # the noise sub-grid of the tables stops at 1.3 V, and gamma changes little above it
-GAMMA_VDS_MAX = 1.3
+GAMMA_VDS_MAX = float(gmid.NOISE_VDS[-1])
 
 
 def operating_point(table, width, current, vds, length=LENGTH):
@@ -168,7 +167,7 @@ def spiral_size(geometry):
 
 
 def mim(size, cap="typ"):
-    return mim_capacitance(size["w"], size["l"]) * CAP_SCALE[cap]
+    return mim_capacitance(size["w"], size["l"]) * kit.CMIM_CORNER_SCALE[cap]
 
 
 def square(capacitance):

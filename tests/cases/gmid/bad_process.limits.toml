@@ -1,5 +1,0 @@
-[[corner]]
-name = "xx"
-process = "xx"
-vdd = 1.2
-temp = 27

@@ -1,4 +1,0 @@
-# a corner table cut off in the middle
-[[corner]]
-name = "tt
-process = "tt"

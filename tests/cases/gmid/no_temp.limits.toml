@@ -1,4 +1,0 @@
-[[corner]]
-name = "tt"
-process = "tt"
-vdd = 1.2

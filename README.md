@@ -33,7 +33,7 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 
 ## Status
 
-`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows stay open because they are judged on the extracted netlist, and our own extraction is not written yet. Until then `make figures` prints the schematic figures. The table below is the `simulated` part of the design file, from `make size` on the commit that added doc/sizing.rst, with the equations' predictions in parentheses.
+`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows stay open because they are judged on the extracted netlist, and our own extraction is not written yet. Until then `make figures` prints the schematic figures. The table below is the `simulated` part of the design file, from `make size` at commit 7630388, with the equations' predictions in parentheses.
 
 | Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | NF max (dB) | S12 max (dB) | K min |
 |---|---|---|---|---|---|---|
@@ -42,4 +42,4 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 | ff_cold | 1.090 | -16.85 (-17.93) | 17.86 (17.88) | 1.95 (2.00) | -30.33 | 1.571 |
 | ff_hot | 1.175 | -16.93 (-18.57) | 16.50 (16.53) | 2.96 (2.95) | -30.30 | 1.607 |
 
-In 30 mismatch samples the sizing finds at most 1.181 mA at tt and 1.427 mA at ff_hot (limit 1.5 mA). `make figures` (`signoff sim ... --schematic`, 30 samples) on the same design gave a worst S11 of -12.02 dB and gain of 13.09 dB at ss_hot (limits -10 dB and 12 dB), NF of 4.15 dB at ss_hot (limit 5 dB), and a balance of 0.089 dB and 1.54 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 734.4 um by 733.4 um (538,642 um2 in signoff), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
+In 30 mismatch samples the sizing finds at most 1.181 mA at tt and 1.427 mA at ff_hot (limit 1.5 mA). `signoff sim signoff/ccc_lna.toml BENCH --schematic` (op, sp and noise, 30 samples) on the same design at 7630388 gave a worst S11 of -12.02 dB and gain of 13.09 dB at ss_hot (limits -10 dB and 12 dB), NF of 4.15 dB at ss_hot (limit 5 dB), and a balance of 0.089 dB and 1.54 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 734.4 um by 733.4 um (538,642 um2 in the signoff run of `.ci/run` at 9d12db8), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
