@@ -40,6 +40,7 @@ $(BLOCKS): %: setup benches
 	$(XSCHEM) --tcl '$(XSCHEM_TCL) 1' -o build/$@ -N $@.spice build/$@/xschem/$@.sch
 	! grep -l 'IS MISSING' build/$@/$@.spice
 	$(KLAYOUT) -rd design=designs/$@.json -rd out=build/$@/$@.gds -r violet_match/layout/$@.py
+	$(PY) -m violet_match.extract build/$@/$@.gds build/$@/$@.spice build/$@/$@.extracted.spice
 
 # design files from the spec files; `sized` writes them into build/ for signoff's [[rebuilt]]
 size: benches

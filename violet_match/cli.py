@@ -5,7 +5,7 @@ import json
 import sys
 from pathlib import Path
 
-from . import gmid, ngspice, spec as spec_reader
+from . import extract, gmid, ngspice, spec as spec_reader
 from .topologies import get as topology
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -56,6 +56,7 @@ COMMANDS = {
     "size": size,
     "tables": gmid.main,
     "check-spec": spec_reader.main,
+    "extract": extract.main,
 }
 
 
