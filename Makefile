@@ -40,7 +40,11 @@ $(BLOCKS): %: setup benches
 	$(XSCHEM) --tcl '$(XSCHEM_TCL) 1' -o build/$@ -N $@.spice build/$@/xschem/$@.sch
 	! grep -l 'IS MISSING' build/$@/$@.spice
 	$(KLAYOUT) -rd design=designs/$@.json -rd out=build/$@/$@.gds -r violet_match/layout/$@.py
-	$(PY) -m violet_match.extract build/$@/$@.gds build/$@/$@.spice build/$@/$@.extracted.spice
+	# A layout that does not match its schematic leaves no extracted netlist, so signoff's
+	# lvs reports the fault and pex the missing netlist, rather than the build stopping here.
+	rm -f build/$@/$@.extracted.spice
+	$(PY) -m violet_match.extract build/$@/$@.gds build/$@/$@.spice build/$@/$@.extracted.spice || \
+	  echo "$@: no extracted netlist, see the extract: line above"
 
 # design files from the spec files; `sized` writes them into build/ for signoff's [[rebuilt]]
 size: benches
@@ -55,13 +59,16 @@ sized: benches
 views: $(BLOCKS)
 	for block in $(BLOCKS); do cp build/$$block/xschem/$$block.sch build/$$block/xschem/$$block.sym xschem/; done
 
-# schematic figures of every bench at every corner and under mismatch, while the
-# rows after extraction are still pending
+# figures of every bench at every corner and under mismatch, on the schematic and on
+# the extracted netlist, for the datasheet; signoff sim exits 1 for a missed row, which
+# signoff run judges, and 2 for a run that failed
 figures: $(BLOCKS)
-	for block in $(BLOCKS); do for bench in $(BENCHES); do \
-	  signoff sim signoff/$$block.toml $$bench --schematic > build/$$block/$$bench.schematic.txt || exit 1; \
-	  cat build/$$block/$$bench.schematic.txt; \
-	done; done
+	for block in $(BLOCKS); do for bench in $(BENCHES); do for view in schematic extracted; do \
+	  out=build/$$block/$$bench.$$view.txt; \
+	  signoff sim signoff/$$block.toml $$bench $$([ $$view = schematic ] && echo --schematic) > $$out; \
+	  status=$$?; cat $$out; \
+	  if [ $$status -gt 1 ] || ! grep -q "^$$bench tt: " $$out; then echo "figures: $$bench on the $$view failed"; exit 1; fi; \
+	done; done; done
 
 # the input pair's guard ring in a built layout
 BLOCK ?= ccc_lna

@@ -28,8 +28,8 @@ First review
        sizing takes the bias from an .op of the real bias branch with 0.15 mA
        of margin. ss at -40 C with 9 uA joins the crossings.
      - op.idd_ma at all four CI corners: on the schematic in ``make figures``
-       and tests/test_op_corners.py (ff_hot highest), after extraction in
-       signoff once pex passes (issue 4). The sizing takes the pair current
+       and tests/test_op_corners.py (ff_hot highest), and after extraction in
+       every signoff run. The sizing takes the pair current
        from an .op of the whole block at every corner, and
        tests/test_sizing.py holds the design file's pair current within 5% of
        the op bench at tt and ff_hot. A reference that holds its drain at the
@@ -69,9 +69,9 @@ First review
      - The corners carry rsh_tm1 and rsh_tm2, applied with 3700 ppm/K
        (TopMetal1) and 3800 ppm/K (TopMetal2).
      - tests/test_passives.py holds R at 85 C to 1.2204 times R at 27 C within
-       1% in models/inductor2.lib and in passives.py. Gain at ss_hot is printed
-       on the schematic by ``make figures``, and judged after extraction once
-       pex passes (issue 4).
+       1% in models/inductor2.lib and in passives.py. The extracted thick-metal
+       wires carry the same corners and coefficients, and gain at ss_hot is
+       judged after extraction in every signoff run.
    * - 6\. Magic counts the spiral metal as wiring (0.5 to 0.9 pF for four
        spirals) while our netlist left the IND marker out, so pex would refuse
        it for holding under half of Magic's capacitance.
@@ -79,8 +79,10 @@ First review
      - Each spiral's oxide and substrate capacitances are written as explicit
        capacitors, and the spiral is instantiated with its own capacitances
        off (parameter ``caps`` of models/inductor2.lib).
-     - The pex check and the test that the spiral's capacitance is the same
-       inside and outside the subcircuit, issue 4.
+     - signoff's pex check passes with our netlist (1371 fF, of which 901 fF
+       belong to the spirals). tests/test_extract_spiral.py holds the spiral's
+       Y parameters equal with the capacitances inside and outside the
+       model.
    * - 7\. With C_c open the gate follows its source through C_gs, so the input
        conductance falls to about a sixth, not a half. S11 still rises to
        about -1 to -2 dB.
@@ -131,8 +133,8 @@ figures each case gives.
        (1.484 mA, 12.89 dB). Sizing the mirror properly is issue 3.
        cascode_lna gets the same rows with its configuration (order of work
        step 7).
-     - The four rows in every signoff run, pending with the spec rows until
-       pex passes, and on the schematic in ``make figures``.
+     - The four rows in every signoff run after extraction, and on the
+       schematic in ``make figures``.
    * - 2\. The crossings were to run only the shortest bench, op. Passive
        corners and ss at -40 C barely move idd but shift the tanks and the
        cross-coupling, so a miss in S11, gain, NF or S12 there goes unseen.
@@ -184,3 +186,49 @@ the thesis's equations, so we rated them ourselves.
      - tests/test_sizing.py checks ``boost`` against the gate node's
        equation. The predicted gain is within 0.15 dB of the sp bench at
        every corner (doc/sizing.rst).
+
+Extraction
+----------
+
+Running the benches on our extracted netlist (doc/extraction.rst) showed four more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1\. The first extraction wrote each pair transistor as one device (w=100u
+       ng=20) at the nodes of its middle finger, so the gate current of all
+       twenty fingers crossed one finger's poly. Gain at ss_hot read 11.10 dB.
+     - high
+     - Every finger is written as its own device at its own nodes, with the
+       source and drain areas klayout measures.
+     - tests/test_extract_block.py reads the block's netlist for twenty
+       fingers per pair transistor on distinct gate nodes.
+   * - 2\. On the extracted netlist ngspice's first Newton pass settled on a
+       false operating point in the noise bench at ss_hot (gates near 1e13 V,
+       56 nA of supply current), and NF read 39.4 dB. The op and sp benches at
+       the same corner were right.
+     - high
+     - signoff/ccc_lna.toml gives ngspice ``noopiter``, so every operating
+       point starts from gmin stepping. NF at ss_hot then reads 4.24 dB.
+     - The nf and nf_mc rows in every signoff run, and op.idd_ma at every
+       corner.
+   * - 3\. Signoff's pex check reads a resistor's value only as a number, and
+       refused ``{rsh_tm1*0.787}``.
+     - low
+     - Thick-metal wires are written at the typical sheet resistance with
+       ``scale={rsh_tm1/0.018}``, which ngspice applies per corner.
+     - tests/test_extract.py simulates a TopMetal2 line at tt and ss_hot.
+   * - 4\. The layout costs 2.9 dB of gain at ss_hot: 11.31 dB against
+       14.25 dB on the schematic. The output wiring's capacitance (about
+       65 fF a side) pulls the tank below the band and costs 1.8 dB, and the
+       thin Metal4 routes and gate poly of g1 and g2 cost 0.7 dB. gain and
+       gain_mc miss their 12 dB.
+     - high
+     - Not fixed here. The sizing sees no wiring yet. Centring the loaded tank
+       with the routes in place is issue 10.
+     - The gain and gain_mc rows, pending with their figures.

@@ -117,6 +117,9 @@ class LayerStack:
 
 def read_stack(path=None):
     """Heights, permittivities, sheet and via resistances from an ITF file."""
+    path = Path(path) if path is not None else kit.layer_stack()
+    if not path.is_file():
+        raise ExtractionError(f"no layer stack {path}")
     layers = passives.read_stack(path)
     height = 0.0
     conductors, dielectrics, vias = {}, [], {}

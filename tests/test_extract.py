@@ -1,0 +1,205 @@
+"""violet_match/extract.py against hand calculations from the kit's layer stack."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from violet_match import extract, ngspice
+from violet_match.extract import ExtractionError
+from violet_match.kits import ihp_sg13g2 as kit
+
+ROOT = Path(__file__).resolve().parents[1]
+EPS0 = 8.8541878128e-12
+UM = 1e-6
+
+# sg13g2_typ.itf from the substrate up, (THICKNESS, ER): Trench, fox, nitride and
+# dummyOx lie under Metal1, whose bottom is then 1.48 um high
+UNDER_METAL1 = [(0.400, 8.85), (0.4, 3.95), (0.04, 6.5), (0.64, 4.1)]
+# ox1 {THICKNESS=0.920 ER=4.1} holds Metal1 {THICKNESS=0.420}, and Metal2 sits on it
+OX1 = (0.920, 4.1)
+METAL1_THICKNESS = 0.420
+# TopMetal2 {RPSQ=0.011}, and its temperature coefficient from the process specification
+TOPMETAL2_SHEET = 0.011
+TOPMETAL2_TC = 3.8e-3
+
+
+def per_um2(dielectrics):
+    """Parallel-plate capacitance in F/um2 through dielectrics in series."""
+    return EPS0 * UM / sum(t / er for t, er in dielectrics)
+
+
+def near(value, rel):
+    # pytest.approx on its own also allows 1e-12 absolute, which every capacitance here meets
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+def gds(tmp_path, boxes, labels=()):
+    """Boxes (layer, x1, y1, x2, y2) and labels (layer, text, x, y) in um, in one top cell."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    for name, *corners in boxes:
+        top.shapes(layout.layer(*kit.LAYERS[name])).insert(db.DBox(*corners))
+    for name, text, x, y in labels:
+        top.shapes(layout.layer(kit.LAYERS[name][0], kit.LABEL_DATATYPE)).insert(db.DText(text, x, y))
+    path = tmp_path / "top.gds"
+    layout.write(str(path))
+    return path
+
+
+def between(extraction, kind, first, second):
+    """Total capacitance of one kind between two nets, by name."""
+    def net(node):
+        return extraction.net_names[extraction.nodes.net[node]]
+    return sum(farad for a, b, farad, found in extraction.capacitors
+               if found == kind and {net(a), net(b)} == {first, second})
+
+
+@pytest.fixture(autouse=True)
+def kit_environment(monkeypatch):
+    monkeypatch.setenv("PDK", kit.NAME)
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+
+
+# plates
+
+def test_metal1_plate_to_substrate(tmp_path):
+    extraction = extract.extract(gds(tmp_path, [("Metal1", 0, 0, 100, 100)], [("Metal1", "a", 50, 50)]))
+
+    # 10000 um2 over 1.48 um of oxide and nitride: 286.8 fF
+    area = 10000 * per_um2(UNDER_METAL1)
+    # Sakurai and Tamaru's edge term, 1.40 (t/h)^0.222 of the permittivity below per edge
+    # (2.80 for a line's two edges): 44.9 aF/um, 18.0 fF around 400 um
+    height = sum(t for t, _ in UNDER_METAL1)
+    permittivity = height / sum(t / er for t, er in UNDER_METAL1)
+    fringe = 400 * EPS0 * permittivity * 1.40 * (METAL1_THICKNESS / height) ** 0.222 * UM
+
+    assert between(extraction, "area", "a", "sub") == near(area, 0.01)
+    assert between(extraction, "fringe", "a", "sub") == near(fringe, 0.10)
+    total = sum(between(extraction, kind, "a", "sub") for kind in ("area", "fringe"))
+    assert total == near(area + fringe, 0.10)
+
+
+def test_crossing_wires_and_shielding(tmp_path):
+    boxes = [("Metal1", 0, 40, 100, 60), ("Metal2", 40, 0, 60, 100)]
+    extraction = extract.extract(gds(tmp_path, boxes, [("Metal1", "a", 5, 50), ("Metal2", "b", 50, 5)]))
+
+    # 400 um2 across the 0.92 - 0.42 = 0.50 um of ox1 above Metal1: 29.0 fF
+    crossing = EPS0 * OX1[1] * 400 * UM * UM / ((OX1[0] - METAL1_THICKNESS) * UM)
+    assert between(extraction, "crossing", "a", "b") == near(crossing, 0.10)
+
+    # Metal2 sees the substrate only outside the crossing: 1600 um2 at 16.6 aF/um2
+    assert between(extraction, "area", "b", "sub") == near(1600 * per_um2(UNDER_METAL1 + [OX1]), 0.02)
+    assert between(extraction, "area", "a", "sub") == near(2000 * per_um2(UNDER_METAL1), 0.02)
+
+
+# neighbours on one layer, which couple below 5 x 0.42 = 2.1 um
+
+@pytest.mark.parametrize("left", ["a", "b"])
+@pytest.mark.parametrize("space, coupled", [(2.09, True), (2.11, False)])
+def test_neighbour_spacing(tmp_path, left, space, coupled):
+    widths = {"a": 1.0, "b": 3.0}
+    right = "b" if left == "a" else "a"
+    edge = widths[left] + space
+    boxes = [("Metal1", 0, 0, widths[left], 50), ("Metal1", edge, 0, edge + widths[right], 50)]
+    labels = [("Metal1", left, widths[left] / 2, 25), ("Metal1", right, edge + widths[right] / 2, 25)]
+    extraction = extract.extract(gds(tmp_path, boxes, labels))
+
+    # eps t L / s in ox1: 0.365 fF at 2.09 um
+    expected = EPS0 * OX1[1] * METAL1_THICKNESS * UM * 50 / space if coupled else 0.0
+    assert between(extraction, "neighbour", "a", "b") == near(expected, 0.10)
+
+
+def test_neighbour_of_its_own_net(tmp_path):
+    # two Metal1 lines 2.09 um apart, joined through Via1 and a Metal2 bridge at the top
+    boxes = [("Metal1", 0, 0, 1, 50), ("Metal1", 3.09, 0, 6.09, 50),
+             ("Via1", 0.2, 48.2, 0.8, 48.8), ("Via1", 4.2, 48.2, 4.8, 48.8), ("Metal2", 0, 48, 6.09, 49)]
+    extraction = extract.extract(gds(tmp_path, boxes, [("Metal1", "a", 0.5, 25)]))
+
+    assert set(extraction.net_names.values()) == {"a", "sub"}
+    assert extraction.capacitance({"neighbour"}) == 0.0
+
+
+# layer table and command line
+
+def spoiled_stack(tmp_path, line_start, replacement):
+    """The kit's layer stack with its line that starts so replaced, or dropped."""
+    lines = kit.layer_stack().read_text().splitlines()
+    hits = [index for index, line in enumerate(lines) if line.startswith(line_start)]
+    assert len(hits) == 1, f"the kit's layer stack has {len(hits)} lines starting '{line_start}'"
+    if replacement is None:
+        del lines[hits[0]]
+    else:
+        lines[hits[0]] = replacement
+    path = tmp_path / "spoiled.itf"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("line_start, replacement, message", [
+    ("CONDUCTOR Metal3 ", None, "Metal3"),
+    ("CONDUCTOR Metal2 ", "CONDUCTOR Metal2 {THICKNESS=abc WMIN=0.2 SMIN=0.21 RPSQ=0.088 }", "THICKNESS"),
+    ("VIA TopVia2 ", None, "TopVia2"),
+])
+def test_bad_layer_table(tmp_path, line_start, replacement, message):
+    with pytest.raises((ExtractionError, ValueError), match=message):
+        extract.read_stack(spoiled_stack(tmp_path, line_start, replacement))
+
+
+def test_missing_layer_table(tmp_path):
+    with pytest.raises(ExtractionError, match="none.itf"):
+        extract.read_stack(tmp_path / "none.itf")
+
+
+@pytest.mark.parametrize("missing", ["gds", "schematic", "stack"])
+def test_command_line_errors(tmp_path, missing):
+    layout = gds(tmp_path, [("Metal1", 0, 0, 10, 10)], [("Metal1", "a", 5, 5)])
+    schematic = tmp_path / "top.spice"
+    schematic.write_text(".subckt top a\n.ends\n")
+    paths = {"gds": layout, "schematic": schematic, "stack": kit.layer_stack()}
+    paths[missing] = tmp_path / f"none.{missing}"
+    out = tmp_path / "out.spice"
+
+    command = [sys.executable, "-m", "violet_match.extract", str(paths["gds"]), str(paths["schematic"]), str(out),
+               "--stack", str(paths["stack"])]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=dict(os.environ))
+
+    assert done.returncode != 0
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("extract:") and f"none.{missing}" in lines[0]
+    assert not out.exists()
+
+
+# resistance of a TopMetal2 line in ngspice
+
+@pytest.mark.parametrize("corner, temp, sheet", [("tt", 27, 0.011), ("ss_hot", 85, 0.0145)])
+def test_topmetal2_line_resistance(tmp_path, corner, temp, sheet):
+    path = gds(tmp_path, [("TopMetal2", 0, 0, 200, 2)], [("TopMetal2", "a", 1, 1)])
+    extractor = extract._Extractor(path, None, extract.read_stack())
+    extraction = extractor.run()
+    netlist = tmp_path / "top.spice"
+    extract.write(extraction, netlist, source=path.name)
+
+    # the node of the piece at each end, with the label on the left one
+    pieces = extractor.pieces["TopMetal2"]
+    first = min(pieces, key=lambda piece: piece.box.left)
+    last = max(pieces, key=lambda piece: piece.box.right)
+    assert first.box.left == 0 and last.box.right == 200000
+    names = [extraction.node_names[extraction.nodes.find(piece.node)] for piece in (first, last)]
+    assert names[0] == "a" and names[1] != "a"
+
+    # 2 um wide, so the centres lie (x_last - x_first) / 2 squares apart (95 for 10 um pieces)
+    squares = (last.box.center().x - first.box.center().x) * 0.001 / 2
+    resistors = [line for line in netlist.read_text().splitlines() if line.startswith("R")]
+    assert sum(float(line.split()[3]) for line in resistors) == near(TOPMETAL2_SHEET * squares, 0.01)
+
+    expected = sheet * squares * (1 + TOPMETAL2_TC * (temp - 27))
+    body = "\n".join([f".param rsh_tm2={sheet}", f".temp {temp}", f"Vdrive a {names[1]} dc 1",
+                      f"Vtie {names[1]} 0 dc 0", *resistors,
+                      ".control", "op", "let ohms = -1 / i(vdrive)", "print ohms", ".endc"])
+    result = ngspice.run(body, tmp_path / corner, expect=("ohms",))
+    assert result.figures["ohms"] == near(expected, 0.01)

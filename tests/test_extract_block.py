@@ -1,0 +1,106 @@
+import json
+import subprocess
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+import pytest
+
+from violet_match import extract
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILT = ROOT / "build" / "ccc_lna"
+
+
+def built(name):
+    path = BUILT / name
+    if not path.is_file():
+        raise FileNotFoundError(f"{path.relative_to(ROOT)} is missing: run `make ccc_lna` first")
+    return path
+
+
+@pytest.fixture(scope="module")
+def block():
+    return extract.extract(built("ccc_lna.gds"), built("ccc_lna.spice"))
+
+
+def test_ports_keep_the_schematic_order(block):
+    assert block.ports == ["inp", "inn", "outp", "outn", "ibias", "vdd", "vss"]
+    assert set(block.ports) <= set(block.node_names.values())
+
+
+def test_every_finger_of_the_pair_sits_at_its_own_gate_node(block):
+    fingers = defaultdict(list)
+    for name, model, pins, params in block.devices:
+        if model == "sg13_lv_nmos":
+            fingers[name.rsplit("_", 1)[0] if name != "xmref" else name].append((pins, params))
+    assert sorted(fingers) == ["xm1", "xm2", "xmref"]
+    for pair in ("xm1", "xm2"):
+        assert len(fingers[pair]) == 20
+        assert all(params["ng"] == 1 and abs(params["w"] - 5.0) < 1e-6 for _, params in fingers[pair])
+        assert len({pins[1] for pins, _ in fingers[pair]}) == 20
+        gates = {block.node_names[pins[1]].split("__")[0] for pins, _ in fingers[pair]}
+        assert gates == {"g1" if pair == "xm1" else "g2"}
+
+
+def test_spirals_measure_as_the_design_file_draws_them(block):
+    design = json.loads((ROOT / "designs" / "ccc_lna.json").read_text())["devices"]
+    spirals = {name: params for name, model, _, params in block.devices if model == "inductor2"}
+    assert sorted(spirals) == ["xld1", "xld2", "xls1", "xls2"]
+    for name, params in spirals.items():
+        drawn = design["l_s" if name.startswith("xls") else "l_d"]
+        assert (params["w"], params["s"], params["d"], params["nr_r"]) == \
+            pytest.approx((drawn["w"], drawn["s"], drawn["d"], drawn["turns"]), abs=1e-3)
+
+
+def test_spiral_capacitances_are_written_once(block):
+    # the model instance has caps=0 and its capacitances stand beside it
+    spiral = sum(c for _, _, c, kind in block.capacitors if kind == "spiral")
+    design = json.loads((ROOT / "designs" / "ccc_lna.json").read_text())["devices"]
+    expected = 0.0
+    for key in ("l_s", "l_s", "l_d", "l_d"):
+        drawn = design[key]
+        caps = extract.spiral_parasitics({"w": drawn["w"], "s": drawn["s"], "d": drawn["d"], "nr_r": drawn["turns"]})
+        expected += caps.winding + 2 * caps.oxide + 2 * caps.substrate_c
+    assert spiral == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+def test_written_netlist_has_no_unnamed_node(block, tmp_path):
+    out = tmp_path / "ccc_lna.extracted.spice"
+    extract.write(block, out, source="test")
+    text = out.read_text()
+    assert text.splitlines()[2] == ".subckt ccc_lna inp inn outp outn ibias vdd vss"
+    assert "scale={rsh_tm2/0.011} tc1=0.0038" in text and "scale={rsh_tm1/0.018} tc1=0.0037" in text
+    assert " caps=0" in text and "None" not in text
+
+
+def test_a_layout_that_does_not_match_writes_nothing(tmp_path):
+    schematic = tmp_path / "ccc_lna.spice"
+    lines = built("ccc_lna.spice").read_text().splitlines()
+    schematic.write_text("\n".join(line for line in lines if not line.startswith("XCt ")) + "\n")
+    with pytest.raises(extract.ExtractionError, match="does not match"):
+        extract.extract(built("ccc_lna.gds"), schematic)
+
+    out = tmp_path / "out.spice"
+    run = subprocess.run([sys.executable, "-m", "violet_match.extract", str(built("ccc_lna.gds")), str(schematic), str(out)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert run.returncode != 0 and not out.exists()
+    assert run.stderr.strip().startswith("extract: ") and len(run.stderr.strip().splitlines()) == 1
+
+
+def test_spiral_capacitances_hang_on_its_own_ends(block):
+    caps = [(a, b, c) for a, b, c, kind in block.capacitors if kind == "spiral"]
+    ground = [(a, b, r) for a, b, r, layer, _ in block.resistors if layer == "substrate"]
+    for name, model, pins, params in block.devices:
+        if model != "inductor2":
+            continue
+        first, second, substrate = pins
+        sizes = extract.spiral_parasitics(params)
+        assert substrate == block.substrate
+        assert [c for a, b, c in caps if {a, b} == {first, second}] == pytest.approx([sizes.winding], rel=1e-9, abs=0)
+        for end in (first, second):
+            under = [b if a == end else a for a, b, c in caps
+                     if end in (a, b) and {a, b} != {first, second} and c == pytest.approx(sizes.oxide, rel=1e-9, abs=0)]
+            assert len(under) == 1, f"{name}: oxide capacitors at one end: {under}"
+            assert [r for a, b, r in ground if {a, b} == {under[0], substrate}] == pytest.approx([sizes.substrate_r])
+            assert [c for a, b, c in caps if {a, b} == {under[0], substrate}] == pytest.approx([sizes.substrate_c], rel=1e-9, abs=0)

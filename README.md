@@ -8,10 +8,10 @@ The tool sizes the block from its spec file (`specs/ccc_lna.toml`): it builds gm
 
 | Command | Does |
 |---|---|
-| `make size ccc_lna` | the main job: creates the virtual environment on first use, sizes every block from its spec file into `designs/`, and builds every view of the block into `build/ccc_lna/` (schematic, netlist, benches, layout) |
-| `make test` | the tests: pytest, the guard-ring check on every layout, the sizing again into `build/size/` for signoff's rebuilt check, the schematic figures (`make figures`), then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
+| `make size ccc_lna` | the main job: creates the virtual environment on first use, sizes every block from its spec file into `designs/`, and builds every view of the block into `build/ccc_lna/` (schematic, netlist, benches, layout, extracted netlist) |
+| `make test` | the tests: pytest, the guard-ring check on every layout, the sizing again into `build/size/` for signoff's rebuilt check, the figures on the schematic and on the extracted netlist (`make figures`), then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
 
-`make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing. The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables` and `check-spec`.
+`make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing. The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables`, `check-spec` and `extract`.
 
 ## Tools
 
@@ -23,23 +23,23 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 |---|---|
 | `specs/` | spec files, one per block: design conditions, margins and the locked limits file they name |
 | `designs/` | design files written by `violet-match size`, one per block |
-| `violet_match/` | the package: spec reader, ngspice runner, gm/ID tables, sizing of each topology, kit module, spiral model in Python, schematic writer, layout generators, bench post scripts |
+| `violet_match/` | the package: spec reader, ngspice runner, gm/ID tables, sizing of each topology, kit module, spiral model in Python, schematic writer, layout generators, RC extraction, bench post scripts |
 | `models/inductor2.lib` | our lumped model of the kit's inductor2 spiral, which the kit does not model |
 | `xschem/` | testbenches, the spiral symbol, and the generated schematic and symbol of each block |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the sizing, the spiral model and the design review |
+| `doc/` | the sizing, the spiral model, the extraction and the design review |
 | `rules/` | our own layout checks beside the kit's deck (the input pair's guard ring) |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Status
 
-`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows stay open because they are judged on the extracted netlist, and our own extraction is not written yet. Until then `make figures` prints the schematic figures. The table below is the `simulated` part of the design file, from `make size` at commit 7630388, with the equations' predictions in parentheses.
+`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts. After extraction every row is met except gain and gain_mc at ss_hot, which stand in `signoff/pending` with their figures: the layout's wiring costs about 3 dB of gain, and the sizing does not see it yet. The table gives `make figures` on the design from `make size` at commit 7630388, on the schematic and on the extracted netlist (extracted in parentheses), run at commit 41c7312 with the Makefile and pending list of the next commit.
 
 | Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | NF max (dB) | S12 max (dB) | K min |
 |---|---|---|---|---|---|---|
-| tt | 0.945 | -15.68 (-16.07) | 16.59 (16.62) | 2.76 (2.75) | -30.12 | 1.577 |
-| ss_hot | 0.776 | -14.26 (-13.94) | 14.25 (14.12) | 3.80 (3.70) | -30.01 | 1.602 |
-| ff_cold | 1.090 | -16.85 (-17.93) | 17.86 (17.88) | 1.95 (2.00) | -30.33 | 1.571 |
-| ff_hot | 1.175 | -16.93 (-18.57) | 16.50 (16.53) | 2.96 (2.95) | -30.30 | 1.607 |
+| tt | 0.945 (0.927) | -15.68 (-18.80) | 16.59 (14.42) | 2.76 (3.14) | -30.12 (-30.08) | 1.58 (3.56) |
+| ss_hot | 0.776 (0.762) | -14.26 (-16.64) | 14.25 (11.31) | 3.80 (4.24) | -30.01 (-30.01) | 1.60 (4.00) |
+| ff_cold | 1.090 (1.068) | -16.85 (-17.96) | 17.86 (17.26) | 1.95 (2.24) | -30.33 (-30.13) | 1.57 (3.18) |
+| ff_hot | 1.175 (1.149) | -16.93 (-19.17) | 16.50 (15.78) | 2.96 (3.42) | -30.30 (-30.40) | 1.61 (3.77) |
 
-In 30 mismatch samples the sizing finds at most 1.181 mA at tt and 1.427 mA at ff_hot (limit 1.5 mA). `signoff sim signoff/ccc_lna.toml BENCH --schematic` (op, sp and noise, 30 samples) on the same design at 7630388 gave a worst S11 of -12.02 dB and gain of 13.09 dB at ss_hot (limits -10 dB and 12 dB), NF of 4.15 dB at ss_hot (limit 5 dB), and a balance of 0.089 dB and 1.54 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 734.4 um by 733.4 um (538,642 um2 in the signoff run of `.ci/run` at 9d12db8), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
+Under 30 mismatch samples the extracted netlist gives at most 1.339 mA at ff_hot (1.427 mA on the schematic, limit 1.5 mA), S11 of -13.30 dB, gain of 9.82 dB and NF of 4.69 dB at ss_hot (limits -10 dB, 12 dB and 5 dB), and a balance of 0.074 dB and 0.92 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 734.4 um by 733.4 um (538,642 um2 in signoff), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
