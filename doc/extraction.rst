@@ -104,7 +104,7 @@ from Metal2 to Metal1, 42.7 from TopMetal1 to Metal5, 13.0 from TopMetal2 to Top
 Whatever area is left reaches the substrate. The TopMetal1 plate over a MIM is left out, since
 the capacitor's model holds it, and so is the poly over a channel. Every edge adds Sakurai and
 Tamaru's fringe term to the substrate, 1.40 (t/h)^0.222 eps per unit length. Neighbours on the
-same layer couple as eps t L / s over the length they face, up to five metal thicknesses apart,
+same layer couple as eps t L / s over the length they face, when they are closer than five metal thicknesses,
 with a wire between them shielding.
 
 The substrate is one node, on the vss net. Spirals keep their model's capacitances, written
@@ -115,7 +115,7 @@ total above half of Magic's, which signoff requires.
 
 For ccc_lna the netlist holds 52 devices, 524 resistors and 2296 capacitors, 1371 fF in all,
 of which 901 fF belong to the spirals, 324 fF are fringe, 98 fF plate to the substrate, 15 fF
-crossings and 33 fF neighbours (``make ccc_lna`` at 41c7312).
+crossings and 33 fF neighbours (``make ccc_lna`` at e2d0673).
 
 Checks
 ------

@@ -33,7 +33,7 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 
 ## Status
 
-`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts. After extraction every row is met except gain and gain_mc at ss_hot, which stand in `signoff/pending` with their figures: the layout's wiring costs about 3 dB of gain, and the sizing does not see it yet. The table gives `make figures` on the design from `make size` at commit 7630388, on the schematic and on the extracted netlist (extracted in parentheses), run at commit 41c7312 with the Makefile and pending list of the next commit.
+`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts. After extraction every row is met except gain and gain_mc at ss_hot, which stand in `signoff/pending` with their figures: the layout's wiring costs about 3 dB of gain, and the sizing does not see it yet. The table gives `make figures` on the design from `make size` at commit 7630388, on the schematic and on the extracted netlist (extracted in parentheses), run at commit e2d0673.
 
 | Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | NF max (dB) | S12 max (dB) | K min |
 |---|---|---|---|---|---|---|
