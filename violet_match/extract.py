@@ -537,8 +537,7 @@ class _Extractor:
                 if net is None:
                     raise ExtractionError(f"spiral pin {pin_name} at {pin} is not connected")
                 device.connect_terminal(spiral_class.terminal_id(terminal), net)
-                self.spiral_points[device.id()] = self.spiral_points.get(device.id(), {})
-                self.spiral_points[device.id()][terminal] = (metal, point)
+                self.spiral_points.setdefault(device.id(), {})[terminal] = (metal, point)
             for key, value in size.items():
                 device.set_parameter(key, value)
             spirals[device.id()] = size
