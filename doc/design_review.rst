@@ -190,7 +190,11 @@ the thesis's equations, so we rated them ourselves.
 Extraction
 ----------
 
-Running the benches on our extracted netlist (doc/extraction.rst) showed four more cases.
+Running the benches on our extracted netlist (doc/extraction.rst) showed four more cases. The
+figures of cases 1 and 2 come from ``signoff sim signoff/ccc_lna.toml BENCH --samples 0`` on
+the extraction code before commit 41c7312, which was never committed in that form. Those of
+case 4 come from ``make figures`` at e2d0673, and from the sp bench at ss_hot on copies of that
+extracted netlist with one group of wiring elements removed.
 
 .. list-table::
    :header-rows: 1
@@ -224,9 +228,10 @@ Running the benches on our extracted netlist (doc/extraction.rst) showed four mo
        ``scale={rsh_tm1/0.018}``, which ngspice applies per corner.
      - tests/test_extract.py simulates a TopMetal2 line at tt and ss_hot.
    * - 4\. The layout costs 2.9 dB of gain at ss_hot: 11.31 dB against
-       14.25 dB on the schematic. The output wiring's capacitance (about
-       65 fF a side) pulls the tank below the band and costs 1.8 dB, and the
-       thin Metal4 routes and gate poly of g1 and g2 cost 0.7 dB. gain and
+       14.25 dB on the schematic. Without the wiring capacitors of outp and
+       outn (about 65 fF a side, which pull the tank below the band) gain
+       reads 13.14 dB, and without the wire resistance of g1 and g2 (thin
+       Metal4 routes and gate poly) 11.54 dB. gain and
        gain_mc miss their 12 dB.
      - high
      - Not fixed here. The sizing sees no wiring yet. Centring the loaded tank

@@ -61,7 +61,8 @@ Capacitance
 
 Heights and permittivities come from the same layer stack. A conductor's bottom lies on the
 dielectrics listed after it in the ITF file, and the permittivity between two heights is the
-series value of the dielectrics between them.
+series value of the dielectrics between them. The table gives the values that ``read_stack`` computes from the
+kit's file, beside the process specification's parasitic capacitance table.
 
 .. list-table::
    :header-rows: 1

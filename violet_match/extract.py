@@ -87,12 +87,12 @@ class LayerStack:
         """Series permittivity of the dielectrics between two heights."""
         if high <= low:
             raise ExtractionError(f"no dielectric between {low:g} and {high:g} um")
-        weighted = 0.0
+        weighted = covered = 0.0
         for bottom, top, er in self.dielectrics:
             overlap = min(high, top) - max(low, bottom)
             if overlap > 0:
                 weighted += overlap / er
-        covered = sum(max(0.0, min(high, top) - max(low, bottom)) for bottom, top, _ in self.dielectrics)
+                covered += overlap
         if covered < (high - low) * (1 - 1e-9):
             raise ExtractionError(f"the layer stack has no dielectric over part of {low:g} to {high:g} um")
         return (high - low) / weighted
@@ -224,8 +224,7 @@ def read_schematic(path):
         netlist.read(str(path), db.NetlistSpiceReader(_SchematicDevices()))
     except RuntimeError as error:
         raise ExtractionError(f"{path}: {str(error).splitlines()[0]}") from None
-    circuits = [circuit for circuit in netlist.each_circuit_top_down()]
-    if not circuits:
+    if netlist.top_circuit_count() == 0:
         raise ExtractionError(f"{path}: no subcircuit")
     return netlist
 
@@ -365,7 +364,7 @@ class _Extractor:
             self.layout.read(str(gds))
         except RuntimeError as error:
             raise ExtractionError(f"{gds}: {str(error).splitlines()[0]}") from None
-        tops = [c for c in self.layout.top_cells()]
+        tops = list(self.layout.top_cells())
         if cell is not None:
             self.top = self.layout.cell(cell)
             if self.top is None:
@@ -786,7 +785,7 @@ class _Extractor:
         caps = spiral_parasitics(size)
         nodes, substrate_net = extraction.nodes, extraction.nodes.net[extraction.substrate]
         extraction.capacitors.append((a, b, caps.winding, "spiral"))
-        for end, node in (("a", a), ("b", b)):
+        for node in (a, b):
             under = nodes.new(substrate_net)
             extraction.capacitors.append((node, under, caps.oxide, "spiral"))
             extraction.capacitors.append((under, extraction.substrate, caps.substrate_c, "spiral"))
