@@ -25,7 +25,7 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # testbenches, which do not depend on the design
-BENCHES := op sp noise
+BENCHES := op sp noise twotone p1db
 benches: setup
 	mkdir -p "$(HOME)/.xschem"
 	for block in $(BLOCKS); do mkdir -p build/$$block/benches; for bench in $(BENCHES); do \
@@ -59,11 +59,15 @@ sized: benches
 views: $(BLOCKS)
 	for block in $(BLOCKS); do cp build/$$block/xschem/$$block.sch build/$$block/xschem/$$block.sym xschem/; done
 
-# figures of every bench at every corner and under mismatch, on the schematic and on
-# the extracted netlist, for the datasheet; signoff sim exits 1 for a missed row, which
-# signoff run judges, and 2 for a run that failed
+# figures of every bench at every corner and under mismatch for the datasheet, on the
+# schematic, and on the extracted netlist for the benches listed in EXTRACTED; twotone and
+# p1db take minutes per corner on the extracted netlist, so their extracted figures are the
+# ones `make signoff` prints. signoff sim exits 1 for a missed row, which signoff run judges,
+# and 2 for a run that failed.
+EXTRACTED := op sp noise
 figures: $(BLOCKS)
 	for block in $(BLOCKS); do for bench in $(BENCHES); do for view in schematic extracted; do \
+	  if [ $$view = extracted ] && ! echo " $(EXTRACTED) " | grep -q " $$bench "; then continue; fi; \
 	  out=build/$$block/$$bench.$$view.txt; \
 	  signoff sim signoff/$$block.toml $$bench $$([ $$view = schematic ] && echo --schematic) > $$out; \
 	  status=$$?; cat $$out; \

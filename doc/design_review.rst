@@ -44,7 +44,11 @@ First review
      - tests/test_noise_bench.py: a lone 50 ohm resistor written as the bench
        writes it reads 290 K at all four corners (and ``temp=16.85`` reads
        317 K, asserted so the trap stays visible), and a matched 6.02 dB pad
-       reads F = 1 + 3 T / 290 within 0.05 dB at 27 C and 85 C.
+       reads F = 1 + 3 T / 290 within 0.05 dB at 16.85 C, 27 C and 85 C, and
+       its own loss only at 16.85 C. At ss_hot the LNA's NF at 2.44 GHz is
+       read a second way, with the source noise at 290 K present in the
+       circuit and divided by the .ac gain, and agrees with the bench within
+       0.02 dB (3.7560 dB both, on the schematic).
    * - 3\. The sizing's noise factor assumes device and source at one
        temperature. At ss_hot a predicted 4.0 dB is really 4.57 dB.
      - medium
@@ -89,8 +93,10 @@ First review
      - low
      - The plan gives the real mechanism. The fault stays locked, failing
        spec:s11, and its patch claims no halving.
-     - cc_open is locked. Its patch comes with the faults, order of work
-       step 5.
+     - cc_open in every signoff run. With both C_c left out of schematic and
+       layout, v_g/v_s at 2.44 GHz turns from -0.81 to +0.81 and the input
+       conductance falls from 16.8 mS to 3.2 mS per side (tt, extracted), a
+       fifth. S11 reads -2.2 to -2.8 dB over the corners.
    * - 8\. Each IND marker reaches 30 um past the winding, so four 8 nH spirals
        take 360,000 um2 or more against the 200,000 um2 stretch row.
      - low
@@ -237,3 +243,69 @@ extracted netlist with one group of wiring elements removed.
      - Not fixed here. The sizing sees no wiring yet. Centring the loaded tank
        with the routes in place is issue 10.
      - The gain and gain_mc rows, pending with their figures.
+
+Benches
+-------
+
+Writing the two-tone and P1dB benches showed five more cases. The two-tone figures come from
+runs of the bench's deck through ``violet_match.ngspice`` on the schematic and extracted
+netlists of the design from ``make size`` at 7630388, with the settings named in each case,
+and from ``signoff sim signoff/ccc_lna.toml twotone``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1\. The third-order products of this LNA sit 85 to 105 dB below the
+       tones in the 3:1 region, on outputs that sit at vdd. With ngspice's
+       default tolerances the product at -25 dBm per tone read -59.9 dBc
+       where a converged run reads -69.7 dBc (tt, schematic), and with
+       reltol=1e-5 the products at -45 dBm read 3 to 9 dB off (ss_hot,
+       schematic).
+     - high
+     - The bench sets reltol=1e-7 and vntol=1e-9, and trtol=700 holds every
+       step at 2.5 ps, because a run of uneven steps reads as
+       intermodulation. twotone_post.py voids a run whose products stand less
+       than 15 dB above the empty bins 10 and 20 MHz from the centre.
+     - tests/test_twotone_bench.py: the empty-bin check just inside and just
+       past 15 dB, and the slope check just inside and past both edges of
+       3 +/- 0.3.
+   * - 2\. At reltol=1e-7 the 1 uF block capacitors let Newton fail at one
+       time point (extracted, tt, 2.40 GHz, -35 dBm). The cut step put
+       numerical products 4.7 dB below the real ones, and the upper product's
+       slope read 2.64.
+     - medium
+     - tb_twotone has no block capacitors. The inputs sit at 0 V through L_s,
+       so the sources need none.
+     - The empty-bin check, which reads that run as 4.7 dB.
+   * - 3\. Under drive the gate bias settles with a time constant of 86 to
+       106 ns. A window that starts 100 ns after the tones
+       sees the gain still moving, and at ss_hot on the extracted netlist the
+       leakage stood only 12.9 to 16.5 dB below the products. Leakage and
+       products both grow as the square of the level in dBc, so a lower level
+       does not help.
+     - medium
+     - The two-tone bench settles for 150 ns. The P1dB bench settles for
+       20 ns, which reads P1dB within 0.1 dB of a 300 ns settle (tt and
+       ss_hot, schematic).
+     - The empty-bin check at every corner in every signoff run.
+   * - 4\. The design's third-order products cancel near -25 dBm per tone
+       (-69.7 dBc at -25 dBm against -74.7 dBc at -30 dBm, tt, schematic), so
+       the 3:1 region lies below about -35 dBm. Between -40 and -30 dBm the
+       slope reads 2.76 to 2.94 on the schematic.
+     - low
+     - The bench measures at -40 and -30 dBm per tone, where the products
+       stand clear of the numerical floor, and reports the least intercept of
+       both levels and both products.
+     - The slope check in every run.
+   * - 5\. In an ngspice 45 B source, ``v^3`` gives ``|v|^3`` for a negative
+       ``v``, so a cubic test stage written that way has no odd product and
+       no compression.
+     - low
+     - tests/cases/benches/cubic_stage.spice writes the cube as a product.
+     - tests/test_twotone_bench.py and tests/test_p1db_bench.py read the
+       cubic stage's intercept and compression point against eq. 2.17.

@@ -86,7 +86,7 @@ def shunt_rlc(frequency, capacitance):
 
 # matched pad
 
-@pytest.mark.parametrize("celsius", [27, 85])
+@pytest.mark.parametrize("celsius", [16.85, 27, 85])
 def test_matched_pad_reads_its_loss_and_temperature(deck, tmp_path, celsius):
     kelvin = celsius + KELVIN
     loss = 4.0
@@ -96,6 +96,12 @@ def test_matched_pad_reads_its_loss_and_temperature(deck, tmp_path, celsius):
     print(f"pad at {celsius} C, no pad capacitance: {bare} (formula {formula:.4f} dB)")
     assert bare["nf_max_db"] == pytest.approx(formula, abs=0.05)
     assert bare["nf_db"] == pytest.approx(formula, abs=0.05)
+
+    # only a pad at 290 K reads its own loss, and at 27 C it is already 0.11 dB above it
+    loss_db = 10 * math.log10(loss)
+    at_t0 = math.isclose(kelvin, T0)
+    for figure in FIGURES:
+        assert (abs(bare[figure] - loss_db) < 0.1) == at_t0, f"{figure} {bare[figure]} dB, loss {loss_db:.4f} dB"
 
     # with the pad capacitance the source is no longer matched, so the chain is solved by hand
     loaded = run_bench(deck, tmp_path / "loaded", CASES / "t_pad_6db.spice", at_temperature(celsius))
@@ -208,10 +214,15 @@ def test_damaged_run_fails_with_one_line(deck, tmp_path, damage):
 
 # the built LNA
 
-def test_lna_noise_figure_peaks_at_ss_hot(deck, tmp_path):
+def built_lna():
     if not LNA.is_file():
         raise FileNotFoundError(f"{LNA.relative_to(ROOT)} is missing: run `make ccc_lna` first")
-    figures = {name: run_bench(deck, tmp_path / name, LNA, corner, includes=[SPIRAL])
+    return LNA
+
+
+def test_lna_noise_figure_peaks_at_ss_hot(deck, tmp_path):
+    lna = built_lna()
+    figures = {name: run_bench(deck, tmp_path / name, lna, corner, includes=[SPIRAL])
                for name, corner in corners().items()}
     print(" ".join(f"{name} {values['nf_max_db']:.3f} dB ({values['nf_db']:.3f} at 2.44 GHz)"
                    for name, values in figures.items()))
@@ -219,3 +230,85 @@ def test_lna_noise_figure_peaks_at_ss_hot(deck, tmp_path):
         assert 0 < values["nf_db"] <= values["nf_max_db"]
     worst = {name: values["nf_max_db"] for name, values in figures.items()}
     assert max(worst, key=worst.get) == "ss_hot"
+
+
+# the built LNA by a second route
+
+BOLTZMANN = 1.380649e-23
+R_DIFFERENTIAL = 2 * R_SOURCE
+SWEEP = "lin 3 2.40e9 2.48e9"
+
+
+def with_noisy_source(body, ohms):
+    """The bench's circuit without its control script, with a noisy resistor's open-circuit voltage in series with vdrive."""
+    circuit = re.sub(r"(?ms)^\.control$.*?^\.endc$", "", body)
+    circuit, count = re.subn(r"(?m)^Vdrive drive ", "Vdrive source ", circuit)
+    assert count == 1, body
+    return [circuit, f"Rhot hot GND {ohms:.10g}", "Esource drive source hot GND 1"]
+
+
+def lone_source_deck(deck, ohms):
+    vdrive = re.search(r"(?m)^Vdrive\s.*$", deck)[0]
+    return "\n".join([
+        *with_noisy_source(vdrive, ohms),
+        ".control",
+        "set num_threads=1",
+        f"noise v(drive) vdrive {SWEEP}",
+        "setplot previous",
+        "let source_squared = onoise_spectrum[1]^2",
+        "print source_squared",
+        ".endc",
+    ])
+
+
+def second_route_deck(deck, ohms):
+    """NF as total output noise over the source's own share, with that share from its noise voltage and the .ac gain."""
+    return "\n".join([
+        *with_noisy_source(ngspice.bench_body(deck), ohms),
+        ".control",
+        "set num_threads=1",
+        f"ac {SWEEP}",
+        "let gain_squared = mag(v(outp,outn) / v(drive))^2",
+        f"noise v(hot) vdrive {SWEEP}",
+        "setplot previous",
+        "let source_squared = onoise_spectrum^2",
+        f"noise v(outp,outn) vdrive {SWEEP}",
+        "setplot previous",
+        "let alone = noise1.source_squared * ac1.gain_squared",
+        "let centre_hz = real(frequency[1])",
+        "let nf_second_db = 10 * log10(onoise_spectrum[1]^2 / alone[1])",
+        "print centre_hz nf_second_db",
+        ".endc",
+    ])
+
+
+def test_lna_noise_figure_by_a_second_route(deck, tmp_path):
+    lna = built_lna()
+    corner = corners()["ss_hot"]
+    kelvin = corner.temp + KELVIN
+    bench = run_bench(deck, tmp_path / "bench", lna, corner, includes=[SPIRAL])
+
+    # The resistor sits at the corner temperature, so its value is scaled by 290/T to give 4 k 290 R.
+    # A second source left unscaled at the corner temperature must miss the bench.
+    second = {}
+    for source_kelvin in (T0, kelvin):
+        ohms = R_DIFFERENTIAL * source_kelvin / kelvin
+        folder = tmp_path / f"source_{source_kelvin:g}k"
+
+        # the source alone
+        lone = ngspice.run(lone_source_deck(deck, ohms), folder / "lone", corner, title="noisy source alone",
+                           expect=("source_squared",)).figures
+        reading = lone["source_squared"] / (4 * BOLTZMANN * R_DIFFERENTIAL)
+        assert reading == pytest.approx(source_kelvin, abs=0.01)
+
+        # the source in the bench
+        figures = ngspice.run(second_route_deck(deck, ohms), folder / "lna", corner, includes=[SPIRAL, lna],
+                              title="tb_noise by a second route", expect=("centre_hz", "nf_second_db")).figures
+        assert figures["centre_hz"] == pytest.approx(2.44e9, rel=1e-9)
+        second[source_kelvin] = figures["nf_second_db"]
+
+    print(f"ss_hot at 2.44 GHz: bench {bench['nf_db']:.4f} dB, second route {second[T0]:.4f} dB "
+          f"(source at {kelvin:g} K {second[kelvin]:.4f} dB)")
+    # 0.02 dB also catches a source at 317 K, the temp= offset, which moves NF here by about 0.2 dB
+    assert second[T0] == pytest.approx(bench["nf_db"], abs=0.02)
+    assert abs(second[kelvin] - bench["nf_db"]) > 0.02

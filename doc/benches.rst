@@ -1,0 +1,89 @@
+Testbenches
+===========
+
+Every bench is an xschem testbench in ``xschem/`` with its own ngspice control script,
+netlisted by ``make benches`` into ``build/BLOCK/benches/``. The same deck runs on the
+schematic netlist and on the extracted one, and signoff supplies the models, the corner and
+its parameters. Each bench drives the block as the specification describes it: 50 ohm per
+input pin from an ideal balun, 100 fF of pad on each input, the mixer load (2 kohm
+differential, 200 fF per side) on the outputs, and the reference current from vdd into
+ibias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Bench
+     - Analysis
+     - Figures
+   * - op
+     - .op
+     - ``idd_ma``, the current of the vdd source, which feeds ibias too
+   * - sp
+     - .ac with four single-ended ports, mixed-mode by ``sp_post.py``
+     - ``s11_max_db``, ``av_min_db``, ``s12_max_db``, ``k_min``, ``amp_imb_db``,
+       ``phase_imb_deg``
+   * - noise
+     - .noise over 2.40 to 2.48 GHz, 33 points
+     - ``nf_max_db`` and ``nf_db`` at 2.44 GHz
+   * - twotone
+     - six transients, two levels at each of three centres, read by ``twotone_post.py``
+     - ``iip3_min_dbm`` and ``iip3_2400_dbm``, ``iip3_2440_dbm``, ``iip3_2480_dbm``
+   * - p1db
+     - 34 transients of one tone at 2.44 GHz, 1 dB apart, read by ``p1db_post.py``
+     - ``ip1db_dbm`` and ``gain_db``, the gain from the source EMF at the first step
+
+Noise figure
+------------
+
+The source resistors and the mixer load are ``noisy=0``, and the control script adds the
+source's noise at 290 K, F = 1 + S_in / (4 k 290 R) with R = 100 ohm. A resistor's ``temp=``
+would not do this, because ngspice 45 reads it as an offset from TNOM. The mixer's noise
+belongs to the mixer.
+
+Two-tone intercept
+------------------
+
+The tones sit 5 MHz either side of 2.40, 2.44 and 2.48 GHz, so both tones and both
+third-order products are whole multiples of 5 MHz. Each run settles for 150 ns from the
+operating point and then records 200 ns, exactly one period of 5 MHz, and the post script
+reads every bin with a plain DFT over that record, with no window and no padding. The tone
+amplitude is sqrt(8 R P) for an available power P per tone from R = 100 ohm.
+
+The intercept of the lower product is taken as
+
+    A_IIP3^2 = A1 A2 |Y(f1)| / |Y(2 f1 - f2)|
+
+with A1 and A2 the source amplitudes read from the drive, and likewise for the upper
+product. For a cubic stage this equals 4 a1 / (3 a3) for any two tone amplitudes, so a test
+drives the tones unequal in both orders. The bench reports the least intercept of both
+products at both levels.
+
+A run is void, and prints no figure, when
+
+- a product does not rise 3 +/- 0.3 dB per dB of its tone between -40 and -30 dBm, or
+- a product stands less than 15 dB above the bins 10 and 20 MHz from the centre, where
+  only numerical error and a still-settling bias can fall.
+
+The products of this LNA lie 85 to 105 dB below the tones in its 3:1 region, which ngspice
+reaches only with reltol=1e-7, vntol=1e-9 and steps held at 2.5 ps (trtol=700). A 1 uF block
+capacitor made Newton fail now and then at that tolerance, so the two-tone bench has none.
+doc/design_review.rst gives the runs behind each setting.
+
+Compression point
+-----------------
+
+The P1dB bench steps the available power from -25 dBm to +8 dBm in 1 dB steps. Each step
+settles for 20 ns and records 25 periods of 2.44 GHz. The reference gain is the first step's,
+and the post script interpolates, linearly in dB, the input power where the gain first falls
+1 dB below it. The LNA expands by 0.3 to 1.25 dB before it compresses, so the reference is
+not the peak gain.
+
+Run time
+--------
+
+The extracted netlist writes each of the 40 pair fingers as its own transistor, which makes a
+transient step about 25 times as long as on the schematic. A two-tone run at one corner takes
+about 1 minute on the schematic and about 15 minutes on the extracted netlist, and a P1dB run
+about 10 seconds and 2.5 minutes. ``make figures`` therefore runs twotone and p1db on the
+schematic only, and their extracted figures come from ``make signoff``.

@@ -9,7 +9,7 @@ The tool sizes the block from its spec file (`specs/ccc_lna.toml`): it builds gm
 | Command | Does |
 |---|---|
 | `make size ccc_lna` | the main job: creates the virtual environment on first use, sizes every block from its spec file into `designs/`, and builds every view of the block into `build/ccc_lna/` (schematic, netlist, benches, layout, extracted netlist) |
-| `make test` | the tests: pytest, the guard-ring check on every layout, the sizing again into `build/size/` for signoff's rebuilt check, the figures on the schematic and on the extracted netlist (`make figures`), then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
+| `make test` | the tests: pytest, the guard-ring check on every layout, the sizing again into `build/size/` for signoff's rebuilt check, the figures of every bench on the schematic and of op, sp and noise on the extracted netlist (`make figures`), then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
 
 `make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing. The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables`, `check-spec` and `extract`.
 
@@ -25,9 +25,9 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 | `designs/` | design files written by `violet-match size`, one per block |
 | `violet_match/` | the package: spec reader, ngspice runner, gm/ID tables, sizing of each topology, kit module, spiral model in Python, schematic writer, layout generators, RC extraction, bench post scripts |
 | `models/inductor2.lib` | our lumped model of the kit's inductor2 spiral, which the kit does not model |
-| `xschem/` | testbenches, the spiral symbol, and the generated schematic and symbol of each block |
+| `xschem/` | testbenches (op, sp, noise, twotone, p1db), the spiral symbol, and the generated schematic and symbol of each block |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the sizing, the spiral model, the extraction and the design review |
+| `doc/` | the sizing, the spiral model, the extraction, the testbenches and the design review |
 | `rules/` | our own layout checks beside the kit's deck (the input pair's guard ring) |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
