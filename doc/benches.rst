@@ -27,7 +27,8 @@ ibias.
      - .noise over 2.40 to 2.48 GHz, 33 points
      - ``nf_max_db`` and ``nf_db`` at 2.44 GHz
    * - twotone
-     - six transients, two levels at each of three centres, read by ``twotone_post.py``
+     - four transients, two levels at 2.44 GHz and one at each band edge, read by
+       ``twotone_post.py``
      - ``iip3_min_dbm`` and ``iip3_2400_dbm``, ``iip3_2440_dbm``, ``iip3_2480_dbm``
    * - p1db
      - 34 transients of one tone at 2.44 GHz, 1 dB apart, read by ``p1db_post.py``
@@ -56,17 +57,18 @@ The intercept of the lower product is taken as
 
 with A1 and A2 the source amplitudes read from the drive, and likewise for the upper
 product. For a cubic stage this equals 4 a1 / (3 a3) for any two tone amplitudes, so a test
-drives the tones unequal in both orders. The bench reports the least intercept of both
-products at both levels.
+drives the tones unequal in both orders.
 
-A run is void, and prints no figure, when
-
-- a product does not rise 3 +/- 0.3 dB per dB of its tone between -40 and -30 dBm, or
-- a product stands less than 15 dB above the bins 10 and 20 MHz from the centre, where
-  only numerical error and a still-settling bias can fall.
+At 2.44 GHz the bench runs -40 and -30 dBm per tone, and checks that each product rises
+3 +/- 0.3 dB per dB of its tone between them. The band edges are run at -30 dBm only, because
+a run on the extracted netlist takes minutes. Each centre reports the least intercept of its
+products and levels, and ``iip3_min_dbm`` is the least of the three centres. A run is void,
+and prints no figure, when the slope is outside its band or when a product stands less than
+15 dB above the bins 10 and 20 MHz from its centre, where only numerical error and a
+still-settling bias can fall.
 
 The products of this LNA lie 85 to 105 dB below the tones in its 3:1 region, which ngspice
-reaches only with reltol=1e-7, vntol=1e-9 and steps held at 2.5 ps (trtol=700). A 1 uF block
+reaches only with reltol=1e-7, vntol=1e-9 and steps held at 4 ps (trtol=700). A 1 uF block
 capacitor made Newton fail now and then at that tolerance, so the two-tone bench has none.
 doc/design_review.rst gives the runs behind each setting.
 
@@ -83,7 +85,7 @@ Run time
 --------
 
 The extracted netlist writes each of the 40 pair fingers as its own transistor, which makes a
-transient step about 25 times as long as on the schematic. A two-tone run at one corner takes
-about 1 minute on the schematic and about 15 minutes on the extracted netlist, and a P1dB run
-about 10 seconds and 2.5 minutes. ``make figures`` therefore runs twotone and p1db on the
+transient step about 25 times as long as on the schematic. One two-tone transient takes about
+6 seconds on the schematic and 2 minutes on the extracted netlist, and a whole P1dB run at one
+corner about 10 seconds and 2.5 minutes. ``make figures`` therefore runs twotone and p1db on the
 schematic only, and their extracted figures come from ``make signoff``.

@@ -247,10 +247,11 @@ extracted netlist with one group of wiring elements removed.
 Benches
 -------
 
-Writing the two-tone and P1dB benches showed five more cases. The two-tone figures come from
-runs of the bench's deck through ``violet_match.ngspice`` on the schematic and extracted
-netlists of the design from ``make size`` at 7630388, with the settings named in each case,
-and from ``signoff sim signoff/ccc_lna.toml twotone``.
+Writing the two-tone and P1dB benches showed five more cases. The design is the one from
+``make size`` at 7630388. The two-tone figures come from trial versions of the deck, run
+through ``violet_match.ngspice`` or ``signoff sim`` with the settings named in each case, and from
+``signoff sim signoff/ccc_lna.toml twotone`` (with and without ``--schematic``) on the deck of
+commit 982a292, which ran both levels at all three centres.
 
 .. list-table::
    :header-rows: 1
@@ -268,8 +269,10 @@ and from ``signoff sim signoff/ccc_lna.toml twotone``.
        schematic).
      - high
      - The bench sets reltol=1e-7 and vntol=1e-9, and trtol=700 holds every
-       step at 2.5 ps, because a run of uneven steps reads as
-       intermodulation. twotone_post.py voids a run whose products stand less
+       step at 4 ps, because a run of uneven steps reads as
+       intermodulation. 4 ps reads the intercept within 0.1 dB and the slope
+       within 0.02 of 2.5 ps (tt and ss_hot, schematic), and 5 ps moves the
+       slope by 0.1. twotone_post.py voids a run whose products stand less
        than 15 dB above the empty bins 10 and 20 MHz from the centre.
      - tests/test_twotone_bench.py: the empty-bin check just inside and just
        past 15 dB, and the slope check just inside and past both edges of
@@ -296,11 +299,13 @@ and from ``signoff sim signoff/ccc_lna.toml twotone``.
    * - 4\. The design's third-order products cancel near -25 dBm per tone
        (-69.7 dBc at -25 dBm against -74.7 dBc at -30 dBm, tt, schematic), so
        the 3:1 region lies below about -35 dBm. Between -40 and -30 dBm the
-       slope reads 2.76 to 2.94 on the schematic.
+       slope reads 2.76 to 2.94 on the schematic and 2.71 to 2.95 on the
+       extracted netlist, at all three centres (2.71 at 2.40 GHz, ss_hot).
      - low
-     - The bench measures at -40 and -30 dBm per tone, where the products
-       stand clear of the numerical floor, and reports the least intercept of
-       both levels and both products.
+     - The bench checks the slope at 2.44 GHz between -40 and -30 dBm per
+       tone, where the products stand clear of the numerical floor, and reads
+       the band edges at -30 dBm. Each centre reports the least intercept of
+       its products and levels.
      - The slope check in every run.
    * - 5\. In an ngspice 45 B source, ``v^3`` gives ``|v|^3`` for a negative
        ``v``, so a cubic test stage written that way has no odd product and

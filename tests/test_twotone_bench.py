@@ -117,9 +117,11 @@ def write_record(path, centre, level, iip3_dbm, slope=3.0, gain=4.0, samples=SAM
 
 
 def write_run(folder, intercepts=None, **options):
+    """Both levels at the slope centre and the upper one at the band edges, as the bench runs them."""
     intercepts = intercepts or {}
     for centre in twotone_post.CENTRES_MHZ:
-        for level in LEVELS:
+        levels = LEVELS if centre == twotone_post.SLOPE_CENTRE_MHZ else LEVELS[1:]
+        for level in levels:
             write_record(folder / f"twotone_{centre}_{level:g}.txt", centre, level, intercepts.get(centre, 5.0), **options)
     return folder
 
@@ -137,6 +139,13 @@ def test_least_of_the_centres(tmp_path, least):
     figures = twotone_post.figures(write_run(tmp_path, intercepts))
     assert figures["iip3_min_dbm"] == pytest.approx(1.0, abs=1e-3)
     assert figures[f"iip3_{least}_dbm"] == figures["iip3_min_dbm"]
+
+
+@pytest.mark.parametrize("slope, least", [(3.2, 4.0), (2.8, 5.0)], ids=["upper level least", "lower level least"])
+def test_least_of_the_two_levels(tmp_path, slope, least):
+    # the lower level meets 5 dBm, and the upper one 5 - 5 (slope - 3) dBm because its products scale off the cubic
+    figures = twotone_post.figures(write_run(tmp_path, slope=slope))
+    assert figures[f"iip3_{twotone_post.SLOPE_CENTRE_MHZ}_dbm"] == pytest.approx(least, abs=1e-3)
 
 
 @pytest.mark.parametrize("tones", [(1.0, 0.5), (0.5, 1.0)], ids=["lower stronger", "upper stronger"])
@@ -172,14 +181,14 @@ def drop_last_line(folder):
 
 
 def garble(folder):
-    path = folder / "twotone_2400_-40.txt"
+    path = folder / "twotone_2400_-30.txt"
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
 
 
 def one_tone(folder):
-    write_record(folder / "twotone_2480_-40.txt", 2480, -40, 5.0, tones=(1.0, 0.0))
+    write_record(folder / "twotone_2480_-30.txt", 2480, -30, 5.0, tones=(1.0, 0.0))
 
 
 def lose_record(folder):
@@ -203,13 +212,15 @@ DAMAGES = {
     "not whole periods": (drop_last_line, "is not a whole number of periods"),
     "garbled line": (garble, "cannot read"),
     "missing tone": (one_tone, "no tone at 2485 MHz in v(drive)"),
-    "missing record": (lose_record, "1 records at 2440 MHz where 2 were expected"),
+    "missing record": (lose_record, "1 records at 2440 MHz, expected 2"),
+    "second record at an edge": (lambda folder: write_record(folder / "twotone_2400_-40.txt", 2400, -40, 5.0),
+                                 "2 records at 2400 MHz, expected 1"),
     "unknown centre": (foreign_centre, "a record at 2420 MHz"),
     "missing vector": (no_output_column, "no vector v(outn)"),
     "extra sample": (lambda folder: write_record(folder / "twotone_2400_-30.txt", 2400, -30, 5.0, extra=1),
                      "is not a whole number of periods"),
     "levels too close": (same_levels, "the two levels differ by 0.00 dB"),
-    "slope outside the band": (lambda folder: write_record(folder / "twotone_2480_-30.txt", 2480, -30, 5.0, slope=3.5),
+    "slope outside the band": (lambda folder: write_record(folder / "twotone_2440_-30.txt", 2440, -30, 5.0, slope=3.5),
                                "rises 3.50 dB per dB of its tone, outside 3 +/- 0.3"),
 }
 

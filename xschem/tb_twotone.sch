@@ -78,26 +78,30 @@ set wr_vecnames
 * the time column needs 10 digits to read as evenly spaced
 set numdgt=10
 
-* The products at the low level are a few tenths of a microvolt on outputs that sit at vdd, so
-* Newton must converge far below the default reltol and vntol. The large trtol keeps the
-* truncation-error control from shortening steps, so that every step is 2.5 ps: one uneven step
-* puts numerical intermodulation close to the products. The sources have no block capacitor,
-* because the inputs sit at 0 V through L_s, and a 1 uF block let Newton fail now and then at
-* this reltol, which cut the step.
+* The products at the lower level are about a microvolt on outputs that sit at vdd, so Newton
+* must converge far below the default reltol and vntol. The large trtol keeps the truncation-error
+* control from shortening steps, so that every step is 4 ps, because one uneven step puts
+* numerical intermodulation close to the products. 4 ps reads the intercept within 0.1 dB of
+* 2.5 ps, and 5 ps does not.
+* The sources have no block capacitor, because the inputs sit at 0 V through L_s. A 1 uF block
+* let Newton fail now and then at this reltol, which cut the step.
 option reltol=1e-7 vntol=1e-9 trtol=700
 save v(drive) v(outp) v(outn)
 
+* Both levels at the centre, where the slope is checked, and the upper level alone at the band edges
 foreach centre 2400 2440 2480
   foreach level -40 -30
-    let amplitude = sqrt(8 * r_differential * 10^(($level - 30) / 10))
-    let f_low = $centre * 1e6 - 5e6
-    let f_high = $centre * 1e6 + 5e6
-    alter @vtone_low[sin] = [ 0 $&amplitude $&f_low ]
-    alter @vtone_high[sin] = [ 0 $&amplitude $&f_high ]
-    tran 25p 350n 150n 2.5p
-    linearize v(drive) v(outp) v(outn)
-    wrdata twotone_\{$centre\}_\{$level\}.txt v(drive) v(outp) v(outn)
-    destroy all
+    if ($centre = 2440) | ($level = -30)
+      let amplitude = sqrt(8 * r_differential * 10^(($level - 30) / 10))
+      let f_low = $centre * 1e6 - 5e6
+      let f_high = $centre * 1e6 + 5e6
+      alter @vtone_low[sin] = [ 0 $&amplitude $&f_low ]
+      alter @vtone_high[sin] = [ 0 $&amplitude $&f_high ]
+      tran 25p 350n 150n 4p
+      linearize v(drive) v(outp) v(outn)
+      wrdata twotone_\{$centre\}_\{$level\}.txt v(drive) v(outp) v(outn)
+      destroy all
+    end
   end
 end
 .endc

@@ -11,6 +11,8 @@ from . import tones
 from .sp_post import BenchDataError
 
 CENTRES_MHZ = (2400, 2440, 2480)
+# the centre that is run at two levels for the slope; the band edges are run at the upper one
+SLOPE_CENTRE_MHZ = 2440
 OFFSET = 5e6
 R_SOURCE = 100.0
 SLOPE = 3.0
@@ -84,7 +86,7 @@ def slopes(weak, strong):
 
 
 def records(folder):
-    """The two records of each centre, weaker first, keyed by centre in MHz."""
+    """The records of each centre, weaker first, keyed by centre in MHz."""
     found = {}
     for path in sorted(Path(folder).glob("twotone_*.txt")):
         match = NAME.match(path.name)
@@ -96,21 +98,23 @@ def records(folder):
     if unknown:
         raise BenchDataError(f"{folder}: a record at {unknown[0]} MHz, which is no centre of the bench")
     for centre in CENTRES_MHZ:
-        if len(found.get(centre, ())) != 2:
-            raise BenchDataError(f"{folder}: {len(found.get(centre, ()))} records at {centre} MHz where 2 were expected")
+        expected = 2 if centre == SLOPE_CENTRE_MHZ else 1
+        count = len(found.get(centre, ()))
+        if count != expected:
+            raise BenchDataError(f"{folder}: {count} records at {centre} MHz, expected {expected}")
     return {centre: [path for _, path in sorted(found[centre])] for centre in CENTRES_MHZ}
 
 
 def figures(folder):
     values = {}
-    for centre, (weak_path, strong_path) in records(folder).items():
-        weak = measure(weak_path, centre * 1e6)
-        strong = measure(strong_path, centre * 1e6)
-        for side, slope in zip(("lower", "upper"), slopes(weak, strong)):
-            if abs(slope - SLOPE) > SLOPE_TOLERANCE:
-                raise BenchDataError(f"{strong_path}: the {side} product rises {slope:.2f} dB per dB of its tone, "
-                                     f"outside {SLOPE:g} +/- {SLOPE_TOLERANCE:g}")
-        values[f"iip3_{centre}_dbm"] = min(intercepts(weak) + intercepts(strong))
+    for centre, paths in records(folder).items():
+        measured = [measure(path, centre * 1e6) for path in paths]
+        if len(measured) == 2:
+            for side, slope in zip(("lower", "upper"), slopes(*measured)):
+                if abs(slope - SLOPE) > SLOPE_TOLERANCE:
+                    raise BenchDataError(f"{paths[1]}: the {side} product rises {slope:.2f} dB per dB of its tone, "
+                                         f"outside {SLOPE:g} +/- {SLOPE_TOLERANCE:g}")
+        values[f"iip3_{centre}_dbm"] = min(value for record in measured for value in intercepts(record))
     values["iip3_min_dbm"] = min(values.values())
     return values
 
