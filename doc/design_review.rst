@@ -247,7 +247,7 @@ extracted netlist with one group of wiring elements removed.
 Benches
 -------
 
-Writing the two-tone and P1dB benches showed five more cases. The design is the one from
+Writing the two-tone and P1dB benches showed six more cases. The design is the one from
 ``make size`` at 7630388. The two-tone figures come from trial versions of the deck, run
 through ``violet_match.ngspice`` or ``signoff sim`` with the settings named in each case, and from
 ``signoff sim signoff/ccc_lna.toml twotone`` (with and without ``--schematic``) on the deck of
@@ -314,3 +314,15 @@ commit 982a292, which ran both levels at all three centres.
      - tests/cases/benches/cubic_stage.spice writes the cube as a product.
      - tests/test_twotone_bench.py and tests/test_p1db_bench.py read the
        cubic stage's intercept and compression point against eq. 2.17.
+   * - 6\. The extracted netlist writes each of the 40 pair fingers as its own
+       transistor, so a transient step costs about 25 times the schematic's.
+       One two-tone corner takes about 7 minutes, and signoff's run of the
+       input_w_halved fault re-runs every bench at every corner one after
+       another. ``.ci/run`` at e53e843 took 53 minutes on 6 cores, 41 of them
+       in the faults check, and was still running after 60 minutes on 2 cores,
+       against a budget of 60 minutes on both.
+     - medium
+     - Not fixed. A trial that merged the fingers five to a device moved
+       gain by 0.6 dB and S12 by 2.7 dB at ss_hot, so a cheaper extracted
+       netlist needs its own study before it replaces this one.
+     - The CI time, measured on each change that adds a bench.

@@ -33,13 +33,13 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 
 ## Status
 
-`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts. After extraction every row is met except gain and gain_mc at ss_hot, which stand in `signoff/pending` with their figures: the layout's wiring costs about 3 dB of gain, and the sizing does not see it yet. The table gives `make figures` on the design from `make size` at commit 7630388, on the schematic and on the extracted netlist (extracted in parentheses), run at commit e2d0673.
+`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts. After extraction every row is met except gain and gain_mc at ss_hot, which stand in `signoff/pending` with their figures: the layout's wiring costs about 3 dB of gain, and the sizing does not see it yet. The five planted faults are all caught. The table gives the design from `make size` at commit 7630388, from `.ci/run` at commit e53e843: `make figures` on the schematic, and `signoff run` on the extracted netlist in parentheses. IIP3 is the least of the three centres, and P1dB is a stretch row (doc/benches.rst).
 
-| Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | NF max (dB) | S12 max (dB) | K min |
-|---|---|---|---|---|---|---|
-| tt | 0.945 (0.927) | -15.68 (-18.80) | 16.59 (14.42) | 2.76 (3.14) | -30.12 (-30.08) | 1.58 (3.56) |
-| ss_hot | 0.776 (0.762) | -14.26 (-16.64) | 14.25 (11.31) | 3.80 (4.24) | -30.01 (-30.01) | 1.60 (4.00) |
-| ff_cold | 1.090 (1.068) | -16.85 (-17.96) | 17.86 (17.26) | 1.95 (2.24) | -30.33 (-30.13) | 1.57 (3.18) |
-| ff_hot | 1.175 (1.149) | -16.93 (-19.17) | 16.50 (15.78) | 2.96 (3.42) | -30.30 (-30.40) | 1.61 (3.77) |
+| Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | NF max (dB) | S12 max (dB) | K min | IIP3 (dBm) | P1dB (dBm) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.945 (0.927) | -15.68 (-18.80) | 16.59 (14.42) | 2.76 (3.14) | -30.12 (-30.08) | 1.58 (3.56) | 6.11 (7.28) | -0.66 (1.66) |
+| ss_hot | 0.776 (0.762) | -14.26 (-16.64) | 14.25 (11.31) | 3.80 (4.24) | -30.01 (-30.01) | 1.60 (4.00) | 6.42 (8.32) | 0.70 (4.12) |
+| ff_cold | 1.090 (1.068) | -16.85 (-17.96) | 17.86 (17.26) | 1.95 (2.24) | -30.33 (-30.13) | 1.57 (3.18) | 2.82 (6.40) | -0.54 (-0.45) |
+| ff_hot | 1.175 (1.149) | -16.93 (-19.17) | 16.50 (15.78) | 2.96 (3.42) | -30.30 (-30.40) | 1.61 (3.77) | 6.16 (6.09) | 0.76 (0.94) |
 
 Under 30 mismatch samples the extracted netlist gives at most 1.339 mA at ff_hot (1.427 mA on the schematic, limit 1.5 mA), S11 of -13.30 dB, gain of 9.82 dB and NF of 4.69 dB at ss_hot (limits -10 dB, 12 dB and 5 dB), and a balance of 0.074 dB and 0.92 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 734.4 um by 733.4 um (538,642 um2 in signoff), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
