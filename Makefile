@@ -39,7 +39,10 @@ $(BLOCKS): %: setup benches
 	$(PY) -m violet_match.schematic designs/$@.json build/$@/xschem
 	$(XSCHEM) --tcl '$(XSCHEM_TCL) 1' -o build/$@ -N $@.spice build/$@/xschem/$@.sch
 	! grep -l 'IS MISSING' build/$@/$@.spice
-	$(KLAYOUT) -rd design=designs/$@.json -rd out=build/$@/$@.gds -r violet_match/layout/$@.py
+	# The kit's PCell library loads its devices through fixed file names in the temporary folder,
+	# so layouts built at the same time (signoff builds its faults together) get a folder each.
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -rd design=designs/$@.json -rd out=build/$@/$@.gds -r violet_match/layout/$@.py; \
+	  status=$$?; rm -rf "$$tmp"; exit $$status
 	# A layout that does not match its schematic leaves no extracted netlist, so signoff's
 	# lvs reports the fault and pex the missing netlist, rather than the build stopping here.
 	rm -f build/$@/$@.extracted.spice
