@@ -85,7 +85,7 @@ Run time
 --------
 
 The extracted netlist writes each of the 40 pair fingers as its own transistor, which makes a
-transient step about 25 times as long as on the schematic. One two-tone transient takes about
-6 seconds on the schematic and 2 minutes on the extracted netlist, and a whole P1dB run at one
-corner about 10 seconds and 2.5 minutes. ``make figures`` therefore runs twotone and p1db on the
+transient step about 25 times as long as on the schematic. In ``.ci/run`` at e53e843 on 6 cores
+one two-tone transient took about 6 seconds on the schematic and 2 minutes on the extracted
+netlist, and a whole P1dB run at one corner about 10 seconds and 2.5 minutes. ``make figures`` therefore runs twotone and p1db on the
 schematic only, and their extracted figures come from ``make signoff``.

@@ -1,14 +1,12 @@
 """Input-referred 1 dB compression point from the p1db_NN.txt records that tb_p1db writes."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import tones
-from .sp_post import BenchDataError
+from . import BenchDataError, run_post, tones
 
 TONE = 2.44e9
 R_SOURCE = 100.0
@@ -90,24 +88,7 @@ def figures(power_dbm, gain_db):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        folder = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("p1db_post: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-
-    try:
-        values = figures(*read_run(folder))
-    except BenchDataError as error:
-        print(f"p1db_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_post("p1db_post", lambda folder: figures(*read_run(folder)), argv)
 
 
 if __name__ == "__main__":

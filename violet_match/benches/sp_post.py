@@ -1,11 +1,12 @@
 """Figures of the sp bench from the vectors that tb_sp writes with wrdata."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 import skrf
+
+from . import BenchDataError, read_table, run_post
 
 Z0 = 50.0
 BAND = (2.40e9, 2.48e9)
@@ -17,40 +18,18 @@ PORTS = ("inp", "inn", "outp", "outn")
 INPUTS = PORTS[:2]
 
 
-class BenchDataError(Exception):
-    pass
-
-
 def read_wrdata(path):
     """Frequency and complex vectors of one file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise BenchDataError(f"{path}: {error.strerror}") from None
-
-    header = lines[0].split() if lines else []
+    header, data = read_table(path)
     if len(header) < 3 or header[0] != "frequency" or len(header) % 2 == 0:
         raise BenchDataError(f"{path}: no wrdata header of frequency and complex vectors")
     names = header[1::2]
     if names != header[2::2]:
         raise BenchDataError(f"{path}: header does not pair real and imaginary columns")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise BenchDataError(f"{path}:{number}: {len(fields)} columns where {len(header)} were expected")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchDataError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-    if not rows:
+    if len(data) == 0:
         raise BenchDataError(f"{path}: no data lines")
 
-    data = np.array(rows)
     bad = ~np.isfinite(data).all(axis=1)
     if bad.any():
         raise BenchDataError(f"{path}: NaN or infinite value at {data[bad][0, 0]:.6e} Hz")
@@ -230,27 +209,15 @@ def figures(input_two_port, single_ended, frequency, pins):
     }
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        folder = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("sp_post: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-
-    try:
-        input_two_port, single_ended, frequency, pins = read_run(folder)
-        values = figures(input_two_port, single_ended, frequency, pins)
-    except BenchDataError as error:
-        print(f"sp_post: {error}", file=sys.stderr)
-        return 1
-
+def run_folder(folder):
+    input_two_port, single_ended, frequency, pins = read_run(folder)
+    values = figures(input_two_port, single_ended, frequency, pins)
     single_ended.write_touchstone("sp_b", dir=str(folder))
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return values
+
+
+def main(argv=None):
+    return run_post("sp_post", run_folder, argv)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .sp_post import BenchDataError
+from . import BenchDataError, read_table
 
 # a record must span a whole number of periods to within this fraction of one period
 PERIOD_TOLERANCE = 1e-3
@@ -14,33 +14,14 @@ STEP_TOLERANCE = 1e-6
 def read_record(path, names):
     """Time and the named real vectors of a file written after linearize, with wr_singlescale and wr_vecnames."""
     path = Path(path)
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise BenchDataError(f"{path}: {error.strerror}") from None
-
-    header = lines[0].split() if lines else []
+    header, data = read_table(path)
     if not header or header[0] != "time":
         raise BenchDataError(f"{path}: no wrdata header starting with time")
     missing = [name for name in names if name not in header[1:]]
     if missing:
         raise BenchDataError(f"{path}: no vector {missing[0]}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(header):
-            raise BenchDataError(f"{path}:{number}: {len(fields)} columns where {len(header)} were expected")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchDataError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-    if len(rows) < 3:
+    if len(data) < 3:
         raise BenchDataError(f"{path}: fewer than three samples")
-
-    data = np.array(rows)
     if not np.isfinite(data).all():
         raise BenchDataError(f"{path}: NaN or infinite value")
     time = data[:, 0]

@@ -1,14 +1,12 @@
 """IIP3 of the twotone bench from the records that tb_twotone writes with wrdata."""
 
-import os
 import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import tones
-from .sp_post import BenchDataError
+from . import BenchDataError, run_post, tones
 
 CENTRES_MHZ = (2400, 2440, 2480)
 # the centre that is run at two levels for the slope; the band edges are run at the upper one
@@ -53,9 +51,10 @@ def measure(path, centre):
         raise BenchDataError(f"{path}: no output at a tone or product")
 
     floor = max(abs(tones.phasor(time, output, centre + offset)) for offset in EMPTY_OFFSETS)
-    if floor > 0 and tones.db(min(amplitudes[2:])) - tones.db(floor) < FLOOR_MARGIN_DB:
-        raise BenchDataError(f"{path}: a product stands {float(tones.db(min(amplitudes[2:])) - tones.db(floor)):.1f} dB "
-                             f"above the empty bins, {FLOOR_MARGIN_DB:g} dB at least is needed")
+    margin = float(tones.db(min(amplitudes[2:])) - tones.db(floor)) if floor > 0 else np.inf
+    if margin < FLOOR_MARGIN_DB:
+        raise BenchDataError(f"{path}: a product stands {margin:.1f} dB above the empty bins, "
+                             f"{FLOOR_MARGIN_DB:g} dB at least is needed")
     return {"source": source, "tones": amplitudes[:2], "products": amplitudes[2:]}
 
 
@@ -120,24 +119,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        folder = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("twotone_post: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-
-    try:
-        values = figures(folder)
-    except BenchDataError as error:
-        print(f"twotone_post: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return run_post("twotone_post", figures, argv)
 
 
 if __name__ == "__main__":
