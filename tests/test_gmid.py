@@ -1,6 +1,8 @@
 import math
 import re
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -294,6 +296,35 @@ def test_table_rebuilds_for_another_temperature(built, tmp_path):
     hot = gmid.table(ngspice.Corner("tt", "tt", 1.2, 85), tmp_path, lengths=(0.5,))
     assert hot.temperature == 85
     assert hot.axes["l"].tolist() == [0.5]
+
+
+# two runs in one folder
+
+BUILDER = """
+import hashlib, sys
+import numpy as np
+from violet_match import gmid, ngspice
+corner = ngspice.Corner("tt", "tt", 1.2, 27)
+if sys.argv[2] == "table":
+    path = gmid.table(corner, sys.argv[1], lengths=(0.13,)).source
+else:
+    path = gmid.build(corner, sys.argv[1], lengths=(0.13,))
+with np.load(path) as stored:
+    digest = hashlib.sha256(b"".join(stored[key].tobytes() for key in sorted(stored.files))).hexdigest()
+print(digest)
+"""
+
+
+@pytest.mark.parametrize("call", ["table", "build"])
+def test_two_builds_at_once(tmp_path, call):
+    runs = [subprocess.Popen([sys.executable, "-c", BUILDER, str(tmp_path), call], cwd=ROOT,
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True) for _ in range(2)]
+    results = [run.communicate(timeout=300) + (run.returncode,) for run in runs]
+    for stdout, stderr, status in results:
+        assert status == 0, stderr
+    digests = [stdout.strip() for stdout, _, _ in results]
+    assert len(digests[0]) == 64 and digests[0] == digests[1]
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["tt", "tt.lock", "tt.npz"]
 
 
 # command

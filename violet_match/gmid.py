@@ -1,9 +1,13 @@
 """gm/ID tables of the kit's low-voltage NMOS, swept in ngspice at one corner per file."""
 
 import argparse
+import contextlib
+import fcntl
 import math
 import os
+import shutil
 import sys
+import tempfile
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -171,8 +175,23 @@ def noise_quantities(folder, lengths, kelvin):
     return {"gamma": gamma, "gamma_check": check}
 
 
-def build(corner, folder, lengths=LENGTHS):
-    """Sweep the device at one corner and write folder/<corner.name>.npz; returns its path."""
+@contextlib.contextmanager
+def locked(folder, name):
+    """Hold folder/<name>.lock, so one build of a corner's table runs at a time."""
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{name}.lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
+
+
+def build(corner, folder, lengths=LENGTHS, reuse=False):
+    """Sweep the device at one corner and write folder/<corner.name>.npz; returns its path.
+
+    With reuse, a table for this corner and grid that is already there is kept.
+    """
     folder = Path(folder)
     lengths = tuple(float(length) for length in lengths)
     if not lengths or list(lengths) != sorted(set(lengths)):
@@ -181,28 +200,41 @@ def build(corner, folder, lengths=LENGTHS):
         corner.lines()
     except (ValueError, FileNotFoundError) as error:
         raise TableError(f"corner {corner.name}: {error}") from None
+    # A run started beside this one may be building the same table, so the
+    # check is made under the corner's lock and a finished table used.
+    with locked(folder, corner.name):
+        path = folder / f"{corner.name}.npz"
+        if reuse and path.exists() and Table.load(path).matches(corner, lengths):
+            return path
+        return _build(corner, folder, lengths)
 
-    runs = folder / corner.name
-    ngspice.run(dc_deck(lengths), runs / "dc", corner, title=f"gm/ID sweep of {kit.NMOS}, {corner.name}")
-    # the noise deck appends to its output files, so old ones must go first
-    for index in range(len(lengths)):
-        (runs / "noise" / f"noise{index}.txt").unlink(missing_ok=True)
-    ngspice.run(noise_deck(lengths), runs / "noise", corner, title=f"drain noise of {kit.NMOS}, {corner.name}")
 
-    arrays = dc_quantities(runs / "dc", lengths)
-    arrays.update(noise_quantities(runs / "noise", lengths, corner.temp + 273.15))
-    arrays.update(l=np.array(lengths), vgs=VGS, vds=VDS, vsb=VSB, noise_vds=NOISE_VDS,
-                  finger_width=np.array(FINGER_WIDTH), fingers=np.array(FINGERS),
-                  temperature=np.array(float(corner.temp)), noise_frequency=np.array(NOISE_FREQUENCY),
-                  check_frequency=np.array(CHECK_FREQUENCY), corner=np.array(corner.name),
-                  process=np.array(corner.process))
-    Table(arrays, f"{corner.name} sweep")
+def _build(corner, folder, lengths):
+    # Runs and table are written in a private folder and moved into place whole,
+    # so a build that fails or runs beside another leaves no half-written table.
+    private = Path(tempfile.mkdtemp(prefix=f"{corner.name}.", suffix=".partial", dir=folder))
+    try:
+        ngspice.run(dc_deck(lengths), private / "dc", corner, title=f"gm/ID sweep of {kit.NMOS}, {corner.name}")
+        ngspice.run(noise_deck(lengths), private / "noise", corner, title=f"drain noise of {kit.NMOS}, {corner.name}")
 
-    path = folder / f"{corner.name}.npz"
-    partial = folder / f"{corner.name}.partial.npz"
-    np.savez(partial, **arrays)
-    os.replace(partial, path)
-    return path
+        arrays = dc_quantities(private / "dc", lengths)
+        arrays.update(noise_quantities(private / "noise", lengths, corner.temp + 273.15))
+        arrays.update(l=np.array(lengths), vgs=VGS, vds=VDS, vsb=VSB, noise_vds=NOISE_VDS,
+                      finger_width=np.array(FINGER_WIDTH), fingers=np.array(FINGERS),
+                      temperature=np.array(float(corner.temp)), noise_frequency=np.array(NOISE_FREQUENCY),
+                      check_frequency=np.array(CHECK_FREQUENCY), corner=np.array(corner.name),
+                      process=np.array(corner.process))
+        Table(arrays, f"{corner.name} sweep")
+        np.savez(private / "table.npz", **arrays)
+
+        # the runs stay beside the table for reading
+        runs = folder / corner.name
+        shutil.rmtree(runs, ignore_errors=True)
+        os.replace(private / "table.npz", folder / f"{corner.name}.npz")
+        os.replace(private, runs)
+    finally:
+        shutil.rmtree(private, ignore_errors=True)
+    return folder / f"{corner.name}.npz"
 
 
 def spline(points, values):
@@ -368,7 +400,7 @@ def table(corner, folder, lengths=LENGTHS):
     if key in _CACHE and _CACHE[key].matches(corner, lengths):
         return _CACHE[key]
     if not path.exists() or not Table.load(path).matches(corner, lengths):
-        build(corner, folder, lengths)
+        build(corner, folder, lengths, reuse=True)
     _CACHE[key] = Table.load(path)
     return _CACHE[key]
 
