@@ -66,7 +66,8 @@ views: $(BLOCKS)
 # schematic, and on the extracted netlist for the benches listed in EXTRACTED; twotone and
 # p1db take minutes per corner on the extracted netlist, so their extracted figures are the
 # ones `make signoff` prints. signoff sim exits 1 for a missed row, which signoff run judges,
-# and 2 for a run that failed.
+# and 2 for a run that failed. CI leaves this out, since nothing here is judged that
+# signoff run does not simulate again.
 EXTRACTED := op sp noise
 figures: $(BLOCKS)
 	for block in $(BLOCKS); do for bench in $(BENCHES); do for view in schematic extracted; do \
@@ -82,15 +83,19 @@ BLOCK ?= ccc_lna
 guard-check: setup
 	$(PY) rules/guard_check.py build/$(BLOCK)/$(BLOCK).gds
 
-signoff: $(BLOCKS)
+define signoff_run
 	status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+endef
 
+signoff: $(BLOCKS)
+	$(signoff_run)
+
+# the blocks are built once, and signoff runs on those builds
 test: setup $(BLOCKS) sized
 	$(PY) -m pytest -q
 	for block in $(BLOCKS); do $(MAKE) guard-check BLOCK=$$block || exit 1; done
-	$(MAKE) figures
-	$(MAKE) signoff
+	$(signoff_run)
 
 clean:
 	rm -rf build

@@ -28,7 +28,7 @@ First review
        sizing takes the bias from an .op of the real bias branch with 0.15 mA
        of margin. ss at -40 C with 9 uA joins the crossings.
      - op.idd_ma at all four CI corners: on the schematic in ``make figures``
-       and tests/test_op_corners.py (ff_hot highest), and after extraction in
+       (outside CI) and tests/test_op_corners.py (ff_hot highest), and after extraction in
        every signoff run. The sizing takes the pair current
        from an .op of the whole block at every corner, and
        tests/test_sizing.py holds the design file's pair current within 5% of
@@ -140,7 +140,7 @@ figures each case gives.
        cascode_lna gets the same rows with its configuration (order of work
        step 7).
      - The four rows in every signoff run after extraction, and on the
-       schematic in ``make figures``.
+       schematic in ``make figures``, which CI does not run.
    * - 2\. The crossings were to run only the shortest bench, op. Passive
        corners and ss at -40 C barely move idd but shift the tanks and the
        cross-coupling, so a miss in S11, gain, NF or S12 there goes unseen.

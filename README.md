@@ -9,9 +9,9 @@ The tool sizes the block from its spec file (`specs/ccc_lna.toml`): it builds gm
 | Command | Does |
 |---|---|
 | `make size ccc_lna` | the main job: creates the virtual environment on first use, sizes every block from its spec file into `designs/`, and builds every view of the block into `build/ccc_lna/` (schematic, netlist, benches, layout, extracted netlist) |
-| `make test` | the tests: pytest, the guard-ring check on every layout, the sizing again into `build/size/` for signoff's rebuilt check, the figures of every bench on the schematic and of op, sp and noise on the extracted netlist (`make figures`), then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
+| `make test` | the tests: builds every view of the block, sizes it again into `build/size/` for signoff's rebuilt check, runs pytest and the guard-ring check on every layout, then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
 
-`make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing. The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables`, `check-spec` and `extract`.
+`make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing, and `make figures` prints every bench's figures on the schematic and those of op, sp and noise on the extracted netlist for the datasheet (CI does not run it, because signoff simulates every judged figure itself). The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables`, `check-spec` and `extract`.
 
 ## Tools
 
