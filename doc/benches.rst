@@ -87,5 +87,99 @@ Run time
 The extracted netlist writes each of the 40 pair fingers as its own transistor, which makes a
 transient step about 25 times as long as on the schematic. In ``.ci/run`` at e53e843 on 6 cores
 one two-tone transient took about 6 seconds on the schematic and 2 minutes on the extracted
-netlist, and a whole P1dB run at one corner about 10 seconds and 2.5 minutes. ``make figures`` therefore runs twotone and p1db on the
-schematic only, and their extracted figures come from ``make signoff``.
+netlist, and a whole P1dB run at one corner about 10 seconds and 2.5 minutes. ``make figures``
+therefore runs twotone and p1db on the schematic only, and their extracted figures come from
+``make signoff``.
+
+Time in CI
+----------
+
+The table gives the wall time of each step of ``.ci/run`` at 3755a8a. Both runs started
+together on clean clones with shared/ beside them, an empty HOME and PDK=sky130A, one pinned
+with ``taskset -c 6,7`` and the other with ``taskset -c 0-5``. The make steps are read from
+the time stamps of each run's output, and the signoff checks from signoff's own report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16
+
+   * - Step
+     - 2 cores (s)
+     - 6 cores (s)
+   * - virtual environment and package
+     - 12
+     - 12
+   * - benches, schematic, layout and extraction (``make ccc_lna``)
+     - 3
+     - 3
+   * - sizing again for the rebuilt check (``make sized``)
+     - 61
+     - 40
+   * - pytest
+     - 64
+     - 63
+   * - guard-ring check
+     - 0
+     - 0
+   * - signoff: lock, lef and rebuilt
+     - 0
+     - 0
+   * - signoff: pex
+     - 4
+     - 1
+   * - signoff: lvs
+     - 9
+     - 5
+   * - signoff: drc
+     - 10
+     - 6
+   * - signoff: spec
+     - 1106
+     - 386
+   * - signoff: faults
+     - 30
+     - 20
+   * - whole run
+     - 1277
+     - 525
+
+The spec check is almost all simulation on the extracted netlist, one ngspice thread per
+run. In the 2-core run its runs took, each on one core (read from the
+run folders' file times, to the second):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Bench
+     - Runs
+     - Time of one run (s)
+   * - twotone, one corner (four transients)
+     - 4
+     - 372 to 379
+   * - p1db, one corner (34 steps)
+     - 4
+     - 136 to 145
+   * - sp, corners and mismatch samples
+     - 94
+     - 0 to 5
+   * - op and noise, corners and mismatch samples
+     - 64 each
+     - 0 to 1
+
+The two-tone corners therefore set the floor. On 2 cores two of them run side by side, so the
+four take about 760 s of the 1106 s, and the P1dB corners about 280 s more. Each further corner
+costs about 260 s on 2 cores, so issue 10's two crossing corners will bring ccc_lna to about
+30 minutes there, and a second block of the same size with the same corners would bring CI
+close to the 60-minute budget.
+
+The same commit without its last change, which still ran ``make figures`` in CI (c76d663,
+``taskset -c 6,7``), took 1486 s, of which ``make figures`` took 179 s. Before the locked
+limits caught input_w_halved on S11 alone, signoff ran that fault through every bench at every
+corner, and the faults check alone took 2488 s at e53e843 on 6 cores.
+
+The sparse solver is not the limit. The tt two-tone run of the 2-core run at c76d663, run
+again alone on one core, took 374 s with ngspice's default solver and 303 s with ``klu``, and
+both gave the same intercepts to four decimals. We keep the default, because the kit's own
+.spiceinit notes that KLU does not yet work correctly for every simulation, and a change of
+solver would need every bench compared first.

@@ -322,7 +322,10 @@ commit 982a292, which ran both levels at all three centres.
        in the faults check, and was still running after 60 minutes on 2 cores,
        against a budget of 60 minutes on both.
      - medium
-     - Not fixed. A trial that merged the fingers five to a device moved
-       gain by 0.6 dB and S12 by 2.7 dB at ss_hot, so a cheaper extracted
-       netlist needs its own study before it replaces this one.
-     - The CI time, measured on each change that adds a bench.
+     - The locked limits now give input_w_halved ``fails = "spec:s11"``,
+       which its S11 of -6.4 to -7.7 dB catches with one sp run per corner,
+       and CI no longer runs ``make figures``. ``.ci/run`` at 3755a8a took
+       1277 s on 2 cores and 525 s on 6 (doc/benches.rst). The fingers stay
+       separate: a trial that merged them five to a device moved gain by
+       0.6 dB and S12 by 2.7 dB at ss_hot.
+     - The CI time, measured on each change that adds a bench or a corner.
