@@ -173,13 +173,13 @@ costs about 260 s on 2 cores, so issue 10's two crossing corners will bring ccc_
 30 minutes there, and a second block of the same size with the same corners would bring CI
 close to the 60-minute budget.
 
-The same commit without its last change, which still ran ``make figures`` in CI (c76d663,
-``taskset -c 6,7``), took 1486 s, of which ``make figures`` took 179 s. Before the locked
+At c76d663, which still ran ``make figures`` in CI, ``.ci/run`` took 1486 s on 2 cores
+(``taskset -c 6,7``), of which ``make figures`` took 179 s. Before the locked
 limits caught input_w_halved on S11 alone, signoff ran that fault through every bench at every
 corner, and the faults check alone took 2488 s at e53e843 on 6 cores.
 
-The sparse solver is not the limit. The tt two-tone run of the 2-core run at c76d663, run
-again alone on one core, took 374 s with ngspice's default solver and 303 s with ``klu``, and
-both gave the same intercepts to four decimals. We keep the default, because the kit's own
+A faster linear solver would take about a fifth off each two-tone run. The tt two-tone deck of
+the 2-core run at c76d663, run again on one core, took 374 s with ngspice's default solver and
+303 s with ``klu``, and both gave the same intercepts to four decimals. We keep the default, because the kit's own
 .spiceinit notes that KLU does not yet work correctly for every simulation, and a change of
 solver would need every bench compared first.

@@ -28,8 +28,8 @@ First review
        sizing takes the bias from an .op of the real bias branch with 0.15 mA
        of margin. ss at -40 C with 9 uA joins the crossings.
      - op.idd_ma at all four CI corners: on the schematic in ``make figures``
-       (outside CI) and tests/test_op_corners.py (ff_hot highest), and after extraction in
-       every signoff run. The sizing takes the pair current
+       (outside CI) and tests/test_op_corners.py (ff_hot highest), and after
+       extraction in every signoff run. The sizing takes the pair current
        from an .op of the whole block at every corner, and
        tests/test_sizing.py holds the design file's pair current within 5% of
        the op bench at tt and ff_hot. A reference that holds its drain at the
