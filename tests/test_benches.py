@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 import skrf
 
-from violet_match.benches import sp_post
+from violet_match.benches import run_post, sp_post
 from violet_match.kits import ihp_sg13g2 as kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -450,3 +450,255 @@ def test_av_min_picks_the_least(order):
     gain = ORDERS[order](np.linspace(5.0, 3.0, 33))
     pins = {"inp": np.full(33, 0.5), "inn": np.full(33, -0.5), "outp": gain / 2, "outn": -gain / 2}
     assert sp_post.av_min_db(BAND_POINTS, pins) == pytest.approx(20 * np.log10(3.0), abs=1e-9)
+
+
+# wide sweep spacing
+
+WIDE_POINTS = 10 ** (6 + np.arange(161) / 40)
+
+
+def printed(frequency):
+    return np.array([float(f"{f:.8e}") for f in frequency])
+
+
+@pytest.mark.parametrize("grid, accepted", [
+    (printed(WIDE_POINTS), True),
+    (printed(np.delete(WIDE_POINTS, 80)), False),
+    (printed(WIDE_POINTS[[0, -1]]), False),
+    (printed(WIDE_POINTS[:1]), False),
+], ids=["40 per decade", "one point dropped", "ends alone", "one point"])
+def test_wide_sweep_spacing(grid, accepted):
+    if accepted:
+        sp_post.wide_spacing(grid, "wide sweep")
+    else:
+        with pytest.raises(sp_post.BenchDataError, match="wide sweep"):
+            sp_post.wide_spacing(grid, "wide sweep")
+
+
+def thinned(folder):
+    for port in sp_post.PORTS:
+        shutil.copy(CASES / f"sp_post_thinned_{port}_wide.txt", folder / f"sp_b_{port}_wide.txt")
+
+
+SPARSE_WIDE = {
+    "thinned to the ends": (thinned, "x10000 "),
+    "one point dropped": (drop_rows("sp_b_*_wide.txt", lambda f: not near(f, 1e8)), "x1.12202 "),
+}
+
+
+@pytest.mark.parametrize("damage", SPARSE_WIDE, ids=list(SPARSE_WIDE))
+def test_post_script_refuses_a_sparse_wide_sweep(sp_run, tmp_path, capsys, damage):
+    change, step = SPARSE_WIDE[damage]
+    folder = damaged_copy(sp_run("series_r50.spice"), tmp_path / "run", change)
+    assert sp_post.main([str(folder)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("sp_post: configuration B wide sweep: ") and error.count("\n") == 1
+    assert step in error and "x1.05925 allowed" in error
+
+
+# unreadable input
+
+def put_bytes(name, change):
+    def damage(folder):
+        path = folder / name
+        path.write_bytes(change(path.read_bytes()))
+    return damage
+
+
+def in_number(insert):
+    """Bytes placed inside the second number of the sixth line."""
+    def change(data):
+        lines = data.split(b"\n")
+        first, second, rest = lines[5].split(maxsplit=2)
+        lines[5] = b"  ".join([first, second[:4] + insert + second[4:], rest])
+        return b"\n".join(lines)
+    return change
+
+
+def folder_for_file(name):
+    def damage(folder):
+        path = folder / name
+        path.unlink(missing_ok=True)
+        path.mkdir()
+    return damage
+
+
+def binary_rubbish(data):
+    return data.split(b"\n")[0] + b"\n" + bytes(range(256)) * 8
+
+
+UNREADABLE = {
+    "not UTF-8": ("sp_a_inp.txt", put_bytes("sp_a_inp.txt", lambda data: b"\xff\xfe\x00garbage")),
+    "Latin-1 byte in a number": ("sp_a_inn.txt", put_bytes("sp_a_inn.txt", in_number(b"\xb5"))),
+    "Arabic digit in a number": ("sp_b_inp_band.txt", put_bytes("sp_b_inp_band.txt", in_number("\u0669".encode()))),
+    "binary after the header": ("sp_b_outp_wide.txt", put_bytes("sp_b_outp_wide.txt", binary_rubbish)),
+    "folder for a table": ("sp_a_diff.txt", folder_for_file("sp_a_diff.txt")),
+    "folder for the Touchstone file": ("sp_b.s4p", folder_for_file("sp_b.s4p")),
+}
+
+
+def run_post_script(folder):
+    return subprocess.run([sys.executable, "-m", "violet_match.benches.sp_post", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+
+
+def assert_one_error_line(result):
+    assert result.returncode == 1 and result.stdout == "", result.stdout + result.stderr
+    assert result.stderr.startswith("sp_post: ") and result.stderr.count("\n") == 1, result.stderr
+
+
+@pytest.mark.parametrize("damage", UNREADABLE, ids=list(UNREADABLE))
+def test_post_script_reports_unreadable_input(sp_run, tmp_path, damage):
+    name, change = UNREADABLE[damage]
+    folder = damaged_copy(sp_run("series_r50.spice"), tmp_path / "run", change)
+    result = run_post_script(folder)
+    assert_one_error_line(result)
+    assert result.stderr.startswith(f"sp_post: {folder / name}")
+
+
+@pytest.mark.skipif(os.geteuid() == 0, reason="runs as root, which reads a chmod 000 file anyway")
+def test_post_script_reports_an_unreadable_file(sp_run, tmp_path):
+    folder = damaged_copy(sp_run("series_r50.spice"), tmp_path / "run", lambda folder: None)
+    (folder / "sp_a_inp.txt").chmod(0)
+    try:
+        assert_one_error_line(run_post_script(folder))
+    finally:
+        (folder / "sp_a_inp.txt").chmod(0o644)
+
+
+def test_post_wrapper_reports_os_errors_and_raises_the_rest(tmp_path, capsys):
+    def denied(folder):
+        raise PermissionError(13, "Permission denied", str(folder))
+
+    def broken(folder):
+        return {"k_min": 1 / 0}
+
+    assert run_post("sp_post", denied, [str(tmp_path)]) == 1
+    assert capsys.readouterr().err.startswith("sp_post: ")
+    with pytest.raises(ZeroDivisionError):
+        run_post("sp_post", broken, [str(tmp_path)])
+
+
+# a unilateral amplifier, read with the inputs as inputs and with inputs and outputs swapped
+
+AMPLIFIER = CASES / "sp_post_unilateral.s4p"
+
+# the values sp_post_unilateral.py built it with
+INPUT = 0.08 * np.exp(1j * np.radians(-40))
+REVERSE = 0.0105 * np.exp(1j * np.radians(-60))
+FORWARD = 5.6 * np.exp(1j * np.radians(150))
+OUTPUT = 0.15 * np.exp(1j * np.radians(70))
+
+PORT_ORDERS = {"forward": [0, 1, 2, 3], "swapped": [2, 3, 0, 1]}
+
+
+def amplifier(order):
+    """Single-ended S of the amplifier with the bench's ports on its pins in the given order."""
+    s = skrf.Network(str(AMPLIFIER)).s[0]
+    built = single_ended([2.44e9], np.array([[[INPUT, REVERSE], [FORWARD, OUTPUT]]])).s[0]
+    assert np.allclose(s, built, rtol=0, atol=1e-12)
+    pins = PORT_ORDERS[order]
+    return s[np.ix_(pins, pins)]
+
+
+def differential_terms(order):
+    """Sdd11, Sdd12, Sdd21 and Sdd22 as the bench sees them."""
+    if order == "forward":
+        return INPUT, REVERSE, FORWARD, OUTPUT
+    return OUTPUT, FORWARD, REVERSE, INPUT
+
+
+def write_wrdata(path, frequency, s, drive, open_ports=()):
+    """Vectors of one tb_sp analysis, with drive in volts behind 50 ohm on each port and open_ports left open."""
+    reflection = np.diag([1.0 if port in open_ports else 0.0 for port in sp_post.PORTS])
+    source = np.asarray(drive, dtype=complex) / (2 * np.sqrt(Z0))
+    b = np.linalg.solve(np.eye(4) - s @ reflection, s @ source)
+    a = reflection @ b + source
+    voltage = np.sqrt(Z0) * (a + b)
+
+    # i(vport) flows out of the pin
+    current = (b - a) / np.sqrt(Z0)
+    names = [f"v({port})" for port in sp_post.PORTS] + [f"i(vport_{port})" for port in sp_post.PORTS]
+    columns = [frequency]
+    for value in (*voltage, *current):
+        columns += [np.full(len(frequency), value.real), np.full(len(frequency), value.imag)]
+    header = " ".join(["frequency", *(f"{name} {name}" for name in names)])
+    np.savetxt(path, np.column_stack(columns), fmt="% .8e", header=header, comments="")
+
+
+def amplifier_run(folder, order):
+    s = amplifier(order)
+    outputs = ("outp", "outn")
+    folder.mkdir()
+    for index, port in enumerate(sp_post.PORTS):
+        drive = np.eye(4)[index]
+        write_wrdata(folder / f"sp_b_{port}_band.txt", BAND_POINTS, s, drive)
+        write_wrdata(folder / f"sp_b_{port}_wide.txt", WIDE_POINTS, s, drive)
+        if port in sp_post.INPUTS:
+            write_wrdata(folder / f"sp_a_{port}.txt", BAND_POINTS, s, drive, outputs)
+    write_wrdata(folder / "sp_a_diff.txt", BAND_POINTS, s, [1, -1, 0, 0], outputs)
+    return folder
+
+
+def amplifier_misses(values, order):
+    """Figures more than 0.05 (dB, degrees, or K) away from the built values."""
+    s11, s12, s21, s22 = differential_terms(order)
+
+    # outputs open in configuration A
+    reflection = s11 + s12 * s21 / (1 - s22)
+    delta = s11 * s22 - s12 * s21
+    expected = {
+        "s11_max_db": sp_post.db(reflection),
+        "av_min_db": sp_post.db(2 * s21 / ((1 - s22) * (1 + reflection))),
+        "s12_max_db": sp_post.db(s12),
+        "k_min": (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21)),
+        "amp_imb_db": 0.0,
+        "phase_imb_deg": 0.0,
+    }
+    return [name for name in expected if not abs(values.get(name, np.nan) - expected[name]) <= 0.05]
+
+
+@pytest.mark.parametrize("order", PORT_ORDERS)
+def test_unilateral_amplifier(tmp_path, order):
+    folder = amplifier_run(tmp_path / "run", order)
+    _, s12, s21, _ = differential_terms(order)
+    sdd = sp_post.differential(sp_post.four_port(folder))
+    assert_db(sdd.s[:, 1, 0], np.full(len(sdd.f), s21))
+    assert_db(sdd.s[:, 0, 1], np.full(len(sdd.f), s12))
+    assert amplifier_misses(sp_post.run_folder(folder), order) == []
+
+
+MUTATIONS = ROOT / "tests" / "cases" / "mutations"
+
+FIGURES_OF_TREE = """
+import sys
+from pathlib import Path
+from violet_match.benches import sp_post
+tree, folder = (Path(argument).resolve() for argument in sys.argv[1:])
+assert Path(sp_post.__file__).resolve().is_relative_to(tree), sp_post.__file__
+sys.exit(sp_post.main([str(folder)]))
+"""
+
+
+def figures_of_tree(tree, folder):
+    """The figures that the sp_post of tree prints for folder, run in a process that imports from tree alone."""
+    result = subprocess.run([sys.executable, "-c", FIGURES_OF_TREE, str(tree), str(folder)], cwd=tree,
+                            env=dict(os.environ, PYTHONPATH=str(tree)), capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert len(values) == 6, result.stdout
+    return {name: float(value) for name, value in values.items()}
+
+
+def test_s12_swap_mutation_is_caught(tmp_path):
+    mutant = tmp_path / "mutant"
+    shutil.copytree(ROOT / "violet_match", mutant / "violet_match", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = subprocess.run(["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i",
+                            str(MUTATIONS / "sp_post_s12_swapped.patch")],
+                           cwd=mutant, capture_output=True, text=True, timeout=60)
+    assert patch.returncode == 0, patch.stdout + patch.stderr
+
+    for order in PORT_ORDERS:
+        folder = amplifier_run(tmp_path / order, order)
+        assert amplifier_misses(figures_of_tree(ROOT, folder), order) == []
+        assert amplifier_misses(figures_of_tree(mutant, folder), order) == ["s12_max_db"]

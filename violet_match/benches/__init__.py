@@ -15,9 +15,16 @@ def read_table(path):
     """Header and numeric rows of a file written by wrdata with wr_vecnames."""
     path = Path(path)
     try:
-        lines = path.read_text(errors="replace").splitlines()
+        raw = path.read_bytes()
     except OSError as error:
-        raise BenchDataError(f"{path}: {error.strerror}") from None
+        raise BenchDataError(f"{path}: {error.strerror or error}") from None
+
+    # wrdata writes ASCII alone, and float() would take the digits of other scripts
+    try:
+        lines = raw.decode("ascii").split("\n")
+    except UnicodeDecodeError as error:
+        number = raw.count(b"\n", 0, error.start) + 1
+        raise BenchDataError(f"{path}:{number}: byte 0x{raw[error.start]:02x} is not ASCII") from None
 
     header = lines[0].split() if lines else []
     if not header:
@@ -49,7 +56,7 @@ def run_post(name, figures, argv=None):
 
     try:
         values = figures(folder)
-    except BenchDataError as error:
+    except (BenchDataError, OSError, UnicodeDecodeError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
 

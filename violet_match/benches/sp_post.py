@@ -12,6 +12,7 @@ Z0 = 50.0
 BAND = (2.40e9, 2.48e9)
 CENTRE = 2.44e9
 WIDE = (1e6, 10e9)
+WIDE_STEP = 10 ** (1 / 40)
 BAND_STEP_MAX = 5e6
 FREQUENCY_TOLERANCE = 1e-7
 PORTS = ("inp", "inn", "outp", "outn")
@@ -100,6 +101,7 @@ def four_port(folder):
     folder = Path(folder)
     band_frequency, band_s = scattering([folder / f"sp_b_{port}_band.txt" for port in PORTS], PORTS)
     wide_frequency, wide_s = scattering([folder / f"sp_b_{port}_wide.txt" for port in PORTS], PORTS)
+    wide_spacing(wide_frequency, "configuration B wide sweep")
 
     # wide points that repeat a band point are dropped
     repeated = np.array([np.any(np.abs(band_frequency - f) <= FREQUENCY_TOLERANCE * f) for f in wide_frequency])
@@ -107,6 +109,18 @@ def four_port(folder):
     s = np.concatenate([band_s, wide_s[~repeated]])
     order = np.argsort(frequency)
     return network(frequency[order], s[order])
+
+
+def wide_spacing(frequency, label):
+    """Refuse a wide sweep with fewer points per decade than the bench asks for, since K could dip between them."""
+    if len(frequency) < 2:
+        raise BenchDataError(f"{label}: a single point")
+    ratio = frequency[1:] / frequency[:-1]
+    worst = int(np.argmax(ratio))
+    if ratio[worst] > WIDE_STEP * (1 + FREQUENCY_TOLERANCE):
+        raise BenchDataError(
+            f"{label}: step of x{ratio[worst]:.6g} from {frequency[worst]:.6e} to {frequency[worst + 1]:.6e} Hz, "
+            f"x{WIDE_STEP:.6g} allowed")
 
 
 def differential(single_ended):
@@ -212,7 +226,10 @@ def figures(input_two_port, single_ended, frequency, pins):
 def run_folder(folder):
     input_two_port, single_ended, frequency, pins = read_run(folder)
     values = figures(input_two_port, single_ended, frequency, pins)
-    single_ended.write_touchstone("sp_b", dir=str(folder))
+    try:
+        single_ended.write_touchstone("sp_b", dir=str(folder))
+    except OSError as error:
+        raise BenchDataError(f"{Path(folder) / 'sp_b.s4p'}: {error.strerror or error}") from None
     return values
 
 
