@@ -2,6 +2,7 @@
 """Guard-ring check of the ccc_lna input pair: run as `rules/guard_check.py GDS [--top CELL]`."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -13,9 +14,13 @@ from violet_match.layout.wiring import METALS, VIAS
 SUPPLY = "vss"
 SIDES = {"inp": "inp/outp", "outp": "inp/outp", "inn": "inn/outn", "outn": "inn/outn"}
 
+# signoff counts the guard_ring_removed fault as caught when a failing run prints
+# these words, so only FAIL lines may carry them
+FAULT_WORDS = re.compile(r"(guard)\s+(ring)", re.IGNORECASE)
+
 
 class Unchecked(Exception):
-    """The layout cannot be checked."""
+    """The check could not run on this layout."""
 
 
 class Failed(Exception):
@@ -191,7 +196,10 @@ def ring_faults(extraction, ring, all_gates):
 
 
 def check(layout, top):
-    extraction = Extraction(layout, top)
+    try:
+        extraction = Extraction(layout, top)
+    except RuntimeError as error:
+        raise Unchecked(f"extraction of {top.name} failed: {error}") from None
     if SUPPLY not in extraction.net_names():
         raise Unchecked(f"no net in {top.name} is labelled {SUPPLY}")
 
@@ -229,20 +237,36 @@ def check(layout, top):
     raise Failed(f"at {um_box(ring.bbox(), layout.dbu)}: " + "; ".join(faults))
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise Unchecked(f"bad arguments: {message}")
+
+
+def not_checked(reason):
+    """One line that cannot pass for a caught fault: fault words in the reason (in a path or a cell name) are shell-escaped."""
+    line = " ".join(str(reason).split())
+    return "guard-check: layout not checked: " + FAULT_WORDS.sub(r"\1\\ \2", line)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check the ptap guard ring of the ccc_lna input pair.")
+    parser = Parser(description="Check the ptap ring around the ccc_lna input pair.")
     parser.add_argument("gds")
     parser.add_argument("--top", help="top cell, when the file has more than one")
-    args = parser.parse_args(argv)
     try:
+        args = parser.parse_args(argv)
         layout, top = load(args.gds, args.top)
         verdict = check(layout, top)
     except Unchecked as error:
-        print(f"guard-check: ERROR: guard ring not checked: {error}", file=sys.stderr)
+        print(not_checked(error), file=sys.stderr)
         return 2
     except Failed as error:
         print(f"guard-check: FAIL {args.gds}: {error}", file=sys.stderr)
         return 1
+    # Anything else is a fault of the check or of klayout, not of the layout, so
+    # it is reported as a run that did not check, never as a traceback or a pass.
+    except Exception as error:
+        print(not_checked(f"{type(error).__name__}: {error}"), file=sys.stderr)
+        return 2
     print(f"guard-check: PASS {args.gds}: {verdict}")
     return 0
 

@@ -2,9 +2,12 @@
 
 import importlib.util
 import os
+import random
+import shlex
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -20,6 +23,20 @@ GRID = kit.RULES["grid"]
 spec = importlib.util.spec_from_file_location("guard_check", SCRIPT)
 guard_check = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(guard_check)
+
+
+def fault_words():
+    """The says words of every signoff fault that runs the guard check."""
+    words = []
+    for limits in sorted((ROOT / "signoff").glob("*.limits.toml")):
+        for fault in tomllib.loads(limits.read_text()).get("fault", []):
+            if "guard-check" in fault.get("command", "") or "guard_check" in fault.get("command", ""):
+                words.append(fault["says"])
+    assert words, "no signoff fault runs the guard check"
+    return words
+
+
+SAYS = fault_words()
 
 
 def layer(layout, name, datatype=None):
@@ -63,14 +80,24 @@ def ring_box(layout):
     return db.Region(ring_cell(layout).begin_shapes_rec(layer(layout, "Activ"))).bbox().to_dtype(layout.dbu)
 
 
-def pair_boxes(layout):
-    """Left and right device of the input pair, as placed in the top cell."""
-    counts = {}
+def pair_instances(layout):
+    """The two placements of the input pair's device cell in the top cell."""
+    placed = {}
     for instance in top(layout).each_inst():
-        counts.setdefault(instance.cell.name, []).append(instance.dbbox())
-    boxes = [placed for name, placed in counts.items() if name.startswith("nmos_") and len(placed) == 2]
-    assert len(boxes) == 1
-    return sorted(boxes[0], key=lambda placed: placed.left)
+        placed.setdefault(instance.cell.name, []).append(instance)
+    pairs = [found for name, found in placed.items() if name.startswith("nmos_") and len(found) == 2]
+    assert len(pairs) == 1
+    return pairs[0]
+
+
+def pair_boxes(layout):
+    """Left and right device of the input pair."""
+    return sorted((instance.dbbox() for instance in pair_instances(layout)), key=lambda placed: placed.left)
+
+
+def without_pair(layout):
+    layout.delete_cell(pair_instances(layout)[0].cell_index)
+    return layout
 
 
 def cut(layout, names, area):
@@ -82,12 +109,30 @@ def cut(layout, names, area):
         shapes.insert(remaining)
 
 
-def check(layout, tmp_path, capsys):
+def run(capsys, *argv):
+    code = guard_check.main([str(arg) for arg in argv])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def check(layout, tmp_path, capsys, *options):
     path = tmp_path / "case.gds"
     layout.write(str(path))
-    code = guard_check.main([str(path)])
-    captured = capsys.readouterr()
-    return code, captured.out + captured.err
+    code, out, err = run(capsys, path, *options)
+    return code, out + err
+
+
+def caught(code, message):
+    return code == 1 and all(words in message for words in SAYS)
+
+
+def not_checked(code, out, err, reason):
+    """A run that could not check: exit 2, one line on stderr, and nothing a fault run takes for a catch."""
+    assert code == 2 and out == "", out + err
+    assert len(err.splitlines()) == 1 and err.startswith("guard-check: layout not checked: "), err
+    assert reason in err
+    for words in SAYS:
+        assert words.lower() not in (out + err).lower(), err
 
 
 # the real layout
@@ -97,15 +142,14 @@ def test_built_layout_passes(built):
     assert run.returncode == 0, run.stdout + run.stderr
     assert run.stdout.startswith("guard-check: PASS") and len(run.stdout.splitlines()) == 1
     # the fault run treats these words as a failure
-    assert "guard ring" not in run.stdout + run.stderr
+    assert not any(words.lower() in (run.stdout + run.stderr).lower() for words in SAYS)
 
 
 # broken rings
 
 def test_ring_removed_fails(layout, tmp_path, capsys):
     layout.delete_cell(ring_cell(layout).cell_index())
-    code, message = check(layout, tmp_path, capsys)
-    assert code == 1 and "guard ring" in message
+    assert caught(*check(layout, tmp_path, capsys))
 
 
 @pytest.mark.parametrize("through, passes", [(True, False), (False, True)])
@@ -119,7 +163,7 @@ def test_gap_in_ring(layout, tmp_path, capsys, through, passes):
     if passes:
         assert code == 0, message
     else:
-        assert code == 1 and "guard ring" in message and "open" in message
+        assert caught(code, message) and "open" in message
 
 
 def test_gap_in_ring_metal1_fails(layout, tmp_path, capsys):
@@ -127,7 +171,7 @@ def test_gap_in_ring_metal1_fails(layout, tmp_path, capsys):
     y = round(ring.center().y / GRID) * GRID
     cut(layout, ["Metal1"], db.DBox(ring.left - 1.0, y, ring.left + 3.0, y + GRID))
     code, message = check(layout, tmp_path, capsys)
-    assert code == 1 and "guard ring Metal1 is open" in message
+    assert caught(code, message) and "guard ring Metal1 is open" in message
 
 
 def test_ring_off_vss_fails(layout, tmp_path, capsys):
@@ -138,7 +182,7 @@ def test_ring_off_vss_fails(layout, tmp_path, capsys):
     shapes.clear()
     shapes.insert(kept)
     code, message = check(layout, tmp_path, capsys)
-    assert code == 1 and "guard ring Metal1 is on an unlabelled net, not on vss" in message
+    assert caught(code, message) and "guard ring Metal1 is on an unlabelled net, not on vss" in message
 
 
 @pytest.mark.parametrize("inside, outside", [(0, 1), (1, 0)])
@@ -149,47 +193,125 @@ def test_ring_around_one_device_fails(layout, tmp_path, capsys, inside, outside)
     ring = prim.guard(layout, device.enlarged(1.0, 1.0), 2.0)
     top(layout).insert(db.DCellInstArray(ring.cell.cell_index(), db.DTrans()))
     code, message = check(layout, tmp_path, capsys)
-    assert code == 1 and "guard ring" in message
+    assert caught(code, message)
     assert f"encloses the {sides[inside]} device but not the {sides[outside]} device" in message
 
 
 # layouts that cannot be checked
 
-def test_missing_file(tmp_path, capsys):
-    assert guard_check.main([str(tmp_path / "none.gds")]) == 2
-    assert "no GDS file" in capsys.readouterr().err
+@pytest.mark.parametrize("name", ["none.gds", *(f"{words}.gds" for words in SAYS)])
+def test_missing_file(tmp_path, capsys, name):
+    not_checked(*run(capsys, tmp_path / name), "no GDS file")
 
 
-@pytest.mark.parametrize("content", [b"", b"not a layout\n", b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02"])
-def test_garbled_file(tmp_path, capsys, content):
+def test_folder_for_file(tmp_path, capsys):
+    not_checked(*run(capsys, tmp_path), "no GDS file")
+
+
+GARBLED = {
+    "empty": lambda gds: b"",
+    "text": lambda gds: b"not a layout\n",
+    "header only": lambda gds: b"\x00\x06\x00\x02\x02\x58\x00\x1c\x01\x02",
+    "noise": lambda gds: random.Random(1).randbytes(4096),
+    "oasis magic": lambda gds: b"%SEMI-OASIS\r\n\x01 not oasis",
+    "cut in half": lambda gds: gds[: len(gds) // 2],
+    "last record cut": lambda gds: gds[:-4],
+    "records scrambled": lambda gds: gds[:1000] + bytes(byte ^ 0x5A for byte in gds[1000:-1000]) + gds[-1000:],
+}
+
+
+@pytest.mark.parametrize("kind", GARBLED)
+def test_garbled_file(built, tmp_path, capsys, kind):
     path = tmp_path / "garbled.gds"
-    path.write_bytes(content)
-    assert guard_check.main([str(path)]) == 2
-    assert "cannot read" in capsys.readouterr().err
-
-
-def test_top_cell_named(layout, tmp_path, capsys):
-    layout.create_cell("spare")
-    path = tmp_path / "two_tops.gds"
-    layout.write(str(path))
-    assert guard_check.main([str(path)]) == 2
-    assert "name one with --top" in capsys.readouterr().err
-    assert guard_check.main([str(path), "--top", "ccc_lna"]) == 0
+    path.write_bytes(GARBLED[kind](built.read_bytes()))
+    not_checked(*run(capsys, path), "cannot read")
 
 
 def test_no_top_cell(tmp_path, capsys):
     path = tmp_path / "empty.gds"
     db.Layout().write(str(path))
-    assert guard_check.main([str(path)]) == 2
-    assert "no top cell" in capsys.readouterr().err
+    not_checked(*run(capsys, path), "no top cell")
 
 
-@pytest.mark.parametrize("labels, words", [({"vss"}, "labelled vss"), ({"inp", "outp"}, "no input pair")])
-def test_labels_missing(layout, tmp_path, capsys, labels, words):
+def test_two_top_cells(layout, tmp_path, capsys):
+    layout.create_cell("spare")
+    path = tmp_path / "two_tops.gds"
+    layout.write(str(path))
+    not_checked(*run(capsys, path), "name one with --top")
+    assert run(capsys, path, "--top", "ccc_lna")[0] == 0
+
+
+@pytest.mark.parametrize("name", ["nowhere", *SAYS])
+def test_top_cell_missing(built, capsys, name):
+    not_checked(*run(capsys, built, "--top", name), "has no cell")
+
+
+def test_bad_arguments(capsys):
+    not_checked(*run(capsys), "bad arguments")
+
+
+@pytest.mark.parametrize("labels, reason", [({"vss"}, "labelled vss"), ({"inp", "outp"}, "no input pair")])
+def test_labels_missing(layout, tmp_path, capsys, labels, reason):
     for index in layout.layer_indexes():
         if layout.get_info(index).datatype == kit.LABEL_DATATYPE:
             shapes = top(layout).shapes(index)
             for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text_string in labels]:
                 shapes.erase(shape)
-    code, message = check(layout, tmp_path, capsys)
-    assert code == 2 and words in message
+    path = tmp_path / "case.gds"
+    layout.write(str(path))
+    not_checked(*run(capsys, path), reason)
+
+
+def test_pair_deleted(layout, tmp_path, capsys):
+    path = tmp_path / "case.gds"
+    without_pair(layout).write(str(path))
+    not_checked(*run(capsys, path), "no input pair")
+
+
+def test_other_cell(tmp_path, capsys):
+    # a lone ring on vss with nothing inside
+    other = db.Layout()
+    other.dbu = 0.001
+    cell = other.create_cell("bias")
+    ring = prim.guard(other, db.DBox(0, 0, 10, 10), 2.0)
+    cell.insert(db.DCellInstArray(ring.cell.cell_index(), db.DTrans()))
+    number, _ = kit.LAYERS["Metal1"]
+    cell.shapes(other.layer(number, kit.LABEL_DATATYPE)).insert(db.DText("vss", db.DTrans(ring.terminals["tie"].box.center())))
+    path = tmp_path / "bias.gds"
+    other.write(str(path))
+    not_checked(*run(capsys, path), "no input pair")
+
+
+# faults of the check itself
+
+def test_extraction_error(built, capsys, monkeypatch):
+    def broken(layout, top):
+        raise RuntimeError("Layer not registered in LayoutToNetlist::connect")
+
+    monkeypatch.setattr(guard_check, "Extraction", broken)
+    not_checked(*run(capsys, built), "extraction of ccc_lna failed")
+
+
+@pytest.mark.parametrize("step", ["load", "pair_gates", "ring_faults"])
+def test_unexpected_exception(built, capsys, monkeypatch, step):
+    def broken(*args):
+        raise ValueError(f"{step} broke near the {SAYS[0]}")
+
+    monkeypatch.setattr(guard_check, step, broken)
+    not_checked(*run(capsys, built), f"ValueError: {step} broke near the")
+
+
+# The probe: the command line that make runs, on a layout without the pair. The
+# line is taken from make itself, with the file swapped, so build/ is left alone.
+def test_make_command_without_pair(layout, tmp_path):
+    path = tmp_path / "case.gds"
+    without_pair(layout).write(str(path))
+    dry = subprocess.run(["make", "-n", "-s", "guard-check", "BLOCK=ccc_lna"], capture_output=True, text=True,
+                         timeout=60, cwd=ROOT)
+    lines = [line for line in dry.stdout.splitlines() if "rules/guard_check.py" in line]
+    assert dry.returncode == 0 and len(lines) == 1, dry.stdout + dry.stderr
+    command = shlex.split(lines[0])
+    assert command[-1] == "build/ccc_lna/ccc_lna.gds"
+    result = subprocess.run(command[:-1] + [str(path)], capture_output=True, text=True, timeout=60, cwd=ROOT)
+    assert result.returncode != 0
+    not_checked(result.returncode, result.stdout, result.stderr, "no input pair")
