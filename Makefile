@@ -68,6 +68,8 @@ views: $(BLOCKS)
 # ones `make signoff` prints. signoff sim exits 1 for a missed row, which signoff run judges,
 # and 2 for a run that failed. CI leaves this out, since nothing here is judged that
 # signoff run does not simulate again.
+# The spiral sensitivity that follows (doc/spiral_sensitivity.rst) asks what the design does if the
+# spiral model is off, and is no check of the design, so a row it misses is printed without stopping.
 EXTRACTED := op sp noise
 figures: $(BLOCKS)
 	for block in $(BLOCKS); do for bench in $(BENCHES); do for view in schematic extracted; do \
@@ -77,6 +79,9 @@ figures: $(BLOCKS)
 	  status=$$?; cat $$out; \
 	  if [ $$status -gt 1 ] || ! grep -q "^$$bench tt: " $$out; then echo "figures: $$bench on the $$view failed"; exit 1; fi; \
 	done; done; done
+	for block in $(BLOCKS); do $(PY) -m violet_match.sensitivity $$block; \
+	  status=$$?; if [ $$status -gt 1 ]; then echo "figures: spiral sensitivity of $$block failed"; exit 1; fi; \
+	done
 
 # the input pair's guard ring in a built layout
 BLOCK ?= ccc_lna

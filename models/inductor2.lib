@@ -2,7 +2,8 @@
 
 * The netlist must set rsh_tm2, the TopMetal2 sheet resistance at 27 C (ohm/sq).
 * caps=0 removes every capacitance, for netlists that write the spiral's capacitors outside.
-.subckt inductor2 LA LB sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 caps=1
+* lscale scales the series L for sensitivity runs, and stays 1 in every design.
+.subckt inductor2 LA LB sub w=2e-6 s=2.1e-6 d=15.48e-6 nr_r=1 caps=1 lscale=1
 
 * stack below TopMetal2, from libs.tech/parasitics/itf/sg13g2_typ.itf (um, ohm)
 .param t_tm2 = 3.0
@@ -107,7 +108,7 @@ r_geometry_below_pcell_minimum LA LA 1 inductor2_geometry_below_pcell_minimum
 .param c_winding = {c_lateral + c_overlap*squares/(n*n) + 2*c_overlap*under/(n*n) + c_beside}
 
 .model inductor2_metal r (tc1=3.8e-3 tnom=27)
-l_series LA mid {l_series}
+l_series LA mid {lscale*l_series}
 r_series mid LB inductor2_metal r={r_series}
 c_winding LA LB {caps*c_winding}
 c_oxide_a LA sub_a {caps*c_oxide}
