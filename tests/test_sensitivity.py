@@ -76,7 +76,7 @@ def test_config_copy_changes_only_the_schematic():
 
 
 def test_rows_leave_out_monte_carlo_and_other_benches():
-    rows = sensitivity.spec_rows(ROOT / "signoff" / "ccc_lna.toml")
+    rows = sensitivity.spec_rows("ccc_lna")
     assert sorted(row.name for row in rows) == ["gain", "idd", "k", "s11", "s12"]
     assert [row.stretch for row in rows if row.name == "k"] == [True]
 
