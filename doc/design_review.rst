@@ -329,3 +329,71 @@ commit 982a292, which ran both levels at all three centres.
        separate: a trial that merged them five to a device moved gain by
        0.6 dB and S12 by 2.7 dB at ss_hot.
      - The CI time, measured on each change that adds a bench or a corner.
+
+Own checks
+----------
+
+A review of the first cut planted mutations and bad inputs in copies of our own checks, and
+five got through. None of them changed a circuit, and none of the fixes did.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1\. The current-sheet coefficient raised from 1.07 to 1.17 in both
+       models/inductor2.lib and passives.py (L up 9%) passed every test,
+       because the two files were only held against each other.
+     - high
+     - violet_match/spiral_reference.py reads the drawn PCell's tracks from
+       its GDS and sums Greenhouse partial inductances along their centre
+       lines, with DC R from the squares and vias (doc/inductor_model.rst).
+       The model is held to it within 5% in L and 10% in DC R. It misses L
+       by +23.9% at the PCell's default and by +6.7% at a wide two-turn
+       spiral, both listed as known failures.
+     - tests/test_spiral_reference.py: the Greenhouse code against Grover's
+       formulas within 1%, the model at three geometries, and
+       tests/cases/mutations/spiral_coefficient_raised.patch applied to a
+       copy, which moves the first cut's L_s from +4.3% to +13.9%.
+   * - 2\. S12 and S21 swapped in sp_post passed every test, because every
+       test network was reciprocal.
+     - high
+     - A unilateral amplifier (about +15 dB forward, -39.6 dB reverse) is
+       kept as tests/cases/benches/sp_post_unilateral.s4p with its
+       generator, and turned into the bench's run files in both port orders.
+     - tests/test_benches.py: both port orders against the built values,
+       and sp_post_s12_swapped.patch applied to a copy, which fails them.
+   * - 3\. The wide sweep thinned to its first and last rows still gave a K
+       figure, so a dip of K between the rows would go unseen.
+     - medium
+     - sp_post refuses a wide sweep with a step above the bench's 40 points
+       per decade and names the sweep and the step.
+     - tests/test_benches.py: the thinned files of the probe
+       (tests/cases/benches/sp_post_thinned_*), one point dropped, and the
+       bench's own spacing, which passes.
+   * - 4\. guard_check on a layout without the pair printed "guard ring not
+       checked", which holds the words that the guard_ring_removed fault
+       waits for, so a check that never ran could pass for a caught fault.
+     - high
+     - Every path where the check cannot run prints one line "layout not
+       checked" with its reason and exits 2. The fault's words are escaped
+       where a file or cell name brings them in.
+     - tests/test_guard_check.py: every such path (no pair, no vss label,
+       missing, empty and garbled GDS, several top cells, a missing --top
+       cell, an extraction error, an unexpected exception) against the
+       ``says`` words read from the limits file.
+   * - 5\. A non-UTF-8 file given to sp_post gave a traceback.
+     - low
+     - The run files are read as ASCII, and any other byte is one
+       ``sp_post:`` line with the file and line. A Touchstone file that
+       cannot be written is one line too, and an Arabic-Indic digit, which
+       ``float()`` would have taken, is refused.
+     - tests/test_benches.py: six kinds of unreadable input, each one line
+       and a non-zero exit.
+
+The spiral model's effect on the design was also run. With the series L of L_s or L_d scaled by
+0.9 and 1.1 at tt and ss_hot, no binding row is missed on the schematic, and the least gain is
+12.98 dB with L_d at 0.9 at ss_hot (doc/spiral_sensitivity.rst).

@@ -55,6 +55,10 @@ The .lib file defines no ``rsh_tm2`` of its own, because signoff sets it per cor
    * - caps
      - 1
      - 0 removes every capacitance of the model
+   * - lscale
+     - 1
+     - multiplies the series L alone, for the sensitivity runs of doc/spiral_sensitivity.rst, and
+       stays 1 in every design
 
 The PCell has a minimum inner diameter that grows with w, s and the turns (its
 ``inductor_minD``). Asked for less, the PCell silently draws the minimum while its label keeps
@@ -169,8 +173,9 @@ L is the series inductance and L_eff the inductance seen at 2.44 GHz into one en
 other end and the substrate grounded. R is at 2.44 GHz, and Q and the self-resonance are
 taken the same way as L_eff. The first two are the geometries that
 ``passives.choose_spiral`` picks for an effective 8 nH and 6 nH within 250 um. The hand-sized
-first cut in designs/ccc_lna.json does not use them. Its L_s (w = 9 um, d = 138 um, 5 turns) and
-L_d (w = 9 um, d = 168 um, 4 turns) were tuned on the schematic.
+first cut used L_s with w = 9 um, d = 138 um and 5 turns and L_d with w = 9 um, d = 168 um and 4
+turns. The sized design in designs/ccc_lna.json uses w = 8 um and 5 turns for both, with d =
+128.25 um for L_s and 124.32 um for L_d.
 
 .. list-table::
    :header-rows: 1
@@ -258,6 +263,99 @@ block spirals:
      - 6.36
      - 9.67
 
+Reference from the drawn layout
+-------------------------------
+
+``violet_match/spiral_reference.py`` gives a second figure for L and R that does not use the
+model's formulas. It draws the PCell with KLayout, reads the TopMetal2 and TopMetal1 shapes of
+the GDS, and takes each track's centre line from its outline (a mitred track of constant
+width has its centre line through the midpoints of facing corners). Tracks that abut or
+overlap on one layer join at the middle of their overlap, and tracks on the two layers join
+at the middle of the TopVia2 array between them. The path runs from pin to pin, leads
+included, and a layout that does not form one such path is refused.
+
+L follows Greenhouse (1974). Each straight segment adds Grover's self inductance of a bar of
+rectangular section, and every pair of segments adds its mutual inductance with its sign. The
+mutual terms are Neumann's integral over four filaments spread across each track's width, at
+the metal's mid height from the layer stack, so 45 degree segments and the TopMetal1 crossings
+are counted as drawn. The via arrays add a vertical bar each. DC R counts the squares along
+the centre line of each metal at the typical sheet resistance of the .itf file, and each via
+array's vias in parallel at 1.1 ohm each. The tests hold the code to Grover's formulas for one
+bar (84.12 pH for 100 um at w + t = 5 um), for two parallel bars 20 um apart (108.54 pH as a
+loop), for two filaments end to end and for two meeting at 45 degrees, all within 1%. Going
+from four to eight filaments moves L by less than 0.05% at the three geometries below.
+
+The three geometries are the PCell's default, the first cut's L_s and a wide two-turn spiral.
+The figures come from ``PDK=ihp-sg13g2 .venv/bin/python -m violet_match.spiral_reference`` at
+commit 48ce670, at 27 C. Model R is ``passives.series_resistance`` at DC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - w, s, d (um), turns
+     - L reference (nH)
+     - L model (nH)
+     - difference
+     - DC R reference (ohm)
+     - DC R model (ohm)
+     - difference
+   * - 2, 2.1, 15.48, 1
+     - 0.0407
+     - 0.0505
+     - +23.9%
+     - 0.6371
+     - 0.6370
+     - -0.0%
+   * - 9, 2.1, 138, 5
+     - 6.616
+     - 6.898
+     - +4.3%
+     - 4.960
+     - 4.901
+     - -1.2%
+   * - 10, 4, 150, 2
+     - 1.261
+     - 1.345
+     - +6.7%
+     - 1.645
+     - 1.628
+     - -1.0%
+
+The tests hold the model to the reference within 5% in L and 10% in DC R. L misses at the
+default geometry and at the wide two-turn spiral, and both stand as known failures in
+``tests/test_spiral_reference.py``. At the default geometry the current sheet reads high for a
+2 um track under 3 um of metal, as the PCell's own estimate already showed. The first cut's
+L_s agrees within 4.3%. A raised current-sheet coefficient (1.17 in place of 1.07 in both
+files) moves it to +13.9%, and a test applies that change to a copy and sees the miss.
+
+The skin factor sits between two bounds. Current that enters the track through one face is
+the model's case (1.49 for TopMetal2 and 1.10 for TopMetal1 at typical sheet resistance).
+Current that enters through both faces evenly halves the thickness that each face feeds (1.04
+and 1.01). On the reference's squares at 2.44 GHz this gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - w, s, d (um), turns
+     - R, both faces (ohm)
+     - R, one face (ohm)
+     - R, model (ohm)
+   * - 2, 2.1, 15.48, 1
+     - 0.661
+     - 0.948
+     - 0.948
+   * - 9, 2.1, 138, 5
+     - 5.104
+     - 6.827
+     - 6.753
+   * - 10, 4, 150, 2
+     - 1.692
+     - 2.266
+     - 2.245
+
+Current crowding at the inner turns and the proximity of neighbouring turns are in neither
+bound.
+
 Limits
 ------
 
@@ -269,8 +367,9 @@ Limits
   um, one turn) the model gives 50.46 pH, of which 15.2 pH is the leads, against the PCell's own
   estimate of 33.303 pH. Its DC resistance of 637.0 mOhm is 10.3% above the PCell's 577.7 mOhm.
   Both misses stand as known failures in the tests.
-- R has no current crowding in the inner turns and no proximity effect, which makes Q read high
-  for wide tracks. The skin factor is a one-dimensional estimate.
+- R has no current crowding in the inner turns and no proximity effect. Neither was computed
+  here, so the sign of the error they leave in R and Q is not known. The skin factor is a
+  one-dimensional estimate, and the section above gives the range that it sits in.
 - R is evaluated at 2.44 GHz only, so an operating point sees it too (6.90 ohm instead of 5.00
   ohm at DC for the first geometry above). The skin factor stays at its 27 C value while the whole R follows
   3800 ppm/K. With the skin depth growing with resistivity, R of that spiral would rise only about 1.10
@@ -294,3 +393,6 @@ diameter, the via count and the TopMetal2 length with the model. It also checks 
 constants match the .itf file and the kit module, that geometries below the PCell minimum and
 garbled inputs (geometry, sheet resistance and .itf files in ``tests/cases/spiral``) are
 refused, and that the choice of geometry takes the highest Q in either order of candidates.
+``tests/test_spiral_reference.py`` draws the three geometries of the reference and holds the
+model to it, checks the reference's partial inductances against Grover's formulas, and refuses
+drawn spirals whose tracks do not form one path from pin to pin.

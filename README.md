@@ -11,7 +11,7 @@ The tool sizes the block from its spec file (`specs/ccc_lna.toml`): it builds gm
 | `make size ccc_lna` | the main job: creates the virtual environment on first use, sizes every block from its spec file into `designs/`, and builds every view of the block into `build/ccc_lna/` (schematic, netlist, benches, layout, extracted netlist) |
 | `make test` | the tests: builds every view of the block, sizes it again into `build/size/` for signoff's rebuilt check, runs pytest and the guard-ring check on every layout, then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
 
-`make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing, and `make figures` prints every bench's figures on the schematic and those of op, sp and noise on the extracted netlist for the datasheet (CI does not run it, because signoff simulates every judged figure itself). The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables`, `check-spec` and `extract`.
+`make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing, and `make figures` prints every bench's figures on the schematic and those of op, sp and noise on the extracted netlist for the datasheet, then writes the spiral sensitivity study `doc/spiral_sensitivity.rst` (CI does not run it, because signoff simulates every judged figure itself). The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables`, `check-spec` and `extract`.
 
 ## Tools
 
@@ -23,7 +23,7 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 |---|---|
 | `specs/` | spec files, one per block: design conditions, margins and the locked limits file they name |
 | `designs/` | design files written by `violet-match size`, one per block |
-| `violet_match/` | the package: spec reader, ngspice runner, gm/ID tables, sizing of each topology, kit module, spiral model in Python, schematic writer, layout generators, RC extraction, bench post scripts |
+| `violet_match/` | the package: spec reader, ngspice runner, gm/ID tables, sizing of each topology, kit module, spiral model in Python and its Greenhouse reference from the drawn PCell, spiral sensitivity study, schematic writer, layout generators, RC extraction, bench post scripts |
 | `models/inductor2.lib` | our lumped model of the kit's inductor2 spiral, which the kit does not model |
 | `xschem/` | testbenches (op, sp, noise, twotone, p1db), the spiral symbol, and the generated schematic and symbol of each block |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -43,3 +43,5 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 | ff_hot | 1.175 (1.149) | -16.93 (-19.17) | 16.50 (15.78) | 2.96 (3.42) | -30.30 (-30.40) | 1.61 (3.77) | 6.16 (6.09) | 0.76 (0.94) |
 
 Under 30 mismatch samples the extracted netlist gives at most 1.339 mA at ff_hot (1.427 mA on the schematic, limit 1.5 mA), S11 of -13.30 dB, gain of 9.82 dB and NF of 4.69 dB at ss_hot (limits -10 dB, 12 dB and 5 dB), and a balance of 0.074 dB and 0.92 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 734.4 um by 733.4 um (538,642 um2 in signoff), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
+
+Our spiral model has no field solver behind it. Against a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst, `python -m violet_match.spiral_reference` at 48ce670), it reads 4.3% high for a five-turn 9 um spiral and 6.7% high for a wide two-turn one, and its DC resistance is within 1.2%. With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at c12ed90, which `make figures` runs). The tightest point is L_d at 0.9, where the gain at ss_hot falls from 14.25 dB to 12.98 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
