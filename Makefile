@@ -15,7 +15,7 @@ XSCHEM_TCL = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem;
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
-.PHONY: setup benches $(BLOCKS) size sized views figures guard-check signoff test clean
+.PHONY: setup benches $(BLOCKS) size sized views figures guard-check rules signoff test clean
 
 setup: $(VENV)/.installed
 
@@ -88,6 +88,13 @@ BLOCK ?= ccc_lna
 guard-check: setup
 	$(PY) rules/guard_check.py build/$(BLOCK)/$(BLOCK).gds
 
+# our own reading of LU.b and of the wide-metal spacing rules in a built layout, beside the kit's deck
+rules: setup
+	status=0; \
+	$(PY) rules/latchup.py build/$(BLOCK)/$(BLOCK).gds || status=1; \
+	$(PY) rules/wide_space.py build/$(BLOCK)/$(BLOCK).gds || status=1; \
+	exit $$status
+
 define signoff_run
 	status=0; for block in $(BLOCKS); do signoff run signoff/$$block.toml || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
@@ -99,7 +106,7 @@ signoff: $(BLOCKS)
 # the blocks are built once, and signoff runs on those builds
 test: setup $(BLOCKS) sized
 	$(PY) -m pytest -q
-	for block in $(BLOCKS); do $(MAKE) guard-check BLOCK=$$block || exit 1; done
+	for block in $(BLOCKS); do $(MAKE) guard-check BLOCK=$$block && $(MAKE) rules BLOCK=$$block || exit 1; done
 	$(signoff_run)
 
 clean:

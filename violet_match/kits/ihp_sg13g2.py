@@ -142,8 +142,20 @@ RULES = {
     "MIM.a": 1.14, "MIM.c": 0.60, "MIM.d": 0.36, "MIM.f": 1.30, "MIM.g": 5625.0,
     "TV1.a": 0.42, "TV1.d": 0.42,
     "TM1.a": 1.64,
-    "LU.d1": 6.0,
+    "LU.b": 20.0, "LU.d1": 6.0,
 }
+
+# spacing of wide metal lines (kit rule document, sections 5.16 to 5.25): layer, the width that a line
+# must exceed, the parallel run that must be exceeded, and the least space, in um; TM2.bR is not
+# checked inside IND (the spirals)
+WIDE_SPACE = {
+    "M1.e": ("Metal1", 0.3, 1.0, 0.22),
+    "M1.f": ("Metal1", 10.0, 10.0, 0.6),
+    **{f"M{n}.e": (f"Metal{n}", 0.39, 1.0, 0.24) for n in range(2, 6)},
+    **{f"M{n}.f": (f"Metal{n}", 10.0, 10.0, 0.6) for n in range(2, 6)},
+    "TM2.bR": ("TopMetal2", 5.0, 50.0, 5.0),
+}
+WIDE_SPACE_EXCLUDED = {"TM2.bR": "IND"}
 
 # device ranges of the kit's PCells (sg13g2_tech.json)
 NMOS_MAX_W = 10.0

@@ -1,0 +1,177 @@
+"""Writes the small GDS layouts that tests/test_rules_cases.py gives rules/latchup.py and rules/wide_space.py."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from violet_match.kits import ihp_sg13g2 as kit
+
+DBU = 0.001
+PSD_ENCLOSURE = kit.RULES["pSD.c1"]
+CONT = kit.RULES["Cnt.a"]
+CONT_ENCLOSURE = kit.RULES["Cnt.c"]
+
+# least line widths, kit rule document sections 5.16, 5.17 and 5.25
+MIN_WIDTH = {"Metal1": 0.16, **{f"Metal{n}": 0.20 for n in range(2, 6)}, "TopMetal2": 2.0}
+
+# the wide line runs on past both ends of its neighbour by this much
+OVERHANG = 1.0
+
+WIDE_KINDS = ("close", "apart", "narrow", "short")
+
+
+class Sketch:
+    """One top cell drawn in um."""
+
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.top = self.layout.create_cell("top")
+
+    def box(self, name, left, bottom, right, top, datatype=None):
+        number, drawing = kit.LAYERS[name]
+        index = self.layout.layer(number, drawing if datatype is None else datatype)
+        self.top.shapes(index).insert(db.DBox(left, bottom, right, top))
+
+    def label(self, name, text, x, y):
+        index = self.layout.layer(kit.LAYERS[name][0], kit.LABEL_DATATYPE)
+        self.top.shapes(index).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def write(self, path):
+        self.layout.write(str(path))
+        return path
+
+
+# latchup pieces
+
+def nplus(sketch, left, bottom, right, top):
+    sketch.box("Activ", left, bottom, right, top)
+
+
+def tie(sketch, boxes, joined=True, label="vss"):
+    """A ptap made of the boxes, contacted in the corner of the first; Metal1 and a label join it when asked."""
+    for left, bottom, right, top in boxes:
+        sketch.box("Activ", left, bottom, right, top)
+        sketch.box("pSD", left - PSD_ENCLOSURE, bottom - PSD_ENCLOSURE, right + PSD_ENCLOSURE, top + PSD_ENCLOSURE)
+    left, bottom, right, top = boxes[0]
+    x, y = left + CONT_ENCLOSURE, bottom + CONT_ENCLOSURE
+    sketch.box("Cont", x, y, x + CONT, y + CONT)
+    if joined:
+        sketch.box("Metal1", left, bottom, right, top)
+        if label:
+            sketch.label("Metal1", label, x + CONT / 2, y + CONT / 2)
+
+
+def latchup_cases():
+    sketches = {}
+
+    # one square of N+, the tie's near edge 19.9 or 20.1 um from its far edge
+    for name, gap in (("lu_near", 19.9), ("lu_far", 20.1)):
+        sketch = Sketch()
+        nplus(sketch, 0, 0, 1, 1)
+        tie(sketch, [(gap, -1, gap + 1, 2)])
+        sketches[name] = sketch
+
+    # a tap with a contact but no metal, and vss on a Metal1 strip that touches nothing
+    sketch = Sketch()
+    nplus(sketch, 0, 0, 1, 1)
+    tie(sketch, [(5, -1, 6, 2)], joined=False)
+    sketch.box("Metal1", -10, 10, -5, 10.5)
+    sketch.label("Metal1", "vss", -7.5, 10.25)
+    sketches["lu_loose"] = sketch
+
+    # two shapes 24 and 28 um from a tall tie, in either order
+    for name, lower, upper in (("lu_worst_upper", 24, 28), ("lu_worst_lower", 28, 24)):
+        sketch = Sketch()
+        tie(sketch, [(0, -5, 1, 16)])
+        nplus(sketch, -lower, 0, -lower + 1, 1)
+        nplus(sketch, -upper, 10, -upper + 1, 11)
+        sketches[name] = sketch
+
+    # A strip inside a U of tap is nearest to the legs at its ends, so its
+    # farthest points lie on the middle of the strip, at 19.5 um.
+    sketch = Sketch()
+    nplus(sketch, 0, 0, 38, 1)
+    tie(sketch, [(-1, -25, -0.5, 2), (38.5, -25, 39, 2), (-1, -25, 39, -24.5)])
+    sketches["lu_bend"] = sketch
+
+    # layouts that cannot be checked
+    sketch = Sketch()
+    tie(sketch, [(0, 0, 1, 1)])
+    sketches["lu_no_nplus"] = sketch
+
+    sketch = Sketch()
+    nplus(sketch, 0, 0, 1, 1)
+    tie(sketch, [(5, -1, 6, 2)], label=None)
+    sketches["lu_no_label"] = sketch
+
+    return sketches
+
+
+# wide-space pieces
+
+def lines(sketch, name, width, space, run, narrow, y=0):
+    """A line of the given width, and above it a line of width narrow and length run, space apart."""
+    sketch.box(name, 0, y, run + 2 * OVERHANG, y + width)
+    bottom = y + width + space
+    sketch.box(name, OVERHANG, bottom, OVERHANG + run, bottom + narrow)
+
+
+def wide_geometry(rule, kind):
+    """Width of the wide line, space and run of one wide-space case."""
+    _, width, run, space = kit.WIDE_SPACE[rule]
+    step = 0.01
+    return {
+        "close": (width + step, space - step, run + step),
+        "apart": (width + step, space + step, run + step),
+        "narrow": (width - step, space - step, run + step),
+        "short": (width + step, space - step, run - step),
+    }[kind]
+
+
+def wide_cases():
+    sketches = {}
+    for rule, (name, *_) in kit.WIDE_SPACE.items():
+        for kind in WIDE_KINDS:
+            sketch = Sketch()
+            lines(sketch, name, *wide_geometry(rule, kind), MIN_WIDTH[name])
+            sketches[f"{rule}_{kind}"] = sketch
+
+    # two wide TopMetal2 lines too close, both inside a spiral's IND box
+    name, width, run, space = kit.WIDE_SPACE["TM2.bR"]
+    sketch = Sketch()
+    lines(sketch, name, width + 0.01, space - 0.01, run + 0.01, width + 0.01)
+    sketch.box("IND", -1, -1, run + 2 * OVERHANG + 1, 2 * width + space + 1)
+    sketches["TM2.bR_ind"] = sketch
+
+    # M1.e pairs 0.15 and 0.20 um apart, in either order
+    for name, lower, upper in (("M1.e_worst_lower", 0.15, 0.20), ("M1.e_worst_upper", 0.20, 0.15)):
+        sketch = Sketch()
+        lines(sketch, "Metal1", 0.31, lower, 1.01, MIN_WIDTH["Metal1"])
+        lines(sketch, "Metal1", 0.31, upper, 1.01, MIN_WIDTH["Metal1"], y=20)
+        sketches[name] = sketch
+    return sketches
+
+
+def write(folder):
+    """Write every case into folder; returns the paths by case name."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sketches = {**latchup_cases(), **wide_cases()}
+
+    sketch = Sketch()
+    sketch.box("GatPoly", 0, 0, 1, 1)
+    sketches["gatpoly_only"] = sketch
+
+    paths = {name: sketch.write(folder / f"{name}.gds") for name, sketch in sketches.items()}
+    paths["garbled"] = folder / "garbled.gds"
+    paths["garbled"].write_text("not a layout\n")
+    return paths
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit(f"usage: {sys.argv[0]} OUTDIR")
+    for path in write(sys.argv[1]).values():
+        print(path)

@@ -1,0 +1,133 @@
+"""rules/latchup.py and rules/wide_space.py on the built ccc_lna layout and on broken copies of its generator."""
+
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from violet_match.kits import ihp_sg13g2 as kit
+
+ROOT = Path(__file__).resolve().parents[1]
+LATCHUP = ROOT / "rules" / "latchup.py"
+WIDE_SPACE = ROOT / "rules" / "wide_space.py"
+MUTATIONS = ROOT / "tests" / "cases" / "mutations"
+
+sys.path.insert(0, str(ROOT / "rules"))
+spec = importlib.util.spec_from_file_location("latchup", LATCHUP)
+latchup = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(latchup)
+
+
+def build(package_root, out):
+    """The ccc_lna layout from the generator under package_root, built with `klayout -zz` as `make ccc_lna` does."""
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit.klayout_path()),
+                       KLAYOUT_PYTHONPATH=str(package_root))
+    run = subprocess.run([klayout, "-zz", "-rd", f"design={ROOT / 'designs' / 'ccc_lna.json'}", "-rd", f"out={out}",
+                          "-r", str(package_root / "violet_match" / "layout" / "ccc_lna.py")],
+                         capture_output=True, text=True, timeout=120, env=environment, cwd=package_root)
+    assert run.returncode == 0 and out.is_file(), run.stdout[-2000:] + run.stderr[-2000:]
+    return out
+
+
+def run(script, gds):
+    return subprocess.run([sys.executable, str(script), str(gds)], capture_output=True, text=True, timeout=300, cwd=ROOT)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    return build(ROOT, tmp_path_factory.mktemp("rules") / "ccc_lna.gds")
+
+
+@pytest.fixture(scope="module")
+def measured(built):
+    layout = db.Layout()
+    layout.read(str(built))
+    top = layout.top_cells()[0]
+    extraction = latchup.Extraction(layout, top)
+    ties, loose = latchup.vss_ties(extraction)
+    return layout, top, ties, loose
+
+
+def test_latchup_passes(built):
+    result = run(LATCHUP, built)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines()[-1] == f"latchup: PASS {built}"
+
+
+def test_wide_space_passes(built):
+    result = run(WIDE_SPACE, built)
+    assert result.returncode == 0, result.stdout + result.stderr
+    summaries = [line for line in result.stdout.splitlines() if re.match(r"wide_space: \S+: \d+ ", line)]
+    assert len(summaries) == len(kit.WIDE_SPACE)
+
+
+# By hand from coordinates read from the built layout (um): the left pair device's N+ Activ is
+# x -15.66 to -5.08, y 165.62 to 170.62. Its ties are the guard ring, whose inner edges are at
+# x -18.86 and y 163.27, and the device's own tie strip starting at x -4.83.
+N_PLUS = (-15.66, 165.62, -5.08, 170.62)
+RING_INNER_LEFT, RING_INNER_BOTTOM, DEVICE_TIE_LEFT = -18.86, 163.27, -4.83
+
+
+def shape_box(layout, coordinates):
+    return db.DBox(*coordinates).to_itype(layout.dbu)
+
+
+def test_layout_has_the_hand_coordinates(measured):
+    layout, top, ties, _ = measured
+    boxes = [polygon.bbox() for polygon in latchup.nplus(layout, top).each()]
+    assert shape_box(layout, N_PLUS) in boxes
+    holes = [db.Polygon(list(polygon.each_point_hole(0))).bbox() for polygon in ties.each() if polygon.holes()]
+    assert [(hole.left, hole.bottom) for hole in holes] == [(round(RING_INNER_LEFT * 1000), round(RING_INNER_BOTTOM * 1000))]
+    assert any(polygon.bbox().left == round(DEVICE_TIE_LEFT * 1000) for polygon in ties.each())
+
+
+def test_corner_distance_by_hand(measured):
+    layout, _, ties, _ = measured
+    # lower left corner: 2.35 um up to the ring's lower inner edge, 3.20 um across to its left one
+    corner = db.Point(round(N_PLUS[0] / layout.dbu), round(N_PLUS[1] / layout.dbu))
+    hand = min(N_PLUS[1] - RING_INNER_BOTTOM, N_PLUS[0] - RING_INNER_LEFT)
+    # a 1 nm square in the corner, since a shape without area has nothing to cover
+    square = db.Polygon(db.Box(corner, corner + db.Vector(1, 1)))
+    distance, _ = latchup.farthest(square, ties, round(latchup.LIMIT / layout.dbu))
+    assert hand == pytest.approx(2.35)
+    assert distance * layout.dbu == pytest.approx(hand, abs=0.003)
+
+
+def test_farthest_point_by_hand(measured):
+    layout, _, ties, _ = measured
+    # the farthest point of the shape lies halfway between the ring's left inner edge and the device's
+    # tie, since the ring's lower edge is nearer than that only below y = 163.27 + 7.015
+    hand = (DEVICE_TIE_LEFT - RING_INNER_LEFT) / 2
+    distance, point = latchup.farthest(db.Polygon(shape_box(layout, N_PLUS)), ties, round(latchup.LIMIT / layout.dbu))
+    assert distance * layout.dbu == pytest.approx(hand, abs=0.002)
+    assert point.x * layout.dbu == pytest.approx((DEVICE_TIE_LEFT + RING_INNER_LEFT) / 2, abs=0.01)
+    assert point.y * layout.dbu >= RING_INNER_BOTTOM + hand - 0.01
+
+
+@pytest.mark.parametrize("patch, expected", [
+    ("reference_tie_pad_removed.patch", "joined to no vss metal"),
+    ("reference_tie_moved.patch", "LU.b violated"),
+])
+def test_broken_reference_tie_is_caught(tmp_path, patch, expected):
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    shutil.copytree(ROOT / "violet_match", copy / "violet_match", ignore=shutil.ignore_patterns("__pycache__"))
+    applied = subprocess.run(["patch", "-p1", "-i", str(MUTATIONS / patch)], cwd=copy, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+
+    result = run(LATCHUP, build(copy, tmp_path / "ccc_lna.gds"))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert expected in result.stdout
+    violations = [line for line in result.stdout.splitlines() if "LU.b violated" in line]
+    assert len(violations) == 1, result.stdout
+    # the reference device's N+ Activ, about 45 um above the guard ring, is the one too far
+    reached = float(re.search(r"reaches ([\d.]+) um", violations[0]).group(1))
+    assert reached > latchup.LIMIT
