@@ -334,7 +334,8 @@ Own checks
 ----------
 
 A review of the first cut planted mutations and bad inputs in copies of our own checks, and
-five got through. None of them changed a circuit, and none of the fixes did.
+five got through. None of them changed a circuit, and none of the fixes did. A random fault draw
+at review found a sixth case in the layout generator, which case 6 gives.
 
 .. list-table::
    :header-rows: 1
@@ -393,6 +394,18 @@ five got through. None of them changed a circuit, and none of the fixes did.
        ``float()`` would have taken, is refused.
      - tests/test_benches.py: six kinds of unreadable input, each one line
        and a non-zero exit.
+   * - 6\. With the metal pad that joins the reference device's substrate tie
+       to vss left out, the layout passed signoff's drc, lvs and pex and the
+       guard check, because the kit's deck counts a p+ tap as a tie whether
+       or not anything joins it to vss.
+     - high
+     - rules/latchup.py measures LU.b against the ties that metal joins to
+       vss, and rules/wide_space.py the wide-metal spacing rules, both in
+       ``make test`` (doc/layout_checks.rst).
+     - tests/test_rules_ccc_lna.py: reference_tie_pad_removed.patch and
+       reference_tie_moved.patch applied to a copy of the generator, which
+       the script fails at 49.35 um and 26.14 um. tests/test_rules_cases.py
+       holds the planted layouts of both scripts.
 
 The spiral model's effect on the design was also run. With the series L of L_s or L_d scaled by
 0.9 and 1.1 at tt and ss_hot, no binding row is missed on the schematic, and the least gain is

@@ -9,7 +9,7 @@ The tool sizes the block from its spec file (`specs/ccc_lna.toml`): it builds gm
 | Command | Does |
 |---|---|
 | `make size ccc_lna` | the main job: creates the virtual environment on first use, sizes every block from its spec file into `designs/`, and builds every view of the block into `build/ccc_lna/` (schematic, netlist, benches, layout, extracted netlist) |
-| `make test` | the tests: builds every view of the block, sizes it again into `build/size/` for signoff's rebuilt check, runs pytest and the guard-ring check on every layout, then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
+| `make test` | the tests: builds every view of the block, sizes it again into `build/size/` for signoff's rebuilt check, runs pytest, the guard-ring check and our own LU.b and wide-metal spacing checks (`make rules`) on every layout, then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
 
 `make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing, and `make figures` prints every bench's figures on the schematic and those of op, sp and noise on the extracted netlist for the datasheet, then writes the spiral sensitivity study `doc/spiral_sensitivity.rst` (CI does not run it, because signoff simulates every judged figure itself). The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables`, `check-spec` and `extract`.
 
@@ -27,8 +27,8 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 | `models/inductor2.lib` | our lumped model of the kit's inductor2 spiral, which the kit does not model |
 | `xschem/` | testbenches (op, sp, noise, twotone, p1db), the spiral symbol, and the generated schematic and symbol of each block |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the sizing, the spiral model, the extraction, the testbenches and the design review |
-| `rules/` | our own layout checks beside the kit's deck (the input pair's guard ring) |
+| `doc/` | the sizing, the spiral model, the extraction, the testbenches, our own layout checks and the design review |
+| `rules/` | our own layout checks beside the kit's deck: the input pair's guard ring, LU.b and the wide-metal spacing rules |
 | `tests/` | pytest tests, with own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 
 ## Status
@@ -45,3 +45,11 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 Under 30 mismatch samples the extracted netlist gives at most 1.339 mA at ff_hot (1.427 mA on the schematic, limit 1.5 mA), S11 of -13.30 dB, gain of 9.82 dB and NF of 4.69 dB at ss_hot (limits -10 dB, 12 dB and 5 dB), and a balance of 0.074 dB and 0.92 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 734.4 um by 733.4 um (538,642 um2 in signoff), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
 
 Our spiral model has no field solver behind it. Against a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst, `python -m violet_match.spiral_reference` at 48ce670), it reads 4.3% high for a five-turn 9 um spiral and 6.7% high for a wide two-turn one, and its DC resistance is within 1.2%. With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at c12ed90, which `make figures` runs). The tightest point is L_d at 0.9, where the gain at ss_hot falls from 14.25 dB to 12.98 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
+
+Our own reading of LU.b and of the wide-metal spacing rules (doc/layout_checks.rst) gives these worst margins, from `make rules BLOCK=ccc_lna` at 86ffcf6. The kit's deck in signoff's drc passes the same layout.
+
+| Block | Rule | Shapes measured | Worst | Margin (um) |
+|---|---|---|---|---|
+| ccc_lna | LU.b (at most 20 um) | 3 N+ Activ shapes, 4 vss ties | 7.015 um from a tie | 12.985 |
+| ccc_lna | M1.e (at least 0.22 um) | 53 Metal1 shapes | 1.890 um over a run of 10.54 um | 1.670 |
+| ccc_lna | M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR | 53, 11, 10, 9, 9 and 23 shapes | no judged pair within 5 um of the space | above 5 |
