@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """LU.b (N+ Activ to the nearest vss tie) in a built layout: run as `rules/latchup.py GDS [--top CELL]`."""
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from guard_check import Extraction, Unchecked, load, names  # noqa: E402
+from guard_check import Extraction, Parser, Unchecked, load, names  # noqa: E402
 
 from violet_match.kits import ihp_sg13g2 as kit  # noqa: E402
 
@@ -64,8 +63,8 @@ def uncovered(shape, ties, radius):
 def farthest(shape, ties, limit):
     """The least radius (dbu) at which the grown ties cover the shape, by bisection to 1 nm, and a point that needs it.
 
-    The ties are cut to those that can matter: a tie farther from the shape's box than the box's
-    own diagonal plus the answer cannot be the nearest to any of its points.
+    Ties farther from the shape's box than the upper bound of the bisection cannot be the nearest
+    to any point of the shape, so they are cut away first.
     """
     box = shape.bbox()
     low, high = 0, limit
@@ -76,7 +75,7 @@ def farthest(shape, ties, limit):
     if local.is_empty():
         local = ties
     if not uncovered(shape, local, high).is_empty():
-        raise Unchecked(f"bisection did not start: {um_box(box, 1)} is not covered at the layout's diagonal")
+        raise Unchecked(f"bisection did not start: the shape at {box} (dbu) is not covered at the layout's diagonal")
     while high - low > 1:
         middle = (low + high) // 2
         if uncovered(shape, local, middle).is_empty():
@@ -154,11 +153,6 @@ def check(layout, top):
     if violations:
         raise Failed("\n".join(lines))
     return "\n".join(lines)
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise Unchecked(f"bad arguments: {message}")
 
 
 def main(argv=None):

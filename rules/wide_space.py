@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Spacing of wide metal lines in a built layout: run as `rules/wide_space.py GDS [--rule NAME ...] [--top CELL]`."""
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -9,15 +8,11 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from guard_check import Unchecked, load  # noqa: E402
+from guard_check import Parser, Unchecked, load  # noqa: E402
 
 from violet_match.kits import ihp_sg13g2 as kit  # noqa: E402
 
 WINDOW = 5.0   # um beyond the rule's space, out to which pairs are looked for, for the nearest one
-
-
-class Failed(Exception):
-    """A pair of lines is closer than its rule allows."""
 
 
 def drawn(layout, top, name):
@@ -97,11 +92,6 @@ def measure(layout, top, rule):
                  f"margin over {WINDOW:g} um of {space:g} um")
     lines.append(head)
     return violations, lines
-
-
-class Parser(argparse.ArgumentParser):
-    def error(self, message):
-        raise Unchecked(f"bad arguments: {message}")
 
 
 def main(argv=None):

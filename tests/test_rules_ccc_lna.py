@@ -126,8 +126,11 @@ def test_broken_reference_tie_is_caught(tmp_path, patch, expected):
     result = run(LATCHUP, build(copy, tmp_path / "ccc_lna.gds"))
     assert result.returncode == 1, result.stdout + result.stderr
     assert expected in result.stdout
+    # the moved tie stays joined to vss, so only its distance can fail it
+    assert ("joined to no vss metal" in result.stdout) == (patch == "reference_tie_pad_removed.patch")
     violations = [line for line in result.stdout.splitlines() if "LU.b violated" in line]
     assert len(violations) == 1, result.stdout
-    # the reference device's N+ Activ, about 45 um above the guard ring, is the one too far
-    reached = float(re.search(r"reaches ([\d.]+) um", violations[0]).group(1))
-    assert reached > latchup.LIMIT
+    # the reference device, above the bias resistors and 45 um clear of the guard ring, is the one too far
+    found = re.search(r"N\+ Activ at \((\S+), (\S+)\)-.* reaches ([\d.]+) um", violations[0])
+    assert float(found.group(2)) > 220.0, violations[0]
+    assert float(found.group(3)) > latchup.LIMIT
