@@ -396,8 +396,9 @@ at review found a sixth case in the layout generator, which case 6 gives.
        and a non-zero exit.
    * - 6\. With the metal pad that joins the reference device's substrate tie
        to vss left out, the layout passed signoff's drc, lvs and pex and the
-       guard check, because the kit's deck counts a p+ tap as a tie whether
-       or not anything joins it to vss.
+       guard check (on a clone of ba63351 with the patch below applied),
+       because the kit's deck counts a p+ tap as a tie whether or not
+       anything joins it to vss.
      - high
      - rules/latchup.py measures LU.b against the ties that metal joins to
        vss, and rules/wide_space.py the wide-metal spacing rules, both in

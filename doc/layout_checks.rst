@@ -123,7 +123,7 @@ space has a margin above 5 um.
      - none
      - above 5
    * - M2.e to M5.e
-     - 11, 10, 9 and 9 shapes, all with wide parts
+     - 11, 10, 9 and 9 shapes, with 11, 10, 9 and 9 wide parts
      - none
      - above 5
    * - M2.f to M5.f
@@ -148,7 +148,9 @@ garbled one and layouts without the rule's layers. ``tests/test_rules_ccc_lna.py
 figures above against the coordinates of the built layout, and applies two patches to a copy of
 the layout generator (``tests/cases/mutations/reference_tie_*.patch``). One leaves out the pad that
 joins the reference device's tie to vss, and the other draws that tie 25 um farther away. The
-script fails both layouts, at 49.35 um and 26.14 um. The kit's deck fails the second only.
+script fails both layouts, at 49.35 um and 26.14 um. In ``signoff run signoff/ccc_lna.toml --only
+drc,lvs,pex`` on clones of ba63351 with each patch applied, the kit's deck failed the second only
+(LU.b), and drc, lvs and pex passed the first.
 
 Limits
 ------
