@@ -45,8 +45,8 @@ steps and flags an N+ shape that the grown taps do not touch at all. Two cases t
 * The deck takes a tap as a tie whether or not metal joins it to vss. With the metal pad that joins
   the reference device's tie to vss left out, the layout passes the deck's drc and lvs and the guard
   check, and only ``rules/latchup.py`` fails it.
-* By its code, the deck passes a long N+ shape of which one end lies within 20 um of a tap. We
-  measure its farthest point.
+* The deck passes an N+ shape of which any part lies within 20 um of a tap. We measure its
+  farthest point.
 
 On ccc_lna the worst point lies on the upper edge of the left pair device's N+ Activ (x -15.66 to
 -5.08 um, y 165.62 to 170.62 um), halfway between the guard ring's inner left edge at x = -18.86 um
@@ -151,6 +151,13 @@ joins the reference device's tie to vss, and the other draws that tie 25 um fart
 script fails both layouts, at 49.35 um and 26.14 um. In ``signoff run signoff/ccc_lna.toml --only
 drc,lvs,pex`` on clones of ba63351 with each patch applied, the kit's deck failed the second only
 (LU.b), and drc, lvs and pex passed the first.
+
+The kit's deck (``ihp-sg13g2.drc`` with ``no_recommended=false``, as signoff's drc runs it) was also
+run once on every planted layout of ``tests/cases/rules/cases.py`` at 76559db. On the spacing
+rules it agrees with our script in every case: it flags the eleven cases 0.01 um too close and
+both two-pair cases, and passes the cases 0.01 um apart, too narrow, too short and inside IND. On
+LU.b it flags both two-shape cases, as we do. It passes the 20.1 um case, whose nearest part is
+19.1 um from the tie, and the case whose only tap has no metal, which our script fails.
 
 Limits
 ------
