@@ -151,7 +151,7 @@ RULES = {
 WIDE_SPACE = {
     "M1.e": ("Metal1", 0.3, 1.0, 0.22),
     "M1.f": ("Metal1", 10.0, 10.0, 0.6),
-    **{f"M{n}.e": (f"Metal{n}", 0.39, 1.0, 0.24) for n in range(2, 6)},
+    **{f"M{n}.e": (f"Metal{n}", 0.39, 1.0, RULES["M2.e"]) for n in range(2, 6)},
     **{f"M{n}.f": (f"Metal{n}", 10.0, 10.0, 0.6) for n in range(2, 6)},
     "TM2.bR": ("TopMetal2", 5.0, 50.0, 5.0),
 }
