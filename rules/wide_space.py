@@ -32,19 +32,28 @@ def wide_part(region, width):
     return region.sized(-half).sized(half) & region
 
 
-# KLayout only finds the facing edges here. The gap and the run are taken from their coordinates,
-# the run as the overlap of the two whole edges along their direction.
-def gap_and_run(pair):
-    """Perpendicular gap and parallel run (dbu) of two facing edges; run 0 when they are not parallel."""
+# KLayout only finds the facing edges here, on the metal alone, so two wide lines and a notch in one
+# wide shape are found as well as a narrow line beside a wide one. The gap and the run are taken from
+# the coordinates, the run along the parts of either edge that lie on a wide line.
+def overlap(edge, other):
+    """Length (dbu) of edge that other covers when projected onto it."""
+    length = math.hypot(edge.dx(), edge.dy())
+    ux, uy = edge.dx() / length, edge.dy() / length
+    ends = [(point.x - edge.p1.x) * ux + (point.y - edge.p1.y) * uy for point in (other.p1, other.p2)]
+    return max(0.0, min(length, max(ends)) - max(0.0, min(ends)))
+
+
+def gap_and_run(pair, wide_edges):
+    """Perpendicular gap and wide parallel run (dbu) of two facing edges; run 0 when they are not parallel."""
     first, second = pair.first, pair.second
-    dx, dy = first.dx(), first.dy()
-    length = math.hypot(dx, dy)
+    length = math.hypot(first.dx(), first.dy())
     if length == 0 or first.dx() * second.dy() - first.dy() * second.dx() != 0:
         return pair.distance(), 0.0
-    ux, uy = dx / length, dy / length
-    ends = [(point.x - first.p1.x) * ux + (point.y - first.p1.y) * uy for point in (second.p1, second.p2)]
-    run = max(0.0, min(length, max(ends)) - max(0.0, min(ends)))
-    gap = abs((second.p1.x - first.p1.x) * uy - (second.p1.y - first.p1.y) * ux)
+    gap = abs((second.p1.x - first.p1.x) * first.dy() - (second.p1.y - first.p1.y) * first.dx()) / length
+    run = 0.0
+    for edge, other in ((first, second), (second, first)):
+        for part in (db.Edges([edge]) & wide_edges).each():
+            run = max(run, overlap(part, other))
     return gap, run
 
 
@@ -64,10 +73,13 @@ def measure(layout, top, rule):
         if marker is not None:
             source = metal - marker
     wide = wide_part(source, width_dbu)
-    pairs = metal.separation_check(wide, round((space + WINDOW) / dbu), True, db.Metrics.Projection)
+    # edges of the metal that bound a wide line, whichever way they run
+    wide_edges = metal.edges() & wide.edges()
+    # space_check covers notches inside one shape as well as pairs of shapes
+    pairs = metal.space_check(round((space + WINDOW) / dbu), True, db.Metrics.Projection)
     seen = {}
     for pair in pairs.each():
-        gap, run = gap_and_run(pair)
+        gap, run = gap_and_run(pair, wide_edges)
         if run <= run_dbu:
             continue
         key = (pair.bbox().left, pair.bbox().bottom, pair.bbox().right, pair.bbox().top)
@@ -80,7 +92,7 @@ def measure(layout, top, rule):
         lines.append(f"wide_space: {rule} violated: {name} lines {gap * dbu:.3f} um apart over a run of "
                      f"{run * dbu:.3f} um at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}), limit {space:g} um")
     where = f" outside {excluded}" if excluded else ""
-    head = (f"wide_space: {rule}: {metal.count()} {name} shapes measured, {wide.count()} wider than {width:g} um{where}, "
+    head = (f"wide_space: {rule}: {metal.count()} {name} shape{'' if metal.count() == 1 else 's'} measured, {wide.count()} wider than {width:g} um{where}, "
             f"{len(violations)} violation{'' if len(violations) == 1 else 's'}; ")
     if found:
         gap, run, box = found[0]

@@ -89,7 +89,13 @@ def test_latchup_worst_named(layouts, case, box):
 WIDE_SUMMARY = re.compile(r"(\d+) violations?; nearest (\S+) um over a run of (\S+) um at \((\S+), (\S+)\)")
 
 
-@pytest.mark.parametrize("kind, expected", [("close", 1), ("apart", 0), ("narrow", 0), ("short", 0)])
+# a narrow line beside a wide one, two wide lines, and a notch in one wide shape
+WIDE_KINDS = [("close", 1), ("apart", 0), ("narrow", 0), ("short", 0),
+              ("both_close", 1), ("both_apart", 0), ("both_short", 0), ("both_apart_short", 0),
+              ("notch_close", 1), ("notch_apart", 0), ("notch_short", 0)]
+
+
+@pytest.mark.parametrize("kind, expected", WIDE_KINDS)
 @pytest.mark.parametrize("rule", kit.WIDE_SPACE)
 def test_wide_space(layouts, rule, kind, expected):
     name = kit.WIDE_SPACE[rule][0]
@@ -97,8 +103,9 @@ def test_wide_space(layouts, rule, kind, expected):
     code, out, err = run("wide_space", layouts[f"{rule}_{kind}"], "--rule", rule)
     verdict(code, out, err, "wide_space", expected)
     summary = [line for line in out.splitlines() if line.startswith(f"wide_space: {rule}: ")]
-    assert len(summary) == 1 and f"2 {name} shapes measured" in summary[0], out
-    if kind in ("close", "apart"):
+    shapes = 1 if kind.startswith("notch") else 2
+    assert len(summary) == 1 and f"{shapes} {name} shape{'' if shapes == 1 else 's'} measured" in summary[0], out
+    if kind in ("close", "apart") or kind.endswith(("_close", "_apart")):
         match = WIDE_SUMMARY.search(summary[0])
         assert match and int(match[1]) == expected, out
         assert float(match[2]) == pytest.approx(gap, abs=TOLERANCE), out
@@ -109,19 +116,31 @@ def test_wide_space(layouts, rule, kind, expected):
         assert f"wide_space: {rule} violated: {name} lines {gap:.3f} um apart over a run of {parallel:.3f} um" in out
 
 
+def test_wide_space_review_pair(layouts):
+    code, out, err = run("wide_space", layouts["M2.e_both_1um"], "--rule", "M2.e")
+    verdict(code, out, err, "wide_space", 1)
+    assert "M2.e violated: Metal2 lines 0.230 um apart over a run of 10.000 um" in out
+    assert "2 Metal2 shapes measured, 2 wider than 0.39 um" in out
+
+
 def test_wide_space_inside_ind(layouts):
     code, out, err = run("wide_space", layouts["TM2.bR_ind"], "--rule", "TM2.bR")
     verdict(code, out, err, "wide_space", 0)
     assert "0 wider than 5 um outside IND" in out
 
 
-@pytest.mark.parametrize("case, y", [("M1.e_worst_lower", 0.0), ("M1.e_worst_upper", 20.0)])
-def test_wide_space_worst_named(layouts, case, y):
-    code, out, err = run("wide_space", layouts[case], "--rule", "M1.e")
+@pytest.mark.parametrize("case, rule, nearest, y", [
+    ("M1.e_worst_lower", "M1.e", 0.15, 0.0),
+    ("M1.e_worst_upper", "M1.e", 0.15, 20.0),
+    ("M2.e_both_worst_lower", "M2.e", 0.21, 0.0),
+    ("M2.e_both_worst_upper", "M2.e", 0.21, 20.0),
+])
+def test_wide_space_worst_named(layouts, case, rule, nearest, y):
+    code, out, err = run("wide_space", layouts[case], "--rule", rule)
     verdict(code, out, err, "wide_space", 1)
     match = WIDE_SUMMARY.search(out)
     assert match and int(match[1]) == 2, out
-    assert float(match[2]) == pytest.approx(0.15, abs=TOLERANCE), out
+    assert float(match[2]) == pytest.approx(nearest, abs=TOLERANCE), out
     assert float(match[5]) == pytest.approx(y, abs=1.0), out
 
 

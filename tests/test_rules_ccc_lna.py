@@ -112,18 +112,22 @@ def test_farthest_point_by_hand(measured):
     assert point.y * layout.dbu >= RING_INNER_BOTTOM + hand - 0.01
 
 
-@pytest.mark.parametrize("patch, expected", [
-    ("reference_tie_pad_removed.patch", "joined to no vss metal"),
-    ("reference_tie_moved.patch", "LU.b violated"),
-])
-def test_broken_reference_tie_is_caught(tmp_path, patch, expected):
+def patched_build(tmp_path, patch):
+    """The ccc_lna layout from a copy of the generator with one patch of tests/cases/mutations applied."""
     copy = tmp_path / "copy"
     copy.mkdir()
     shutil.copytree(ROOT / "violet_match", copy / "violet_match", ignore=shutil.ignore_patterns("__pycache__"))
     applied = subprocess.run(["patch", "-p1", "-i", str(MUTATIONS / patch)], cwd=copy, capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
+    return build(copy, tmp_path / "ccc_lna.gds")
 
-    result = run(LATCHUP, build(copy, tmp_path / "ccc_lna.gds"))
+
+@pytest.mark.parametrize("patch, expected", [
+    ("reference_tie_pad_removed.patch", "joined to no vss metal"),
+    ("reference_tie_moved.patch", "LU.b violated"),
+])
+def test_broken_reference_tie_is_caught(tmp_path, patch, expected):
+    result = run(LATCHUP, patched_build(tmp_path, patch))
     assert result.returncode == 1, result.stdout + result.stderr
     assert expected in result.stdout
     # the moved tie stays joined to vss, so only its distance can fail it
@@ -134,3 +138,38 @@ def test_broken_reference_tie_is_caught(tmp_path, patch, expected):
     found = re.search(r"N\+ Activ at \((\S+), (\S+)\)-.* reaches ([\d.]+) um", violations[0])
     assert float(found.group(2)) > 220.0, violations[0]
     assert float(found.group(3)) > latchup.LIMIT
+
+
+# By hand from coordinates read from the built layout (um): the ibias bar on Metal2 has its upper
+# edge at y 224.43. Above it the reference's gate and drain join on Metal2 from y 226.16, between the
+# gate pad's left edge at x -1.915 and the 0.4 um drain wire's left edge at x -0.055. Both lines are
+# wider than 0.39 um, so M2.e judges them: 1.730 um apart over a run of 1.860 um.
+BIAS_BAR_TOP, REFERENCE_BOTTOM, REFERENCE_LEFT, DRAIN_WIRE_LEFT = 224.43, 226.16, -1.915, -0.055
+
+
+def test_wide_space_nearest_by_hand(built):
+    layout = db.Layout()
+    layout.read(str(built))
+    metal = db.Region(layout.top_cells()[0].begin_shapes_rec(layout.find_layer(*kit.LAYERS["Metal2"]))).merged()
+    bottom, bar, left, right = (round(value / layout.dbu) for value in
+                                (REFERENCE_BOTTOM, BIAS_BAR_TOP, REFERENCE_LEFT, DRAIN_WIRE_LEFT))
+    edges = list(metal.edges().each())
+    assert any(edge.y1 == edge.y2 == bottom and sorted((edge.x1, edge.x2)) == [left, right] for edge in edges)
+    assert any(edge.y1 == edge.y2 == bar and min(edge.x1, edge.x2) < left and max(edge.x1, edge.x2) >= right
+               for edge in edges)
+
+    result = run(WIDE_SPACE, built)
+    summary = next(line for line in result.stdout.splitlines() if line.startswith("wide_space: M2.e: "))
+    found = re.search(r"nearest (\S+) um over a run of (\S+) um", summary)
+    assert found, summary
+    assert float(found.group(1)) == pytest.approx(REFERENCE_BOTTOM - BIAS_BAR_TOP, abs=0.002)
+    assert float(found.group(2)) == pytest.approx(DRAIN_WIRE_LEFT - REFERENCE_LEFT, abs=0.002)
+
+
+def test_drain_pad_strip_is_caught(tmp_path):
+    result = subprocess.run([sys.executable, str(WIDE_SPACE), str(patched_build(tmp_path, "drain_pad_strip.patch")),
+                             "--rule", "M2.e"], capture_output=True, text=True, timeout=300, cwd=ROOT)
+    assert result.returncode == 1, result.stdout + result.stderr
+    violations = [line for line in result.stdout.splitlines() if "M2.e violated" in line]
+    assert len(violations) == 1, result.stdout
+    assert "Metal2 lines 0.230 um apart over a run of 8.380 um" in violations[0]

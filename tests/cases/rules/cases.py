@@ -19,6 +19,8 @@ MIN_WIDTH = {"Metal1": 0.16, **{f"Metal{n}": 0.20 for n in range(2, 6)}, "TopMet
 OVERHANG = 1.0
 
 WIDE_KINDS = ("close", "apart", "narrow", "short")
+BOTH_KINDS = ("both_close", "both_apart", "both_short", "both_apart_short")
+NOTCH_KINDS = ("notch_close", "notch_apart", "notch_short")
 
 
 class Sketch:
@@ -118,8 +120,23 @@ def lines(sketch, name, width, space, run, narrow, y=0):
     sketch.box(name, OVERHANG, bottom, OVERHANG + run, bottom + narrow)
 
 
+def staggered(sketch, name, width, space, run, y=0):
+    """Two lines of one width, space apart, the upper one shifted right so that they face over run."""
+    length = run + 2 * OVERHANG
+    sketch.box(name, 0, y, length, y + width)
+    bottom = y + width + space
+    sketch.box(name, length - run, bottom, 2 * length - run, bottom + width)
+
+
+def notched(sketch, name, width, space, depth):
+    """A U of two legs of the given width, space apart, joined below by a base as tall as they are wide."""
+    sketch.box(name, 0, 0, 2 * width + space, width)
+    for left in (0, width + space):
+        sketch.box(name, left, 0, left + width, width + depth)
+
+
 def wide_geometry(rule, kind):
-    """Width of the wide line, space and run of one wide-space case."""
+    """Width of the wide line or lines, space and run of one wide-space case."""
     _, width, run, space = kit.WIDE_SPACE[rule]
     step = 0.01
     return {
@@ -127,6 +144,13 @@ def wide_geometry(rule, kind):
         "apart": (width + step, space + step, run + step),
         "narrow": (width - step, space - step, run + step),
         "short": (width + step, space - step, run - step),
+        "both_close": (width + step, space - step, run + step),
+        "both_apart": (width + step, space + step, run + step),
+        "both_short": (width + step, space - step, run - step),
+        "both_apart_short": (width + step, space + step, run - step),
+        "notch_close": (width + step, space - step, run + step),
+        "notch_apart": (width + step, space + step, run + step),
+        "notch_short": (width + step, space - step, run - step),
     }[kind]
 
 
@@ -137,6 +161,20 @@ def wide_cases():
             sketch = Sketch()
             lines(sketch, name, *wide_geometry(rule, kind), MIN_WIDTH[name])
             sketches[f"{rule}_{kind}"] = sketch
+        for kind in BOTH_KINDS:
+            sketch = Sketch()
+            staggered(sketch, name, *wide_geometry(rule, kind))
+            sketches[f"{rule}_{kind}"] = sketch
+        for kind in NOTCH_KINDS:
+            sketch = Sketch()
+            notched(sketch, name, *wide_geometry(rule, kind))
+            sketches[f"{rule}_{kind}"] = sketch
+
+    # the pair that a fault draw at review reduced to: two Metal2 lines 1.0 um wide and 10 um long, 0.23 um apart
+    sketch = Sketch()
+    sketch.box("Metal2", 0, 0, 10, 1)
+    sketch.box("Metal2", 0, 1.23, 10, 2.23)
+    sketches["M2.e_both_1um"] = sketch
 
     # two wide TopMetal2 lines too close, both inside a spiral's IND box
     name, width, run, space = kit.WIDE_SPACE["TM2.bR"]
@@ -150,6 +188,13 @@ def wide_cases():
         sketch = Sketch()
         lines(sketch, "Metal1", 0.31, lower, 1.01, MIN_WIDTH["Metal1"])
         lines(sketch, "Metal1", 0.31, upper, 1.01, MIN_WIDTH["Metal1"], y=20)
+        sketches[name] = sketch
+
+    # M2.e pairs of two wide lines 0.21 and 0.23 um apart, in either order
+    for name, lower, upper in (("M2.e_both_worst_lower", 0.21, 0.23), ("M2.e_both_worst_upper", 0.23, 0.21)):
+        sketch = Sketch()
+        staggered(sketch, "Metal2", 0.4, lower, 1.01)
+        staggered(sketch, "Metal2", 0.4, upper, 1.01, y=20)
         sketches[name] = sketch
     return sketches
 
