@@ -334,8 +334,8 @@ Own checks
 ----------
 
 A review of the first cut planted mutations and bad inputs in copies of our own checks, and
-five got through. None of them changed a circuit, and none of the fixes did. A random fault draw
-at review found a sixth case in the layout generator, which case 6 gives.
+five got through. None of them changed a circuit, and none of the fixes did. Random fault draws
+at review found two more cases in the layout generator, which cases 6 and 7 give.
 
 .. list-table::
    :header-rows: 1
@@ -407,6 +407,28 @@ at review found a sixth case in the layout generator, which case 6 gives.
        reference_tie_moved.patch applied to a copy of the generator, which
        the script fails at 49.35 um and 26.14 um. tests/test_rules_cases.py
        holds the planted layouts of both scripts.
+   * - 7\. A 0.4 um Metal2 strip 0.23 um above a drain pad of ccc_lna and
+       joined to it passed the kit's deck in signoff's drc, lvs, pex, the
+       guard check and rules/wide_space.py, though M2.e asks for 0.24 um.
+       Both checks took the metal against its own wide part, and when both
+       lines are wide the coincident edges shielded the pair, so two wide
+       lines or a notch in a wide shape passed at any gap on every
+       wide-metal rule.
+     - high
+     - rules/wide_space.py runs KLayout's space check on the metal alone,
+       which also finds notches, and judges a pair by its run along the
+       wide part of either edge (a5bbfdc). The kit's deck still passes
+       these cases, so ``kitdeck:wide_space:*`` stands in signoff/pending
+       as a 'tool:' row and our script stands in. ccc_lna is clean under the
+       fixed script, with M5.e the least margin on Metal2 to Metal5 at
+       1.260 um, and its generator was not changed.
+     - tests/test_rules_cases.py: two wide lines and a notch in a wide U
+       for every rule, 0.01 um either side of the space and the run, and
+       the review's reduced pair. tests/test_rules_ccc_lna.py:
+       drain_pad_strip.patch applied to a copy of the generator, which the
+       script fails at 0.230 um over 8.380 um. On a clone of a5bbfdc with
+       the patch, ``signoff run --only drc,lvs,pex`` and the guard check
+       passed, and ``make rules`` failed M2.e alone.
 
 The spiral model's effect on the design was also run. With the series L of L_s or L_d scaled by
 0.9 and 1.1 at tt and ss_hot, no binding row is missed on the schematic, and the least gain is

@@ -86,21 +86,33 @@ Wide-metal spacing
      - 50.0
      - 5.0
 
-The rules come from sections 5.16, 5.17 and 5.25 of the rule document. Only the drawing datatype
-is read. The wide part of a layer is what is left after shrinking it by half the width threshold
-and growing it back, so a line of exactly the threshold is not wide. KLayout's separation check
-(projection metrics, whole edges) finds the edges of the layer that face an edge of its wide part,
-out to 5 um beyond the rule's space. The script then takes the perpendicular gap of each pair and
-its parallel run, the overlap of the two edges along their direction, from the coordinates. A pair
-with a run above the threshold is judged, and the nearest one is the rule's margin. For TM2.bR
-the wide part is taken outside IND, which holds the spirals, while the neighbour may be any
+The rules come from sections 5.16, 5.17 and 5.25 of the rule document. Each asks for the space
+when at least one of the two lines is wider than the threshold, so two wide lines and a notch in one
+wide shape are held to it as well as a narrow line beside a wide one. Only the drawing datatype is
+read. The wide part of a layer is what is left after shrinking it by half the width threshold and
+growing it back, so a line of exactly the threshold is not wide. KLayout's space check on the layer
+alone (projection metrics, whole edges) finds every pair of facing edges out to 5 um beyond the
+rule's space, between two shapes or across a notch in one. Each edge is then cut to the parts that
+bound the wide part, and the parallel run of a pair is the longest overlap of such a part of either
+edge with the other edge. The script takes the perpendicular gap and the run from the coordinates.
+A pair with a run above the threshold is judged, and the nearest one is the rule's margin. For
+TM2.bR the wide part is taken outside IND, which holds the spirals, while the neighbour may be any
 TopMetal2, as the deck does.
+
+The kit's deck checks the layer against its own wide part with a separation check. When both lines
+are wide, every facing edge of the layer lies on an edge of the wide part too, and those coincident
+edges shield the pair, so the deck passes two wide lines or a notch in a wide shape at any gap. Our
+first version of the script did the same, and a fault draw at review got through both: a 0.4 um
+Metal2 strip 0.23 um above a drain pad of ccc_lna and joined to it. That draw is kept as
+``tests/cases/mutations/drain_pad_strip.patch``, which the tests apply to a copy of the layout
+generator. The script now fails it at 0.230 um over a run of 8.380 um.
 
 Results on ccc_lna
 ------------------
 
-From ``make rules BLOCK=ccc_lna`` at 86ffcf6. A rule with no judged pair within 5 um of its
-space has a margin above 5 um.
+From ``make rules BLOCK=ccc_lna`` at a5bbfdc. A rule with no judged pair within 5 um of its
+space has a margin above 5 um. Before a5bbfdc the script judged no pair on Metal2 to Metal5,
+since both lines of each near pair there are wide.
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +134,18 @@ space has a margin above 5 um.
      - 53 Metal1 shapes, none wider than 10 um
      - none
      - above 5
-   * - M2.e to M5.e
-     - 11, 10, 9 and 9 shapes, with 11, 10, 9 and 9 wide parts
-     - none
-     - above 5
+   * - M2.e
+     - 11 shapes, each with a wide part
+     - 1.730 um over a run of 1.86 um, ibias bar to the reference device's gate and drain
+     - 1.490
+   * - M3.e and M4.e
+     - 10 and 9 shapes, each with a wide part
+     - 1.810 um over a run of 2.50 um
+     - 1.570
+   * - M5.e
+     - 9 shapes, each with a wide part
+     - 1.500 um over a run of 8.00 um
+     - 1.260
    * - M2.f to M5.f
      - the same shapes, wide parts only on Metal5 (5)
      - none
@@ -135,34 +155,86 @@ space has a margin above 5 um.
      - none
      - above 5
 
+By hand from the layout's coordinates, the ibias bar's upper edge lies at y = 224.43 um, and the
+Metal2 that joins the reference device's gate and drain starts at y = 226.16 um, between the gate
+pad's left edge at x = -1.915 um and the drain wire's left edge at x = -0.055 um. That gives
+1.730 um over a run of 1.860 um, which the script reads.
+
 Tests
 -----
 
 ``tests/cases/rules/cases.py`` writes small layouts for every rule into the test's temporary
 folder: LU.b at 19.9 and 20.1 um, a tap with no metal, an N+ strip between the legs of a U-shaped
-tap whose farthest point is not a corner, and for each spacing rule the space, the width and the
-run 0.01 um either side of their limits. Two wide TopMetal2 lines too close inside IND pass TM2.bR.
-Two violations of unequal size are written in both orders, and the summary names the worse one
-both times. ``tests/test_rules_cases.py`` runs both scripts on them and on a missing file, a
-garbled one and layouts without the rule's layers. ``tests/test_rules_ccc_lna.py`` checks the
-figures above against the coordinates of the built layout, and applies two patches to a copy of
-the layout generator (``tests/cases/mutations/reference_tie_*.patch``). One leaves out the pad that
-joins the reference device's tie to vss, and the other draws that tie 25 um farther away. The
-script fails both layouts, at 49.35 um and 26.14 um. In ``signoff run signoff/ccc_lna.toml --only
-drc,lvs,pex`` on clones of ba63351 with each patch applied, the kit's deck failed the second only
-(LU.b), and drc, lvs and pex passed the first.
+tap whose farthest point is not a corner, and for each spacing rule three kinds of pair. A narrow
+line beside a wide one has the space, the width and the run 0.01 um either side of their limits.
+Two wide lines have the space 0.01 um under and over the rule's, each with the run 0.01 um over and
+under. A U of two wide legs has a notch 0.01 um under and over the space, and a depth 0.01 um
+under the run. The pair that the fault draw was reduced to, two Metal2 lines 1.0 um wide and 10 um
+long 0.23 um apart, is written too. Two wide TopMetal2 lines too close inside IND pass TM2.bR. Two
+violations of unequal size are written in both orders, once with narrow lines on Metal1 and once
+with wide ones on Metal2, and the summary names the worse one each time.
+``tests/test_rules_cases.py`` runs both scripts on them and on a missing file, a garbled one and
+layouts without the rule's layers. ``tests/test_rules_ccc_lna.py`` checks the figures above
+against the coordinates of the built layout, and applies three patches to a copy of the layout
+generator (``tests/cases/mutations/``). ``reference_tie_pad_removed.patch`` leaves out the pad
+that joins the reference device's tie to vss, and ``reference_tie_moved.patch`` draws that tie
+25 um farther away. rules/latchup.py fails both layouts, at 49.35 um and 26.14 um. In ``signoff run
+signoff/ccc_lna.toml --only drc,lvs,pex`` on clones of ba63351 with each patch applied, the kit's
+deck failed the second only (LU.b), and drc, lvs and pex passed the first.
+``drain_pad_strip.patch`` is the fault draw above, which rules/wide_space.py fails. On a clone of
+a5bbfdc with it applied, ``signoff run signoff/ccc_lna.toml --only drc,lvs,pex`` and ``make
+guard-check`` passed, and ``make rules`` failed M2.e alone.
 
-The kit's deck (``ihp-sg13g2.drc`` with ``no_recommended=false``, as signoff's drc runs it) was also
-run once on every planted layout of ``tests/cases/rules/cases.py`` at 76559db. On the spacing
-rules it agrees with our script in every case: it flags the eleven cases 0.01 um too close and
-both two-pair cases, and passes the cases 0.01 um apart, too narrow, too short and inside IND. On
-LU.b it flags both two-shape cases, as we do. It passes the 20.1 um case, whose nearest part is
+The kit's deck against our scripts
+----------------------------------
+
+The kit's deck (``ihp-sg13g2.drc`` with ``no_recommended=false``, as signoff's drc runs it) was run
+once on every planted layout of ``tests/cases/rules/cases.py`` at 76559db. On the spacing rules it
+agreed with our script in every case: it flagged the eleven cases 0.01 um too close and both
+two-pair cases, and passed the cases 0.01 um apart, too narrow, too short and inside IND. On LU.b
+it flagged both two-shape cases, as we do. It passed the 20.1 um case, whose nearest part is
 19.1 um from the tie, and the case whose only tap has no metal, which our script fails.
+
+At a5bbfdc the deck's metal tables (``run_drc.py --table=metal1 --table=metaln
+--table=topmetal2 --no_density``, recommended rules on) were run once more on every spacing case
+and on the ccc_lna layout built with ``drain_pad_strip.patch``. It agrees with our script on 102
+of the 127 spacing cases: the 47 of the earlier kinds, and the wide lines and notches that keep the
+space or fall short of the run. It differs on the other 25 and on the patched layout, where our
+script follows the rule's text:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Case
+     - Kit's deck
+     - rules/wide_space.py
+   * - two wide lines 0.01 um under the space, run 0.01 um over, every rule (11 cases)
+     - passes
+     - fails
+   * - a notch 0.01 um under the space in a wide U, depth 0.01 um over the run, every rule
+       (11 cases)
+     - passes
+     - fails
+   * - two Metal2 lines 1.0 um wide and 10 um long, 0.23 um apart
+     - passes
+     - fails M2.e at 0.230 um
+   * - two pairs of 0.4 um Metal2 lines, 0.21 and 0.23 um apart, in either order (2 cases)
+     - passes
+     - fails M2.e twice, nearest 0.210 um
+   * - ccc_lna with ``drain_pad_strip.patch``
+     - passes
+     - fails M2.e at 0.230 um over 8.380 um
+
+Since signoff's drc runs this deck, ``signoff/pending`` carries the row ``kitdeck:wide_space:*``,
+whose reason starts with 'tool:'. ``rules/wide_space.py`` stands in for these cases in ``make
+test`` on every layout.
 
 Limits
 ------
 
 Neither script reads the nSD block or DigiSub layers, which our generators never draw. A tie
 counts only if it is joined to vss in the cell that is checked, so a block whose ties are joined
-one level up must be checked from that level. The parallel run is the overlap of whole edges, so a
-pair whose facing edges are partly hidden by a third line between them keeps its full run.
+one level up must be checked from that level. The parallel run comes from whole edges, so a pair
+whose facing edges are partly hidden by a third line between them keeps its full run along the
+wide part.

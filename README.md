@@ -46,10 +46,13 @@ Under 30 mismatch samples the extracted netlist gives at most 1.339 mA at ff_hot
 
 Our spiral model has no field solver behind it. Against a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst, `python -m violet_match.spiral_reference` at 48ce670), it reads 4.3% high for a five-turn 9 um spiral and 6.7% high for a wide two-turn one, and its DC resistance is within 1.2%. With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at c12ed90, which `make figures` runs). The tightest point is L_d at 0.9, where the gain at ss_hot falls from 14.25 dB to 12.98 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
 
-Our own reading of LU.b and of the wide-metal spacing rules (doc/layout_checks.rst) gives these worst margins, from `make rules BLOCK=ccc_lna` at 86ffcf6. The kit's deck in signoff's drc passes the same layout.
+Our own reading of LU.b and of the wide-metal spacing rules (doc/layout_checks.rst) gives these worst margins, from `make rules BLOCK=ccc_lna` at a5bbfdc. The kit's deck in signoff's drc passes the same layout. It also passes two wide lines, or a notch in a wide shape, closer than the wide-metal space, which our script fails, so that case stands in `signoff/pending` as a `tool:` row.
 
 | Block | Rule | Shapes measured | Worst | Margin (um) |
 |---|---|---|---|---|
 | ccc_lna | LU.b (at most 20 um) | 3 N+ Activ shapes, 4 vss ties | 7.015 um from a tie | 12.985 |
 | ccc_lna | M1.e (at least 0.22 um) | 53 Metal1 shapes | 1.890 um over a run of 10.54 um | 1.670 |
-| ccc_lna | M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR | 53, 11, 10, 9, 9 and 23 shapes | no judged pair within 5 um of the space | above 5 |
+| ccc_lna | M2.e (at least 0.24 um) | 11 Metal2 shapes | 1.730 um over a run of 1.86 um | 1.490 |
+| ccc_lna | M3.e and M4.e (at least 0.24 um) | 10 and 9 shapes | 1.810 um over a run of 2.50 um | 1.570 |
+| ccc_lna | M5.e (at least 0.24 um) | 9 Metal5 shapes | 1.500 um over a run of 8.00 um | 1.260 |
+| ccc_lna | M1.f, M2.f to M5.f, TM2.bR | 53, 11, 10, 9, 9 and 23 shapes | no judged pair within 5 um of the space | above 5 |
