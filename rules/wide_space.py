@@ -92,7 +92,9 @@ def measure(layout, top, rule):
         lines.append(f"wide_space: {rule} violated: {name} lines {gap * dbu:.3f} um apart over a run of "
                      f"{run * dbu:.3f} um at ({centre.x * dbu:.3f}, {centre.y * dbu:.3f}), limit {space:g} um")
     where = f" outside {excluded}" if excluded else ""
-    head = (f"wide_space: {rule}: {metal.count()} {name} shape{'' if metal.count() == 1 else 's'} measured, {wide.count()} wider than {width:g} um{where}, "
+    shapes = metal.count()
+    head = (f"wide_space: {rule}: {shapes} {name} shape{'' if shapes == 1 else 's'} measured, "
+            f"{wide.count()} wider than {width:g} um{where}, "
             f"{len(violations)} violation{'' if len(violations) == 1 else 's'}; ")
     if found:
         gap, run, box = found[0]

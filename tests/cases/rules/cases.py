@@ -139,18 +139,15 @@ def wide_geometry(rule, kind):
     """Width of the wide line or lines, space and run of one wide-space case."""
     _, width, run, space = kit.WIDE_SPACE[rule]
     step = 0.01
+    # the two-wide-line and notch kinds take the geometry named after their prefix
+    if kind.startswith(("both_", "notch_")):
+        kind = kind.split("_", 1)[1]
     return {
         "close": (width + step, space - step, run + step),
         "apart": (width + step, space + step, run + step),
         "narrow": (width - step, space - step, run + step),
         "short": (width + step, space - step, run - step),
-        "both_close": (width + step, space - step, run + step),
-        "both_apart": (width + step, space + step, run + step),
-        "both_short": (width + step, space - step, run - step),
-        "both_apart_short": (width + step, space + step, run - step),
-        "notch_close": (width + step, space - step, run + step),
-        "notch_apart": (width + step, space + step, run + step),
-        "notch_short": (width + step, space - step, run - step),
+        "apart_short": (width + step, space + step, run - step),
     }[kind]
 
 
