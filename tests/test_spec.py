@@ -109,7 +109,9 @@ def test_cascode_lna():
     assert spec.c_mixer == 300e-15
     assert (spec.r_source, spec.c_pad, spec.centre) == (50.0, 100e-15, 2.44e9)
     assert tuple(corner.name for corner in spec.corners) == CORNERS
-    assert list(spec.rows) == ["s11", "gain", "nf", "s12", "iip3", "idd", "p1db", "k"]
+    assert list(spec.rows) == ["s11", "gain", "nf", "s12", "iip3", "idd", "s12_mc", "balance_amp", "balance_phase",
+                               "p1db", "k"]
+    assert [spec.rows[name].samples for name in ("s12_mc", "balance_amp", "balance_phase")] == [30, 30, 30]
 
 
 def test_frozen():
