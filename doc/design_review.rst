@@ -408,7 +408,7 @@ at review found two more cases in the layout generator, which cases 6 and 7 give
        the script fails at 49.35 um and 26.14 um. tests/test_rules_cases.py
        holds the planted layouts of both scripts.
    * - 7\. A 0.4 um Metal2 strip 0.23 um above a drain pad of ccc_lna and
-       joined to it passed the kit's deck in signoff's drc, lvs, pex, the
+       joined to it passed signoff's drc (the kit's deck), lvs and pex, the
        guard check and rules/wide_space.py, though M2.e asks for 0.24 um.
        Both checks took the metal against its own wide part, and when both
        lines are wide the coincident edges shielded the pair, so two wide

@@ -38,6 +38,8 @@ def wide_part(region, width):
 def overlap(edge, other):
     """Length (dbu) of edge that other covers when projected onto it."""
     length = math.hypot(edge.dx(), edge.dy())
+    if length == 0:
+        return 0.0
     ux, uy = edge.dx() / length, edge.dy() / length
     ends = [(point.x - edge.p1.x) * ux + (point.y - edge.p1.y) * uy for point in (other.p1, other.p2)]
     return max(0.0, min(length, max(ends)) - max(0.0, min(ends)))

@@ -37,8 +37,9 @@ def build(package_root, out):
     return out
 
 
-def run(script, gds):
-    return subprocess.run([sys.executable, str(script), str(gds)], capture_output=True, text=True, timeout=300, cwd=ROOT)
+def run(script, gds, *options):
+    return subprocess.run([sys.executable, str(script), str(gds), *options], capture_output=True, text=True, timeout=300,
+                          cwd=ROOT)
 
 
 @pytest.fixture(scope="module")
@@ -159,6 +160,7 @@ def test_wide_space_nearest_by_hand(built):
                for edge in edges)
 
     result = run(WIDE_SPACE, built)
+    assert result.returncode == 0, result.stdout + result.stderr
     summary = next(line for line in result.stdout.splitlines() if line.startswith("wide_space: M2.e: "))
     found = re.search(r"nearest (\S+) um over a run of (\S+) um", summary)
     assert found, summary
@@ -167,8 +169,7 @@ def test_wide_space_nearest_by_hand(built):
 
 
 def test_drain_pad_strip_is_caught(tmp_path):
-    result = subprocess.run([sys.executable, str(WIDE_SPACE), str(patched_build(tmp_path, "drain_pad_strip.patch")),
-                             "--rule", "M2.e"], capture_output=True, text=True, timeout=300, cwd=ROOT)
+    result = run(WIDE_SPACE, patched_build(tmp_path, "drain_pad_strip.patch"), "--rule", "M2.e")
     assert result.returncode == 1, result.stdout + result.stderr
     violations = [line for line in result.stdout.splitlines() if "M2.e violated" in line]
     assert len(violations) == 1, result.stdout
