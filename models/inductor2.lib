@@ -49,6 +49,11 @@ r_geometry_below_pcell_minimum LA LA 1 inductor2_geometry_below_pcell_minimum
 
 .param pitch = {wu + su + 0.01}
 .param outer = {du + 2*wu + 2*(n - 1)*pitch}
+
+* the fitted L terms hold inside passives.FITTED only, so refuse the instance outside it
+.if ((wu > 20.000001) || (su > 4.000001) || (n > 10) || (outer > 300.000001))
+r_geometry_outside_fitted_range LA LA 1 inductor2_geometry_outside_fitted_range
+.endif
 .param lead_x = {n < 2.5 ? (wu + su)/2 : xvia + 1.5*wu + su}
 .param lead = {lead_out + (n - 1)*(wu + su) + wu/2}
 .param winding = {octagon_perimeter*n*(du + wu + (n - 1)*pitch) - 2*lead_x}
@@ -71,15 +76,35 @@ r_geometry_below_pcell_minimum LA LA 1 inductor2_geometry_below_pcell_minimum
 .param skin_tm1 = {y_tm1/2*(sinh(y_tm1) + sin(y_tm1))/(cosh(y_tm1) - cos(y_tm1))}
 .param r_series = {rsh_tm2*on_tm2/wu*skin_tm2 + rsh_tm1*on_tm1/wu*skin_tm1 + arrays*r_via/(vias*vias)}
 
-* current-sheet L of the winding and the loop of the two leads
-.param mean = {(outer + du)/2*1e-6}
-.param fill = {(outer - du)/(outer + du)}
-.param l_winding = {mu0*n*n*mean*1.07/2*(ln(2.29/fill) + 0.19*fill*fill)}
+* series L: a current sheet n whole pitches wide, Rosa's corrections from the sheet to n strips,
+* the inner turn opened where the leads join, the leads' loop, and the terms fitted to the
+* Greenhouse reference (LEAD_FIT and CORNER_FIT in violet_match/passives.py)
+.param share = {n < 1.5 ? wu : pitch}
+.param mean_um = {du + wu + (n - 1)*pitch}
+.param fill = {n*share/mean_um}
+.param sheet = {mu0*n*n*mean_um*1e-6*1.07/2*(ln(2.29/fill) + 0.19*fill*fill)}
+.param length_um = {octagon_perimeter*n*mean_um}
+.param rosa_a = {ln(0.2235*(wu + t_tm2)/(exp(-1.5)*share))}
+.param e1 = 0.1137056389
+.param e2 = 0.0219806038
+.param e3 = 0.0094736366
+.param e4 = 0.0052749346
+.param e5 = 0.0033603882
+.param e6 = 0.0023278042
+.param e7 = 0.0017076729
+.param e8 = 0.0013061752
+.param e9 = 0.0010313581
+.param rosa_b = {2/n*(max(n - 1, 0)*e1 + max(n - 2, 0)*e2 + max(n - 3, 0)*e3 + max(n - 4, 0)*e4 + max(n - 5, 0)*e5 + max(n - 6, 0)*e6 + max(n - 7, 0)*e7 + max(n - 8, 0)*e8 + max(n - 9, 0)*e9)}
+.param l_closed = {sheet - 2e-7*length_um*1e-6*(rosa_a + rosa_b)}
+.param gap = {2*lead_x}
+.param l_gap = {2e-7*gap*1e-6*(ln(2*gap/(wu + t_tm2)) + 0.5 + (wu + t_tm2)/(3*gap))}
+.param l_opened = {l_closed*(1 - 2*gap/length_um) + l_gap}
 .param t_lead = {n < 1.5 ? t_tm2 : t_tm1}
 .param lead_ratio = {lead/(2*lead_x)}
 .param l_own = {2e-7*lead*1e-6*(ln(2*lead/(wu + t_lead)) + 0.5 + (wu + t_lead)/(3*lead))}
 .param l_mutual = {2e-7*lead*1e-6*(ln(lead_ratio + sqrt(1 + lead_ratio*lead_ratio)) - sqrt(1 + 1/(lead_ratio*lead_ratio)) + 1/lead_ratio)}
-.param l_series = {l_winding + 2*(l_own - l_mutual)}
+.param l_fitted = {2e-7*1e-6*(gap*(0.363 + 3.488*(n - 1) - 2.490*ln(mean_um/gap)) + 5.969*n*(wu + t_tm2))}
+.param l_series = {l_opened + 2*(l_own - l_mutual) + l_fitted}
 
 * oxide: footprint plate with edge fringe, and the leads outside the winding
 .param edge_tm2 = {1.40*exp(0.222*ln(t_tm2/h_tm2))}

@@ -14,7 +14,7 @@ TOLERANCE = 1e-3
 
 # L_d of ccc_lna, the PCell default and a wide two-turn spiral
 GEOMETRIES = {
-    "l_d": {"w": 8.0, "s": 2.1, "d": 124.32, "nr_r": 5},
+    "l_d": {"w": 8.5, "s": 2.1, "d": 132.23, "nr_r": 5},
     "default": {"w": 2.0, "s": 2.1, "d": 15.48, "nr_r": 1},
     "wide": {"w": 10.0, "s": 4.0, "d": 150.0, "nr_r": 2},
 }

@@ -23,8 +23,9 @@ OMEGA = 2 * math.pi * FREQUENCY
 # the suggested L_s and L_d and a small three-turn spiral, as in doc/inductor_model.rst
 TABLE = [(9.0, 2.1, 142.91, 5), (8.5, 2.1, 166.94, 4), (5.0, 2.1, 100.0, 3)]
 DEFAULT = (2.0, 2.1, 15.48, 1)
-# the PCell rounds its via count half to even, as at w = 5.82 um and 21.5 um
-GEOMETRIES = TABLE + [DEFAULT, (10.0, 3.0, 96.0, 2), (5.82, 2.1, 100.0, 3), (21.5, 2.1, 190.0, 2)]
+# the PCell rounds its via count half to even, as at w = 5.82 um and 17.58 um
+GEOMETRIES = TABLE + [DEFAULT, (10.0, 3.0, 96.0, 2), (5.82, 2.1, 100.0, 3), (17.58, 2.1, 190.0, 2),
+                      (2.0, 2.1, 45.53, 10), (4.0, 4.0, 147.82, 10)]
 
 # the PCell's own estimate for its default geometry
 L_ESTIM = 33.303e-12
@@ -122,6 +123,13 @@ def test_lib_constants_match_the_kit():
     for name, value in expected.items():
         assert name in values, f"{LIB.name} has no .param {name}"
         assert values[name] == pytest.approx(value, rel=1e-9), name
+    for k in range(1, 10):
+        assert values[f"e{k}"] == pytest.approx(passives.strip_pair_log(k), abs=1e-10), f"e{k}"
+    fitted = re.search(r"^\.param l_fitted = \{2e-7\*1e-6\*\(gap\*\(([0-9.]+) \+ ([0-9.]+)\*\(n - 1\) - ([0-9.]+)"
+                       r"\*ln\(mean_um/gap\)\) \+ ([0-9.]+)\*n\*\(wu \+ t_tm2\)\)\}$", text, re.M)
+    assert fitted, f"{LIB.name} has no l_fitted in the expected form"
+    a, b, c, k = (float(value) for value in fitted.groups())
+    assert (a, b, -c) == passives.LEAD_FIT and k == passives.CORNER_FIT
     model = re.search(r"^\.model inductor2_metal r \(tc1=([0-9.eE+-]+) tnom=([0-9.]+)\)", text, re.M)
     assert model, f"{LIB.name} has no inductor2_metal model"
     assert float(model.group(1)) == pytest.approx(kit.TC_TM2)
@@ -135,8 +143,8 @@ def test_pcell_default_is_the_default():
     assert kit.SPIRAL_MIN_D == DEFAULT[2]
 
 
-@pytest.mark.xfail(strict=True, reason="model reads 50.46 pH against lEstim 33.303 pH (+51.5%), of which 15.2 pH "
-                   "is the lead pair, and the current sheet takes no account of 3 um of metal on a 2 um winding")
+@pytest.mark.xfail(strict=True, reason="model reads 40.8 pH against lEstim 33.303 pH (+22.5%). The Greenhouse "
+                   "reference of the drawn PCell gives 40.4 pH, so lEstim leaves out part of the path")
 def test_pcell_estimate_inductance():
     inductance = passives.series_inductance(spiral(DEFAULT))
     difference = inductance / L_ESTIM - 1
@@ -358,3 +366,19 @@ def test_choose_spiral_meets_target_and_diameter():
 def test_choose_spiral_refuses(target, outer):
     with pytest.raises(ValueError):
         passives.choose_spiral(target, outer)
+
+
+@pytest.mark.parametrize("options, words", [(dict(widths=[2e-6, 20.5e-6]), "searches w"),
+                                            (dict(spacings=[2.1e-6, 4.5e-6]), "searches s"),
+                                            (dict(turns=range(1, 12)), "searches turns"),
+                                            (dict(max_outer=300.5e-6), "max_outer 300.5")])
+def test_choose_spiral_stays_in_the_fitted_range(options, words):
+    options = dict(dict(max_outer=250e-6), **options)
+    with pytest.raises(ValueError, match=words):
+        passives.choose_spiral(8e-9, **options)
+
+
+def test_spice_refuses_outside_the_fitted_range(tmp_path):
+    with pytest.raises(RuntimeError, match="inductor2_geometry_outside_fitted_range"):
+        spice(tmp_path, [((20.5, 2.1, 150.0, 1), 0)])
+    assert spice(tmp_path, [((20.0, 4.0, 260.0, 1), 0)])[0].imag > 0

@@ -294,11 +294,11 @@ def test_off_grid_finder(layout):
     cell = layout.create_cell("faults")
     shapes = cell.shapes(layout.layer(134, 0))
     shapes.insert(db.Box(0, 0, 2000, 2000))
-    assert p._off_grid(layout, cell) == 0
+    assert p.off_grid(layout, cell) == 0
     shapes.insert(db.Box(0, 0, 2003, 2000))
-    assert p._off_grid(layout, cell) == 2
+    assert p.off_grid(layout, cell) == 2
     shapes.insert(db.Polygon([db.Point(0, 0), db.Point(1000, 0), db.Point(0, 600)]))
-    assert p._off_grid(layout, cell) == 3
+    assert p.off_grid(layout, cell) == 3
 
 
 @pytest.fixture(scope="module")

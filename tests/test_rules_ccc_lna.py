@@ -1,6 +1,7 @@
 """rules/latchup.py and rules/wide_space.py on the built ccc_lna layout and on broken copies of its generator."""
 
 import importlib.util
+import json
 import os
 import re
 import shutil
@@ -12,6 +13,7 @@ import klayout.db as db
 import pytest
 
 from violet_match.kits import ihp_sg13g2 as kit
+from violet_match.layout import primitives as prim
 
 ROOT = Path(__file__).resolve().parents[1]
 LATCHUP = ROOT / "rules" / "latchup.py"
@@ -24,13 +26,13 @@ latchup = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(latchup)
 
 
-def build(package_root, out):
+def build(package_root, out, design=ROOT / "designs" / "ccc_lna.json"):
     """The ccc_lna layout from the generator under package_root, built with `klayout -zz` as `make ccc_lna` does."""
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
     environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit.klayout_path()),
                        KLAYOUT_PYTHONPATH=str(package_root))
-    run = subprocess.run([klayout, "-zz", "-rd", f"design={ROOT / 'designs' / 'ccc_lna.json'}", "-rd", f"out={out}",
+    run = subprocess.run([klayout, "-zz", "-rd", f"design={design}", "-rd", f"out={out}",
                           "-r", str(package_root / "violet_match" / "layout" / "ccc_lna.py")],
                          capture_output=True, text=True, timeout=120, env=environment, cwd=package_root)
     assert run.returncode == 0 and out.is_file(), run.stdout[-2000:] + run.stderr[-2000:]
@@ -57,6 +59,18 @@ def measured(built):
     return layout, top, ties, loose
 
 
+# 42.895 um is an odd number of 5 nm steps, so the plate's centre falls between two grid points
+@pytest.mark.parametrize("side", [42.895, 42.9])
+def test_odd_plate_stays_on_grid(tmp_path, side):
+    design = json.loads((ROOT / "designs" / "ccc_lna.json").read_text())
+    design["devices"]["c_c"] = {"w": side, "l": side}
+    path = tmp_path / "design.json"
+    path.write_text(json.dumps(design))
+    layout = db.Layout()
+    layout.read(str(build(ROOT, tmp_path / "ccc_lna.gds", path)))
+    assert prim.off_grid(layout, layout.top_cells()[0]) == 0
+
+
 def test_latchup_passes(built):
     result = run(LATCHUP, built)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -71,10 +85,10 @@ def test_wide_space_passes(built):
 
 
 # By hand from coordinates read from the built layout (um): the left pair device's N+ Activ is
-# x -15.66 to -5.08, y 165.62 to 170.62. Its ties are the guard ring, whose inner edges are at
-# x -18.86 and y 163.27, and the device's own tie strip starting at x -4.83.
-N_PLUS = (-15.66, 165.62, -5.08, 170.62)
-RING_INNER_LEFT, RING_INNER_BOTTOM, DEVICE_TIE_LEFT = -18.86, 163.27, -4.83
+# x -15.66 to -5.08, y 170.965 to 175.965. Its ties are the guard ring, whose inner edges are at
+# x -18.86 and y 168.615, and the device's own tie strip starting at x -4.83.
+N_PLUS = (-15.66, 170.965, -5.08, 175.965)
+RING_INNER_LEFT, RING_INNER_BOTTOM, DEVICE_TIE_LEFT = -18.86, 168.615, -4.83
 
 
 def shape_box(layout, coordinates):
@@ -105,7 +119,7 @@ def test_corner_distance_by_hand(measured):
 def test_farthest_point_by_hand(measured):
     layout, _, ties, _ = measured
     # the farthest point of the shape lies halfway between the ring's left inner edge and the device's
-    # tie, since the ring's lower edge is nearer than that only below y = 163.27 + 7.015
+    # tie, since the ring's lower edge is nearer than that only below y = 168.615 + 7.015
     hand = (DEVICE_TIE_LEFT - RING_INNER_LEFT) / 2
     distance, point = latchup.farthest(db.Polygon(shape_box(layout, N_PLUS)), ties, round(latchup.LIMIT / layout.dbu))
     assert distance * layout.dbu == pytest.approx(hand, abs=0.002)
@@ -142,10 +156,10 @@ def test_broken_reference_tie_is_caught(tmp_path, patch, expected):
 
 
 # By hand from coordinates read from the built layout (um): the ibias bar on Metal2 has its upper
-# edge at y 224.43. Above it the reference's gate and drain join on Metal2 from y 226.16, between the
+# edge at y 229.775. Above it the reference's gate and drain join on Metal2 from y 231.505, between the
 # gate pad's left edge at x -1.915 and the 0.4 um drain wire's left edge at x -0.055. Both lines are
 # wider than 0.39 um, so M2.e judges them: 1.730 um apart over a run of 1.860 um.
-BIAS_BAR_TOP, REFERENCE_BOTTOM, REFERENCE_LEFT, DRAIN_WIRE_LEFT = 224.43, 226.16, -1.915, -0.055
+BIAS_BAR_TOP, REFERENCE_BOTTOM, REFERENCE_LEFT, DRAIN_WIRE_LEFT = 229.775, 231.505, -1.915, -0.055
 
 
 def test_wide_space_nearest_by_hand(built):

@@ -11,6 +11,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
+from violet_match import passives
 from violet_match import spiral_reference as reference
 from violet_match.kits import ihp_sg13g2 as kit
 from violet_match.spiral_reference import ReferenceError, Segment
@@ -20,8 +21,7 @@ MUTATION = ROOT / "tests" / "cases" / "mutations" / "spiral_coefficient_raised.p
 UM = 1e-6
 MU0 = 4e-7 * math.pi
 
-# the lumped model is held to the reference within these
-L_TOLERANCE = 0.05
+# the lumped model's DC R is held to the reference within this
 R_TOLERANCE = 0.10
 
 
@@ -33,6 +33,11 @@ def drawn(tmp_path_factory):
 @pytest.fixture(scope="module")
 def rows(drawn):
     return {row.name: row for row in reference.compare(drawn)}
+
+
+@pytest.fixture(scope="module")
+def grid_rows(tmp_path_factory):
+    return reference.compare(reference.draw(reference.GRID, tmp_path_factory.mktemp("grid")), reference.GRID)
 
 
 def bar(start, end, width=2 * UM, thickness=3 * UM):
@@ -115,18 +120,37 @@ def test_one_turn_squares_by_hand(drawn):
 
 # the lumped model against the reference
 
-MISSES = {
-    "pcell_default": "the model reads 50.5 pH against 40.7 pH (+23.9%) for the one-turn 2 um spiral",
-    "wide_two_turn": "the model reads 1.345 nH against 1.261 nH (+6.7%) for w = 10 um, s = 4 um, d = 150 um",
-}
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name]))
-                                  if name in MISSES else name for name in reference.GEOMETRIES])
+@pytest.mark.parametrize("name", list(reference.GEOMETRIES))
 def test_model_inductance(rows, name):
     row = rows[name]
     print(f"{name}: L {row.model_l * 1e9:.4f} nH against {row.reference_l * 1e9:.4f} nH ({row.l_difference:+.1%})")
-    assert abs(row.l_difference) <= L_TOLERANCE
+    assert not reference.inductance_misses([row])
+
+
+def test_grid_inductance(grid_rows):
+    assert len(grid_rows) >= 12
+    for row in grid_rows:
+        print(f"{row.name}: L {row.model_l * 1e9:.4f} nH against {row.reference_l * 1e9:.4f} nH "
+              f"({row.l_difference:+.2%})")
+    worst = reference.worst_inductance(grid_rows)
+    print(f"worst: {worst.l_difference:+.2%} at {worst.name}, w,s,d,turns {worst.geometry}")
+    assert [row.name for row in reference.inductance_misses(grid_rows)] == []
+
+
+def test_grid_spans_the_fitted_range():
+    w = [geometry[0] for geometry in reference.GRID.values()]
+    turns = [geometry[3] for geometry in reference.GRID.values()]
+    outer = [reference._spiral(name, geometry).outer_diameter / UM for name, geometry in reference.GRID.items()]
+    assert (min(w), max(w)) == passives.FITTED["w"]
+    assert (min(turns), max(turns)) == passives.FITTED["turns"]
+    assert max(outer) == pytest.approx(passives.FITTED["outer"], abs=0.01)
+    assert {4.0, 6.0, 8.0, 10.0, 12.0} <= set(w) and set(range(1, 7)) <= set(turns)
+
+
+def test_grid_ac_resistance_bounds(grid_rows):
+    outside = [(row.name, row.both_faces_r, row.model_ac_r, row.one_face_r)
+               for row in grid_rows if not row.ac_r_within_bounds]
+    assert outside == []
 
 
 @pytest.mark.parametrize("name", list(reference.GEOMETRIES))
@@ -139,7 +163,115 @@ def test_model_dc_resistance(rows, name):
 def test_ac_resistance_bounds(rows, name):
     row = rows[name]
     assert row.reference_r < row.both_faces_r < row.one_face_r
-    assert row.one_face_r == pytest.approx(row.model_ac_r, rel=R_TOLERANCE)
+    assert row.ac_r_within_bounds
+
+
+# the checks themselves
+
+def comparison(l_difference=0.0, model_ac_r=1.0, name="case"):
+    return reference.Comparison(name, (8.0, 2.1, 124.32, 5), 1.0, 1.0 + l_difference, 1.0, 1.0,
+                                1.0, 0.75, model_ac_r)
+
+
+@pytest.mark.parametrize("difference, missed", [(0.0201, True), (-0.0201, True), (0.0199, False), (-0.0199, False)])
+def test_inductance_limit_just_past(difference, missed):
+    assert bool(reference.inductance_misses([comparison(difference)])) is missed
+
+
+def test_worst_inductance_in_either_order():
+    small, large = comparison(0.01, name="small"), comparison(-0.015, name="large")
+    assert reference.worst_inductance([small, large]).name == "large"
+    assert reference.worst_inductance([large, small]).name == "large"
+    with pytest.raises(ReferenceError):
+        reference.worst_inductance([])
+
+
+@pytest.mark.parametrize("model_ac_r, within", [(0.7499, False), (0.75, True), (1.0, True), (1.0002, False)])
+def test_ac_resistance_bounds_just_past(model_ac_r, within):
+    assert comparison(model_ac_r=model_ac_r).ac_r_within_bounds is within
+
+
+def test_missing_geometry_fails(drawn):
+    with pytest.raises(ReferenceError, match="no drawn spiral"):
+        reference.compare(drawn, {"l_d": (8.0, 2.1, 124.32, 5)})
+
+
+@pytest.mark.parametrize("geometry", [(8.0, 2.1, "wide", 5), (8.0, 2.1, 124.32), (8.0, 2.1, 124.32, 5.5),
+                                      (8.0, 2.1, 12.0, 5)],
+                         ids=["text", "three numbers", "half a turn", "below the PCell minimum"])
+def test_garbled_geometry_fails(drawn, geometry):
+    with pytest.raises(ReferenceError, match="geometry first_cut_ls"):
+        reference.compare(drawn, {"first_cut_ls": geometry})
+
+
+# the reference by hand: one loop against Grover
+
+def polygon(diameter, sides, width=8 * UM, thickness=3 * UM):
+    """A closed regular polygon whose centre line is `diameter` across flats."""
+    corner = diameter / 2 / math.cos(math.pi / sides)
+    points = [np.array([corner * math.cos(2 * math.pi * (k + 0.5) / sides),
+                        corner * math.sin(2 * math.pi * (k + 0.5) / sides), 0.0]) for k in range(sides)]
+    return [Segment(points[k], points[(k + 1) % sides], width, thickness, "TopMetal2") for k in range(sides)]
+
+
+# Grover's circular ring, L = mu0 a (ln(8a/g) - 2) with g = 0.2235 (w + t): for a = 100 um,
+# w = 8 um and t = 3 um, g = 2.4585 um, ln(325.40) = 5.7851 and L = 1.25664e-10 * 3.7851 = 0.47566 nH
+GROVER_RING = 0.47566e-9
+
+
+def test_octagonal_loop_by_hand():
+    # the octagon's mean of flats and corners is 200 um, so the flats are 200 / 1.04120 um apart
+    flats = 200 * UM / ((1 + 1 / math.cos(math.pi / 8)) / 2)
+    loop = reference.inductance(polygon(flats, 8))
+    print(f"octagon {loop * 1e9:.4f} nH against Grover's ring {GROVER_RING * 1e9:.4f} nH")
+    assert loop == pytest.approx(GROVER_RING, rel=0.03)
+
+
+# A run cut into pieces shorter than about w + t reads high, because neighbouring pieces couple
+# as thin filaments. The PCell's tracks are joined into straight runs first, and the corners
+# stay as they are drawn.
+@pytest.mark.xfail(strict=True, reason="a 20 um bar (w 8 um, t 3 um) in four pieces reads 8.94 pH against 7.90 pH "
+                   "as one piece (+13.2%)")
+def test_cut_bar_reads_high():
+    pieces = [bar((5 * k, 0), (5 * (k + 1), 0), width=8 * UM) for k in range(4)]
+    assert reference.inductance(pieces) == pytest.approx(reference.inductance([bar((0, 0), (20, 0), width=8 * UM)]),
+                                                         rel=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="a 128-sided loop of 4.9 um sides reads 0.5209 nH against Grover's 0.4757 nH "
+                   "(+9.5%)")
+def test_many_sided_loop_by_hand():
+    assert reference.inductance(polygon(200 * UM, 128)) == pytest.approx(GROVER_RING, rel=0.03)
+
+
+# Rosa's B for n equal turns, as Grover tabulates it for single-layer coils
+@pytest.mark.parametrize("turns, rosa_b", [(1, 0.0), (2, 0.1137), (3, 0.1663), (5, 0.2180), (10, 0.2664)])
+def test_rosa_b_against_grover(turns, rosa_b):
+    assert passives.rosa_b(turns) == pytest.approx(rosa_b, abs=1e-4)
+
+
+# the fitted range
+
+def test_fit_geometries_inside_the_range():
+    first, again = reference.fit_geometries(40), reference.fit_geometries(40)
+    assert len(first) > 40
+    assert first == again
+    for name, geometry in first.items():
+        passives.check_fitted(reference._spiral(name, geometry))
+
+
+@pytest.mark.parametrize("geometry", [(20.0, 4.0, 260.0, 1), (2.0, 2.1, 45.53, 10), (4.0, 4.0, 147.82, 10)])
+def test_fitted_range_edges_are_accepted(geometry):
+    assert passives.series_inductance(reference._spiral("edge", geometry)) > 0
+
+
+@pytest.mark.parametrize("geometry, words", [((20.5, 2.1, 150.0, 1), "w = 20.5"),
+                                             ((8.0, 4.005, 150.0, 2), "s = 4.005"),
+                                             ((2.0, 2.1, 60.0, 11), "nr_r = 11"),
+                                             ((20.0, 4.0, 260.01, 1), "outer diameter 300.01")])
+def test_outside_the_fitted_range_fails(geometry, words):
+    with pytest.raises(ValueError, match=words):
+        passives.series_inductance(reference._spiral("outside", geometry))
 
 
 def test_raised_coefficient_is_caught(tmp_path, drawn):
@@ -162,7 +294,7 @@ print(f"{{row.l_difference:+.4f}}")
     result = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120, env=dict(os.environ, PYTHONPATH=str(copy)))
     assert result.returncode == 0, result.stderr
-    assert abs(float(result.stdout.split()[-1])) > L_TOLERANCE
+    assert abs(float(result.stdout.split()[-1])) > reference.L_LIMIT
 
 
 # layouts that are no spiral

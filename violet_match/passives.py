@@ -25,6 +25,18 @@ OCTAGON_AREA = 2 * (math.sqrt(2) - 1)   # area over the square of that width
 # current-sheet coefficients for octagons (Mohan et al., 1999, table 1)
 MOHAN = (1.07, 2.29, 0.00, 0.19)
 
+# Grover's geometric mean distance of a rectangular section, over its width plus thickness
+GMD_RECTANGLE = 0.2235
+
+# Terms fitted to the Greenhouse reference by `python -m violet_match.spiral_reference --fit`
+# (248 drawn spirals over FITTED): the lead region as gap (a + b (n - 1) + c ln(d_mean / gap))
+# and the corners of a track of finite width as n (w + t), each times mu0 / 2 pi
+LEAD_FIT = (0.363, 3.488, -2.490)
+CORNER_FIT = 5.969
+
+# the geometries that the fit covers, in um, and whole turns
+FITTED = {"w": (2.0, 20.0), "s": (2.1, 4.0), "turns": (1, 10), "outer": 300.0}
+
 # Sakurai and Tamaru (1983), a line of width w and thickness t at height h over a plane:
 # C / eps = 1.15 w/h + 2.80 (t/h)^0.222, the second term shared by its two edges
 PLATE_FACTOR = 1.15
@@ -235,26 +247,85 @@ def _skin(thickness, sheet, frequency):
     return ratio / 2 * (math.sinh(ratio) + math.sin(ratio)) / (math.cosh(ratio) - math.cos(ratio))
 
 
+def bar_self(length, width, thickness):
+    """Grover's self inductance of a straight bar of rectangular section, uniform current."""
+    return MU0 / (2 * math.pi) * length * (math.log(2 * length / (width + thickness)) + 0.5
+                                           + (width + thickness) / (3 * length))
+
+
 def _lead_pair(length, width, thickness, spacing):
     # Grover: two parallel bars with opposite currents
-    own = MU0 / (2 * math.pi) * length * (math.log(2 * length / (width + thickness)) + 0.5 + (width + thickness) / (3 * length))
+    own = bar_self(length, width, thickness)
     ratio = length / spacing
     mutual = MU0 / (2 * math.pi) * length * (math.log(ratio + math.sqrt(1 + ratio ** 2)) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
     return 2 * (own - mutual)
 
 
-def series_inductance(spiral, stack_path=None):
-    """Current-sheet inductance of the winding plus the loop of its two leads, H."""
+def strip_pair_log(k):
+    """ln of k over the geometric mean distance, in pitches, of two coplanar strips one pitch
+    wide whose centres are k pitches apart."""
+    def term(x):
+        return x * x * math.log(x) if x > 0 else 0.0
+    return math.log(k) - ((term(k + 1) + term(k - 1) - 2 * term(k)) / 2 - 1.5)
+
+
+def rosa_b(turns):
+    """Rosa's mutual correction B for `turns` equal strips filling a sheet, as Grover tabulates it."""
+    return 2 / turns * sum((turns - k) * strip_pair_log(k) for k in range(1, turns))
+
+
+def check_fitted(spiral):
+    """Refuse a geometry outside the range that LEAD_FIT and CORNER_FIT were fitted on."""
+    w, s = spiral.w / UM, spiral.s / UM
+    low, high = FITTED["w"]
+    if not low - 1e-6 <= w <= high + 1e-6:
+        raise ValueError(f"spiral w = {w:g} um is outside the fitted {low:g} to {high:g} um")
+    low, high = FITTED["s"]
+    if not low - 1e-6 <= s <= high + 1e-6:
+        raise ValueError(f"spiral s = {s:g} um is outside the fitted {low:g} to {high:g} um")
+    low, high = FITTED["turns"]
+    if not low <= spiral.nr_r <= high:
+        raise ValueError(f"spiral nr_r = {spiral.nr_r} is outside the fitted {low} to {high} turns")
+    if spiral.outer_diameter / UM > FITTED["outer"] + 1e-6:
+        raise ValueError(f"spiral outer diameter {spiral.outer_diameter / UM:.2f} um is above the fitted "
+                         f"{FITTED['outer']:g} um")
+
+
+def inductance_terms(spiral, stack_path=None):
+    """The series L without its fitted terms, H, and the four fitted terms over mu0 / 2 pi, m."""
     layers = stack(stack_path)
     c1, c2, c3, c4 = MOHAN
-    n = spiral.nr_r
-    outer, inner = spiral.outer_diameter, spiral.d
-    mean = (outer + inner) / 2
-    fill = (outer - inner) / (outer + inner)
-    winding = MU0 * n * n * mean * c1 / 2 * (math.log(c2 / fill) + c3 * fill + c4 * fill * fill)
+    n, w = spiral.nr_r, spiral.w
+    thickness = layers.tm2.thickness
+    factor = MU0 / (2 * math.pi)
+
+    # current sheet whose width is n whole pitches, each turn's own share of it
+    share = spiral.pitch if n > 1 else w
+    mean = spiral.d + w + (n - 1) * spiral.pitch
+    fill = n * share / mean
+    sheet = MU0 * n * n * mean * c1 / 2 * (math.log(c2 / fill) + c3 * fill + c4 * fill * fill)
+
+    # Rosa's corrections from the sheet to n separate strips of width w and thickness t
+    length = OCTAGON_PERIMETER * n * mean
+    own = math.log(GMD_RECTANGLE * (w + thickness) / (math.exp(-1.5) * share))
+    winding = sheet - factor * length * (own + rosa_b(n))
+
+    # the inner turn is open where the leads join it
+    gap = 2 * spiral.lead_offset
+    opened = winding * (1 - 2 * gap / length) + bar_self(gap, w, thickness)
+
     lead_metal = layers.tm2 if n == 1 else layers.tm1
-    leads = _lead_pair(spiral.lead_length, spiral.w, lead_metal.thickness, 2 * spiral.lead_offset)
-    return winding + leads
+    leads = _lead_pair(spiral.lead_length, w, lead_metal.thickness, 2 * spiral.lead_offset)
+    terms = (gap, gap * (n - 1), gap * math.log(mean / gap), n * (w + thickness))
+    return opened + leads, terms
+
+
+def series_inductance(spiral, stack_path=None):
+    """Series L of the winding and its two leads, H, for a geometry inside FITTED."""
+    check_fitted(spiral)
+    base, terms = inductance_terms(spiral, stack_path)
+    coefficients = (*LEAD_FIT, CORNER_FIT)
+    return base + MU0 / (2 * math.pi) * sum(c * term for c, term in zip(coefficients, terms))
 
 
 def series_resistance(spiral, rsh_tm2=RSH_TM2_TYP, temp=TNOM, frequency=MODEL_FREQUENCY, stack_path=None):
@@ -413,6 +484,13 @@ def choose_spiral(target, max_outer=250e-6, frequency=MODEL_FREQUENCY, rsh_tm2=R
         raise ValueError(f"max_outer must be positive, not {max_outer!r}")
     if widths is None:
         widths = [value * 0.5e-6 for value in range(4, 41)]
+    for name, values in (("w", [value / UM for value in widths]), ("s", [value / UM for value in spacings]),
+                         ("turns", list(turns))):
+        low, high = FITTED[name]
+        if not values or min(values) < low - 1e-6 or max(values) > high + 1e-6:
+            raise ValueError(f"choose_spiral searches {name} from {low:g} to {high:g} only, not {values!r}")
+    if max_outer / UM > FITTED["outer"] + 1e-6:
+        raise ValueError(f"max_outer {max_outer / UM:g} um is above the fitted {FITTED['outer']:g} um")
     options = dict(rsh_tm2=rsh_tm2, temp=temp)
     grid = kit.SPIRAL_W_GRID
 

@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import random
 import subprocess
 import sys
 import tempfile
@@ -313,8 +314,10 @@ def _merge_collinear(segments):
         last = merged[-1]
         a = last.end - last.start
         b = segment.end - segment.start
-        same = (last.layer == segment.layer and last.width == segment.width
-                and np.linalg.norm(np.cross(a, b)) <= 1e-9 * np.linalg.norm(a) * np.linalg.norm(b)
+        # Widths read off two polygons differ in their last digits. A straight run left in
+        # pieces shorter than w + t would read high, see test_cut_bar_reads_high.
+        same = (last.layer == segment.layer and abs(last.width - segment.width) <= 1e-3 * last.width
+                and np.linalg.norm(np.cross(a, b)) <= 1e-6 * np.linalg.norm(a) * np.linalg.norm(b)
                 and np.dot(a, b) > 0)
         if same:
             merged[-1] = Segment(last.start, segment.end, last.width, last.thickness, last.layer)
@@ -444,6 +447,41 @@ GEOMETRIES = {
     "wide_two_turn": (10.0, 4.0, 150.0, 2),
 }
 
+# Spread over passives.FITTED: widths of 4 to 12 um at the least inner diameter that the PCell
+# draws or the greatest that a 250 um floorplan allows, the block's two spirals, and the edges
+# of the fit at 300 um
+GRID = {
+    "w4_n1_least": (4.0, 2.1, 24.42, 1),
+    "w4_n6_greatest": (4.0, 2.1, 180.9, 6),
+    "w6_n3_least": (6.0, 2.5, 101.52, 3),
+    "w6_n5_greatest": (6.0, 3.0, 165.92, 5),
+    "w8_n2_greatest": (8.0, 2.1, 213.78, 2),
+    "l_s_ccc_lna": (8.5, 2.1, 131.48, 5),
+    "l_d_ccc_lna": (8.5, 2.1, 132.23, 5),
+    "w8_n6_least": (8.0, 2.1, 123.97, 6),
+    "w10_n1_greatest": (10.0, 2.1, 230.0, 1),
+    "w10_n4_least": (10.0, 2.1, 150.12, 4),
+    "w12_n2_least": (12.0, 2.1, 108.29, 2),
+    "w12_n2_greatest": (12.0, 2.1, 197.78, 2),
+    "w2_n10_least": (2.0, 2.1, 45.53, 10),
+    "w20_n1_outer300": (20.0, 4.0, 260.0, 1),
+    "w16_n2_outer300": (16.0, 2.1, 231.78, 2),
+    "w4_n10_outer300": (4.0, 4.0, 147.82, 10),
+}
+
+# the model's series L against the reference, either sign
+L_LIMIT = 0.02
+
+# drawn and modelled squares of one spiral agree to about 1e-5
+R_BOUND_ROUNDING = 1e-4
+
+# the fit of passives.LEAD_FIT and passives.CORNER_FIT: spirals drawn at random, and the least
+# inner diameter at each of these widths and every turn count, where small loops are hardest
+FIT_SEED = 7
+FIT_COUNT = 200
+FIT_LEAST_WIDTHS = (3.0, 5.0, 7.0, 9.0, 11.0, 14.0, 17.0, 20.0)
+FIT_LEAST_SPACING = 2.5
+
 
 @dataclass
 class Comparison:
@@ -465,26 +503,120 @@ class Comparison:
     def r_difference(self):
         return self.model_r / self.reference_r - 1
 
+    @property
+    def ac_r_within_bounds(self):
+        """Model R at 2.44 GHz from the both-face to the one-face figure. The model takes the
+        one-face factor itself, so it may sit on that bound to the rounding of the squares."""
+        return self.both_faces_r <= self.model_ac_r <= self.one_face_r * (1 + R_BOUND_ROUNDING)
+
+
+def _spiral(name, geometry):
+    try:
+        w, s, d, turns = geometry
+        return passives.Spiral(w * UM, s * UM, d * UM, turns)
+    except (TypeError, ValueError) as error:
+        raise ReferenceError(f"geometry {name} {geometry!r} is no (w, s, d in um, turns): {error}") from None
+
+
+def _gds(gds_paths, name):
+    if name not in gds_paths:
+        raise ReferenceError(f"no drawn spiral for geometry {name}")
+    return gds_paths[name]
+
 
 def compare(gds_paths, geometries=None):
     geometries = GEOMETRIES if geometries is None else geometries
     rows = []
-    for name, (w, s, d, turns) in geometries.items():
-        path = current_path(gds_paths[name])
-        spiral = passives.Spiral(w * UM, s * UM, d * UM, turns)
-        rows.append(Comparison(name, (w, s, d, turns), inductance(path.segments), passives.series_inductance(spiral),
+    for name, geometry in geometries.items():
+        spiral = _spiral(name, geometry)
+        path = current_path(_gds(gds_paths, name))
+        rows.append(Comparison(name, tuple(geometry), inductance(path.segments), passives.series_inductance(spiral),
                                dc_resistance(path), passives.series_resistance(spiral, frequency=0),
                                ac_resistance(path, 1), ac_resistance(path, 2), passives.series_resistance(spiral)))
     return rows
 
 
+def worst_inductance(rows):
+    """The row whose series L is furthest from the reference, either sign; the first of a tie."""
+    if not rows:
+        raise ReferenceError("no spiral was compared")
+    return max(rows, key=lambda row: abs(row.l_difference))
+
+
+def inductance_misses(rows, limit=L_LIMIT):
+    """Rows whose series L differs from the reference by more than `limit`, either sign."""
+    return [row for row in rows if abs(row.l_difference) > limit]
+
+
+# the fitted terms
+
+def fit_geometries(count=FIT_COUNT, seed=FIT_SEED):
+    """Spirals over passives.FITTED, each as the PCell can draw it: `count` drawn at random,
+    then the least inner diameter of every FIT_LEAST_WIDTHS width and turn count."""
+    draw_from = random.Random(seed)
+    w_low, w_high = passives.FITTED["w"]
+    s_low, s_high = passives.FITTED["s"]
+    least_turns, most_turns = passives.FITTED["turns"]
+    grid = kit.SPIRAL_W_GRID
+
+    def bounds(w, s, turns):
+        least = math.ceil(kit.spiral_min_d(w, s, turns) / grid - 1e-6)
+        most = math.floor((passives.FITTED["outer"] - 2 * w - 2 * (turns - 1) * (w + s + kit.SPIRAL_TURN_STEP))
+                          / grid + 1e-6)
+        return least, most
+
+    geometries = {}
+    while len(geometries) < count:
+        w = draw_from.randint(round(2 * w_low), round(2 * w_high)) / 2
+        s = round(draw_from.randint(round(s_low / kit.SPIRAL_GRID), round(s_high / kit.SPIRAL_GRID)) * kit.SPIRAL_GRID, 3)
+        turns = draw_from.randint(least_turns, most_turns)
+        least, most = bounds(w, s, turns)
+        if most >= least:
+            geometries[f"fit{len(geometries)}"] = (w, s, round(draw_from.randint(least, most) * grid, 2), turns)
+    for w in FIT_LEAST_WIDTHS:
+        for turns in range(least_turns, most_turns + 1):
+            least, most = bounds(w, FIT_LEAST_SPACING, turns)
+            if most >= least:
+                geometries[f"least_w{w:g}_n{turns}"] = (w, FIT_LEAST_SPACING, round(least * grid, 2), turns)
+    return geometries
+
+
+def fit(gds_paths, geometries):
+    """Least-squares coefficients of the fitted terms on the relative error, and the worst relative error."""
+    bases, terms, references = [], [], []
+    for name, geometry in geometries.items():
+        spiral = _spiral(name, geometry)
+        base, row = passives.inductance_terms(spiral)
+        bases.append(base)
+        terms.append(row)
+        references.append(inductance(current_path(_gds(gds_paths, name)).segments))
+    bases, terms, references = np.array(bases), np.array(terms), np.array(references)
+    factor = MU0 / (2 * math.pi)
+    coefficients, *_ = np.linalg.lstsq(factor * terms / references[:, None], 1 - bases / references, rcond=None)
+    errors = (bases + factor * terms @ coefficients) / references - 1
+    worst = int(np.argmax(np.abs(errors)))
+    return coefficients, errors[worst], list(geometries.values())[worst]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Greenhouse L and DC R of inductor2 spirals beside the lumped model.")
     parser.add_argument("--folder", help="where the drawn GDS files go (default: a temporary folder)")
+    parser.add_argument("--grid", action="store_true", help="compare the grid of the tests, not the three examples")
+    parser.add_argument("--fit", action="store_true", help="fit the model's terms on the spirals of fit_geometries")
     args = parser.parse_args(argv)
     try:
         with tempfile.TemporaryDirectory() as scratch:
-            rows = compare(draw(GEOMETRIES, args.folder or scratch))
+            folder = args.folder or scratch
+            if args.fit:
+                geometries = fit_geometries()
+                coefficients, worst, geometry = fit(draw(geometries, folder), geometries)
+                print("LEAD_FIT = (" + ", ".join(f"{value:.3f}" for value in coefficients[:3]) + ")")
+                print(f"CORNER_FIT = {coefficients[3]:.3f}")
+                print(f"worst of {len(geometries)}: {worst:+.2%} at w,s,d,turns "
+                      + ",".join(f"{value:g}" for value in geometry))
+                return 0
+            geometries = GRID if args.grid else GEOMETRIES
+            rows = compare(draw(geometries, folder), geometries)
     except (ReferenceError, ValueError) as error:
         print(f"spiral_reference: {error}", file=sys.stderr)
         return 2
@@ -495,6 +627,13 @@ def main(argv=None):
               f"{row.reference_l * 1e9:8.4f} {row.model_l * 1e9:8.4f} {row.l_difference:+6.1%}  "
               f"{row.reference_r:8.4f} {row.model_r:8.4f} {row.r_difference:+6.1%}  "
               f"{row.one_face_r:.3f} / {row.both_faces_r:.3f} / {row.model_ac_r:.3f}")
+    worst = worst_inductance(rows)
+    print(f"worst L: {worst.l_difference:+.2%} at {worst.name} (w,s,d,turns "
+          + ",".join(f"{value:g}" for value in worst.geometry) + ")")
+    misses = inductance_misses(rows)
+    print(f"L beyond {L_LIMIT:.0%}: " + (", ".join(row.name for row in misses) if misses else "none"))
+    outside = [row.name for row in rows if not row.ac_r_within_bounds]
+    print("R at 2.44 GHz outside its bounds: " + (", ".join(outside) if outside else "none"))
     return 0
 
 

@@ -326,7 +326,7 @@ def guard(layout, inner_box, width):
 
 # inductor2
 
-def _off_grid(layout, cell):
+def off_grid(layout, cell):
     """Vertices off the grid and slanted edges that are not at 45 degrees."""
     step = round(GRID / layout.dbu)
     faults = 0
@@ -373,7 +373,7 @@ def spiral(layout, w, s, d, turns):
     pcell = layout.create_cell(kit.SPIRAL_PCELL, kit.PCELL_LIBRARY, params)
     if pcell is None:
         raise RuntimeError(f"{kit.PCELL_LIBRARY} has no PCell {kit.SPIRAL_PCELL}")
-    faults = _off_grid(layout, pcell)
+    faults = off_grid(layout, pcell)
     if faults:
         layout.delete_cell(pcell.cell_index())
         raise ValueError(f"the kit's inductor2 PCell draws {faults} vertices off the {GRID:g} um grid or "
