@@ -352,13 +352,14 @@ at review found two more cases in the layout generator, which cases 6 and 7 give
      - violet_match/spiral_reference.py reads the drawn PCell's tracks from
        its GDS and sums Greenhouse partial inductances along their centre
        lines, with DC R from the squares and vias (doc/inductor_model.rst).
-       The model is held to it within 5% in L and 10% in DC R. It misses L
-       by +23.9% at the PCell's default and by +6.7% at a wide two-turn
-       spiral, both listed as known failures.
+       The model is held to it within 2% in L, over three geometries and a
+       grid of 16 that spans the fitted range, and within 10% in DC R.
+       Issue 23 found the current-sheet expression 4 to 7% high and
+       corrected it (doc/inductor_model.rst).
      - tests/test_spiral_reference.py: the Greenhouse code against Grover's
-       formulas within 1%, the model at three geometries, and
-       tests/cases/mutations/spiral_coefficient_raised.patch applied to a
-       copy, which moves the first cut's L_s from +4.3% to +13.9%.
+       formulas within 1%, the model at the three geometries and the grid,
+       and tests/cases/mutations/spiral_coefficient_raised.patch applied to
+       a copy, which moves the first cut's L_s from -0.3% to +8.9%.
    * - 2\. S12 and S21 swapped in sp_post passed every test, because every
        test network was reciprocal.
      - high

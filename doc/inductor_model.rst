@@ -8,8 +8,9 @@ turn. The kit has no simulation model for it, so we wrote our own: a lumped pi n
 parameters. The schematic and the extracted netlist instantiate the same subcircuit, and
 ``violet_match/passives.py`` computes the same numbers in Python for the sizing.
 
-No field solver and no measurement backs this model. Every value below comes from
-closed-form expressions and the kit's layer stack.
+No field solver and no silicon measurement backs this model. Every value below comes from
+closed-form expressions and the kit's layer stack, and four terms of the series L are fitted
+to our own Greenhouse reference of the drawn PCell.
 
 Using the model
 ---------------
@@ -42,16 +43,17 @@ The .lib file defines no ``rsh_tm2`` of its own, because signoff sets it per cor
      - Meaning
    * - w
      - 2e-6
-     - track width, m (at least 2 um, on a 0.01 um grid)
+     - track width, m (2 to 20 um, on a 0.01 um grid)
    * - s
      - 2.1e-6
-     - spacing between turns, m (at least 2.1 um, on a 0.005 um grid)
+     - spacing between turns, m (2.1 to 4 um, on a 0.005 um grid)
    * - d
      - 15.48e-6
-     - inner diameter across flats, m (0.01 um grid)
+     - inner diameter across flats, m (0.01 um grid), from the PCell minimum to an outer
+       diameter of 300 um
    * - nr_r
      - 1
-     - turns, a whole number from 1
+     - turns, a whole number from 1 to 10
    * - caps
      - 1
      - 0 removes every capacitance of the model
@@ -103,13 +105,76 @@ TopMetal2 area over w is within 5% of this TopMetal2 length.
 Inductance
 ~~~~~~~~~~
 
-The winding uses the current-sheet expression for octagons (Mohan et al., 1999)::
+We start from the current-sheet expression for octagons (Mohan et al., 1999), over a sheet
+that is n whole pitches wide, so that each turn owns one pitch p = w + s + 0.01 um of it (w for
+a single turn)::
 
-    L_w = mu0 n^2 d_avg c1/2 (ln(c2/rho) + c3 rho + c4 rho^2)
-    d_avg = (D + d)/2,  rho = (D - d)/(D + d),  c1..c4 = 1.07, 2.29, 0, 0.19
+    L_sheet = mu0 n^2 d_m c1/2 (ln(c2/rho) + c3 rho + c4 rho^2)
+    d_m = d + w + (n - 1) p,  rho = n p / d_m,  c1..c4 = 1.07, 2.29, 0, 0.19
 
-The two leads add the loop inductance of two parallel bars with opposite currents, 2 (L_self -
-M) after Grover, with L_self = (mu0/2 pi) l (ln(2l/(w + t)) + 1/2 + (w + t)/3l).
+d_m is the centre-line diameter of the middle turn. The sheet carries each turn's current
+evenly over its pitch and has no thickness. Rosa's corrections (Grover, Inductance
+Calculations, the chapter on single-layer coils) take it to n separate tracks of width w and
+thickness t::
+
+    L_w = L_sheet - (mu0/2 pi) l (A + B),  l = 8 (sqrt 2 - 1) n d_m
+    A = ln(0.2235 (w + t) / (0.2231 p))
+    B = (2/n) sum over k = 1 .. n-1 of (n - k) e_k,  e_k = ln k - ln(g_k / p)
+
+0.2235 (w + t) is the geometric mean distance of the track's section and 0.2231 p that of its
+share of the sheet, and g_k is the geometric mean distance of two coplanar strips of width p
+whose centres are k pitches apart. B is 0.1137 for two turns and 0.2180 for five, the values
+of Grover's table.
+
+The inner turn is open over g = 2 x_lead, where the leads join it (x_lead is each lead's
+distance from the axis, (w + s)/2 for one or two turns and x_via + 1.5 w + s for more). The gap takes its share of L_w in
+proportion to its length, so the winding loses 2 (g/l) L_w and keeps the gap's own bar
+inductance. The two leads add the loop of two parallel bars with opposite currents,
+2 (L_self - M) after Grover, with L_self = (mu0/2 pi) l (ln(2l/(w + t)) + 1/2 + (w + t)/3l).
+Two fitted terms take what these closed forms leave out, the mutual inductance between the
+leads and the winding, and what the corners of a track of finite width add::
+
+    L = L_w (1 - 2g/l) + L_bar(g) + 2 (L_self - M)
+        + (mu0/2 pi) (g (a + b (n - 1) + c ln(d_m/g)) + k n (w + t))
+    a, b, c = 0.363, 3.488, -2.490,  k = 5.969
+
+The four coefficients are a least-squares fit of the relative error to the reference of the
+drawn layout (below) over 248 spirals, from ``PDK=ihp-sg13g2 .venv/bin/python -m
+violet_match.spiral_reference --fit`` at commit 3682b79. The command draws 200 geometries at random (seed 7)
+and the least inner diameter of eight widths at every turn count, and prints the worst
+error of the fit, -1.26%. The fit covers w from 2 to 20 um, s from 2.1 to 4 um, 1 to 10
+turns and an outer diameter up to 300 um, which is every geometry that
+``passives.choose_spiral`` searches. Outside that range ``passives.series_inductance`` raises
+``ValueError`` and ngspice stops on ``r_geometry_outside_fitted_range``.
+
+Up to commit 09aa04e the model used the current-sheet expression over the metal alone, from
+d to D, with nothing for the track's thickness or the gap, and read 4.5% high for L_d and 24%
+high for the PCell's default. The closed-form steps above are the cause. A sheet only
+n w + (n - 1) s wide puts the turns' currents closer together than their pitch, a sheet of
+no thickness has a smaller geometric mean distance than the 3 um track, and the inner turn
+was counted as closed. Each of them adds inductance, so the bias had one sign. For the L_d
+of that design (w = 8 um, s = 2.1 um, d = 124.32 um, five turns), whose reference is
+5.944 nH, the terms moved L as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - L (nH)
+   * - current sheet from d to D, and the leads' loop
+     - 6.216
+   * - sheet five whole pitches wide
+     - 6.096
+   * - Rosa's A
+     - 6.047
+   * - Rosa's B
+     - 5.922
+   * - gap in the inner turn
+     - 5.768
+   * - fitted lead term
+     - 5.862
+   * - fitted corner term
+     - 5.928
 
 Resistance
 ~~~~~~~~~~
@@ -168,14 +233,11 @@ Figures
 -------
 
 Three geometries at tt (rsh_tm2 = 0.011, 27 C), from ``PDK=ihp-sg13g2 .venv/bin/python -m
-violet_match.passives 9e-6,2.1e-6,142.91e-6,5 8.5e-6,2.1e-6,166.94e-6,4 5e-6,2.1e-6,100e-6,3``.
+violet_match.passives 8e-6,2.1e-6,148.76e-6,5 7.5e-6,2.1e-6,117.53e-6,5 5e-6,2.1e-6,100e-6,3``.
 L is the series inductance and L_eff the inductance seen at 2.44 GHz into one end with the
 other end and the substrate grounded. R is at 2.44 GHz, and Q and the self-resonance are
 taken the same way as L_eff. The first two are the geometries that
-``passives.choose_spiral`` picks for an effective 8 nH and 6 nH within 250 um. The hand-sized
-first cut used L_s with w = 9 um, d = 138 um and 5 turns and L_d with w = 9 um, d = 168 um and 4
-turns. The sized design in designs/ccc_lna.json uses w = 8 um and 5 turns for both, with d =
-128.25 um for L_s and 124.32 um for L_d.
+``passives.choose_spiral`` picks for an effective 8 nH and 6 nH within 250 um.
 
 .. list-table::
    :header-rows: 1
@@ -190,39 +252,40 @@ turns. The sized design in designs/ccc_lna.json uses w = 8 um and 5 turns for bo
      - R (ohm)
      - Q
      - f_SR (GHz)
-   * - 9
+   * - 8
      - 2.1
-     - 142.91
+     - 148.76
      - 5
-     - 249.8
-     - 7.154
+     - 245.6
+     - 7.167
      - 8.000
-     - 6.90
-     - 9.59
-     - 7.58
-   * - 8.5
+     - 7.69
+     - 9.03
+     - 7.62
+   * - 7.5
      - 2.1
-     - 166.94
-     - 4
-     - 247.6
-     - 5.578
+     - 117.53
+     - 5
+     - 209.4
+     - 5.598
      - 6.000
-     - 6.09
-     - 10.00
-     - 9.34
+     - 7.46
+     - 8.81
+     - 9.49
    * - 5
      - 2.1
      - 100.00
      - 3
      - 138.4
-     - 1.964
-     - 1.983
+     - 1.799
+     - 1.815
      - 5.82
-     - 5.02
-     - 24.35
+     - 4.62
+     - 25.44
 
-At the other corners the same command with ``--rsh-tm2`` and ``--temp`` gives, for the two
-block spirals:
+The sized design in designs/ccc_lna.json uses w = 8.5 um, s = 2.1 um and five turns for both
+spirals, with d = 131.48 um for L_s and 132.23 um for L_d. The same command with
+``--rsh-tm2`` and ``--temp`` gives at the CI corners:
 
 .. list-table::
    :header-rows: 1
@@ -237,31 +300,31 @@ block spirals:
    * - tt
      - 0.011
      - 27
-     - 6.90
+     - 6.81
+     - 9.60
+     - 6.84
      - 9.59
-     - 6.09
-     - 10.00
    * - ss_hot
      - 0.0145
      - 85
-     - 9.70
-     - 7.51
-     - 8.56
-     - 7.61
+     - 9.58
+     - 7.36
+     - 9.61
+     - 7.35
    * - ff_cold
      - 0.0075
      - -40
-     - 4.41
-     - 12.73
-     - 3.88
-     - 13.88
+     - 4.35
+     - 13.18
+     - 4.36
+     - 13.14
    * - ff_hot
      - 0.0075
      - 85
-     - 7.21
-     - 9.30
-     - 6.36
-     - 9.67
+     - 7.12
+     - 9.29
+     - 7.15
+     - 9.27
 
 Reference from the drawn layout
 -------------------------------
@@ -278,16 +341,27 @@ L follows Greenhouse (1974). Each straight segment adds Grover's self inductance
 rectangular section, and every pair of segments adds its mutual inductance with its sign. The
 mutual terms are Neumann's integral over four filaments spread across each track's width, at
 the metal's mid height from the layer stack, so 45 degree segments and the TopMetal1 crossings
-are counted as drawn. The via arrays add a vertical bar each. DC R counts the squares along
-the centre line of each metal at the typical sheet resistance of the .itf file, and each via
-array's vias in parallel at 1.1 ohm each. The tests hold the code to Grover's formulas for one
-bar (84.12 pH for 100 um at w + t = 5 um), for two parallel bars 20 um apart (108.54 pH as a
-loop), for two filaments end to end and for two meeting at 45 degrees, all within 1%. Going
-from four to eight filaments moves L by less than 0.05% at the three geometries below.
+are counted as drawn. Collinear pieces of one track are joined into one straight run first.
+The via arrays add a vertical bar each. DC R counts the squares along the centre line of each
+metal at the typical sheet resistance of the .itf file, and each via array's vias in parallel
+at 1.1 ohm each. The tests hold the code to Grover's formulas for one bar (84.12 pH for 100 um
+at w + t = 5 um), for two parallel bars 20 um apart (108.54 pH as a loop), for two filaments
+end to end and for two meeting at 45 degrees, all within 1%. A closed octagon of 8 um by 3 um
+track whose mean of flats and corners is 200 um reads 0.3% below Grover's circular ring of the
+same mean diameter and section (0.4757 nH), and the test allows 3%. Going from four to eight filaments moves L by
+less than 0.05% at the three geometries below.
 
-The three geometries are the PCell's default, the first cut's L_s and a wide two-turn spiral.
-The figures come from ``PDK=ihp-sg13g2 .venv/bin/python -m violet_match.spiral_reference`` at
-commit 48ce670, at 27 C. Model R is ``passives.series_resistance`` at DC.
+The reference reads high when a straight run is cut into pieces shorter than about w + t,
+because neighbouring pieces then couple as thin filaments. A 20 um bar of 8 um by 3 um reads
+13% high in four pieces, and a 128-sided ring of the same track 9.5% high against Grover. Both
+stand as known failures in ``tests/test_spiral_reference.py``. The PCell's tracks are long
+runs, but each crossing has jogs a few um long and each corner is mitred, so part of the
+fitted corner term above may come from this effect rather than from the metal.
+
+The figures below come from ``PDK=ihp-sg13g2 .venv/bin/python -m violet_match.spiral_reference``
+(the PCell's default, the first cut's L_s and a wide two-turn spiral) and the same command
+with ``--grid``, at commit 3682b79 and 27 C. Model R is ``passives.series_resistance``, at DC in the first table
+and at 2.44 GHz in the second.
 
 .. list-table::
    :header-rows: 1
@@ -300,80 +374,186 @@ commit 48ce670, at 27 C. Model R is ``passives.series_resistance`` at DC.
      - DC R model (ohm)
      - difference
    * - 2, 2.1, 15.48, 1
-     - 0.0407
-     - 0.0505
-     - +23.9%
+     - 0.0404
+     - 0.0408
+     - +0.9%
      - 0.6371
      - 0.6370
      - -0.0%
    * - 9, 2.1, 138, 5
-     - 6.616
-     - 6.898
-     - +4.3%
-     - 4.960
-     - 4.901
+     - 6.6143
+     - 6.5938
+     - -0.3%
+     - 4.9604
+     - 4.9011
      - -1.2%
    * - 10, 4, 150, 2
-     - 1.261
-     - 1.345
-     - +6.7%
-     - 1.645
-     - 1.628
+     - 1.2598
+     - 1.2627
+     - +0.2%
+     - 1.6445
+     - 1.6276
      - -1.0%
 
-The tests hold the model to the reference within 5% in L and 10% in DC R. L misses at the
-default geometry and at the wide two-turn spiral, and both stand as known failures in
-``tests/test_spiral_reference.py``. At the default geometry the current sheet reads high for a
-2 um track under 3 um of metal, as the PCell's own estimate already showed. The first cut's
-L_s agrees within 4.3%. A raised current-sheet coefficient (1.17 in place of 1.07 in both
-files) moves it to +13.9%, and a test applies that change to a copy and sees the miss.
+The grid spreads 16 geometries over the fitted range: widths of 4 to 12 um at the least inner
+diameter that the PCell draws or the greatest that the 250 um floorplan allows, the block's L_s
+and L_d, and the edges of the fit at 2 and 20 um, ten turns and 300 um. None of them is in the
+fit. ``tests/test_spiral_reference.py`` holds every one within 2% in L, and the worst is -1.03%
+at ten turns of 2 um track.
 
 The skin factor sits between two bounds. Current that enters the track through one face is
 the model's case (1.49 for TopMetal2 and 1.10 for TopMetal1 at typical sheet resistance).
 Current that enters through both faces evenly halves the thickness that each face feeds (1.04
-and 1.01). On the reference's squares at 2.44 GHz this gives:
+and 1.01). On the reference's squares at 2.44 GHz the model lies between the two on every
+geometry of the grid, and on the one-face bound for a single turn, whose squares the model
+counts exactly as drawn. Current crowding at the inner turns and the proximity of
+neighbouring turns are in neither bound.
 
 .. list-table::
    :header-rows: 1
 
    * - w, s, d (um), turns
+     - L reference (nH)
+     - L model (nH)
+     - difference
      - R, both faces (ohm)
-     - R, one face (ohm)
      - R, model (ohm)
-   * - 2, 2.1, 15.48, 1
-     - 0.661
-     - 0.948
-     - 0.948
-   * - 9, 2.1, 138, 5
-     - 5.104
-     - 6.827
-     - 6.753
-   * - 10, 4, 150, 2
-     - 1.692
-     - 2.266
-     - 2.245
-
-Current crowding at the inner turns and the proximity of neighbouring turns are in neither
-bound.
+     - R, one face (ohm)
+   * - 4, 2.1, 24.42, 1
+     - 0.0587
+     - 0.0592
+     - +0.78%
+     - 0.434
+     - 0.622
+     - 0.622
+   * - 4, 2.1, 180.9, 6
+     - 13.2184
+     - 13.3007
+     - +0.62%
+     - 16.224
+     - 21.394
+     - 21.509
+   * - 6, 2.5, 101.52, 3
+     - 1.7934
+     - 1.7974
+     - +0.22%
+     - 3.399
+     - 4.362
+     - 4.405
+   * - 6, 3, 165.92, 5
+     - 8.1361
+     - 8.1670
+     - +0.38%
+     - 8.285
+     - 11.016
+     - 11.106
+   * - 8, 2.1, 213.78, 2
+     - 1.9884
+     - 1.9969
+     - +0.43%
+     - 2.688
+     - 3.626
+     - 3.645
+   * - 8.5, 2.1, 131.48, 5
+     - 6.2951
+     - 6.2767
+     - -0.29%
+     - 5.150
+     - 6.814
+     - 6.889
+   * - 8.5, 2.1, 132.23, 5
+     - 6.3320
+     - 6.3140
+     - -0.28%
+     - 5.167
+     - 6.838
+     - 6.913
+   * - 8, 2.1, 123.97, 6
+     - 8.5438
+     - 8.4987
+     - -0.53%
+     - 6.498
+     - 8.626
+     - 8.720
+   * - 10, 2.1, 230, 1
+     - 0.6041
+     - 0.6054
+     - +0.21%
+     - 0.974
+     - 1.396
+     - 1.396
+   * - 10, 2.1, 150.12, 4
+     - 4.6513
+     - 4.6467
+     - -0.10%
+     - 3.624
+     - 4.838
+     - 4.892
+   * - 12, 2.1, 108.29, 2
+     - 0.8695
+     - 0.8706
+     - +0.12%
+     - 1.140
+     - 1.492
+     - 1.510
+   * - 12, 2.1, 197.78, 2
+     - 1.7179
+     - 1.7213
+     - +0.20%
+     - 1.704
+     - 2.301
+     - 2.318
+   * - 2, 2.1, 45.53, 10
+     - 9.0234
+     - 8.9300
+     - -1.03%
+     - 39.607
+     - 46.252
+     - 46.529
+   * - 20, 4, 260, 1
+     - 0.6228
+     - 0.6211
+     - -0.27%
+     - 0.562
+     - 0.805
+     - 0.805
+   * - 16, 2.1, 231.78, 2
+     - 1.9912
+     - 1.9925
+     - +0.06%
+     - 1.472
+     - 2.000
+     - 2.017
+   * - 4, 4, 147.82, 10
+     - 28.3392
+     - 28.2675
+     - -0.25%
+     - 27.999
+     - 36.877
+     - 37.147
 
 Limits
 ------
 
-- No field solver and no measurement backs any of these values.
+- No field solver and no silicon measurement backs any of these values. The model's series L
+  lies from -1.03% to +0.78% of our own Greenhouse reference on the grid, and the worst of
+  the 248 spirals of the fit is -1.26%. That reference is checked against Grover's formulas only.
 - There is no coupling between spirals. The layout keeps spirals at least one outer diameter
   apart, or the mutual inductance must be estimated and added to the benches.
-- The current-sheet expression treats the winding as a thin sheet. For narrow windings under
-  3 um of metal it reads high: for the PCell's default geometry (w = 2 um, s = 2.1 um, d = 15.48
-  um, one turn) the model gives 50.46 pH, of which 15.2 pH is the leads, against the PCell's own
-  estimate of 33.303 pH. Its DC resistance of 637.0 mOhm is 10.3% above the PCell's 577.7 mOhm.
-  Both misses stand as known failures in the tests.
+- Four terms of the series L are fitted to the reference, and the model refuses geometries
+  outside the fitted range.
+- The PCell's own estimate for its default geometry (w = 2 um, s = 2.1 um, d = 15.48 um, one
+  turn) is 33.303 pH and 577.7 mOhm. The model gives 40.8 pH and the reference 40.4 pH, and the
+  model's DC resistance of 637.0 mOhm is 10.3% above the PCell's. Both misses against the
+  PCell's estimate stand as known failures in the tests, since the PCell does not say which
+  part of the path its estimate covers.
 - R has no current crowding in the inner turns and no proximity effect. Neither was computed
   here, so the sign of the error they leave in R and Q is not known. The skin factor is a
   one-dimensional estimate, and the section above gives the range that it sits in.
-- R is evaluated at 2.44 GHz only, so an operating point sees it too (6.90 ohm instead of 5.00
-  ohm at DC for the first geometry above). The skin factor stays at its 27 C value while the whole R follows
-  3800 ppm/K. With the skin depth growing with resistivity, R of that spiral would rise only about 1.10
-  times from 27 C to 85 C, so the model reads about 10% high when hot.
+- R is evaluated at 2.44 GHz only, so an operating point sees it too (6.81 ohm instead of 4.94
+  ohm at DC for L_s). The skin factor stays at its 27 C value while the whole R follows
+  3800 ppm/K. With the skin depth growing with resistivity, R of that spiral would rise only
+  about 1.10 times from 27 C to 85 C, so the model reads about 10% high when hot.
 - TopMetal1 follows rsh_tm2 at the typical sheet ratio instead of the corner's own rsh_tm1, and
   the vias do not follow the corner.
 - The substrate is a uniform half space. The epitaxial layer, the PWell block under the IND
@@ -386,13 +566,19 @@ Tests
 
 ``tests/test_passives.py`` runs the subcircuit in ngspice 45 (batch, ``-n``, one thread, in
 pytest's temporary folder) and checks it against ``passives.py`` at 2.44 GHz: series L and R
-within 1% at seven geometries with ``caps=0``, the full input impedance within 1% with the
+within 1% at nine geometries with ``caps=0``, the full input impedance within 1% with the
 capacitances, and R at 85 C against 27 C equal to 1.2204 within 1% at rsh_tm2 of 0.011 and
 0.0145. It draws the PCell in KLayout and compares the outer diameter, the minimum inner
 diameter, the via count and the TopMetal2 length with the model. It also checks that the .lib
-constants match the .itf file and the kit module, that geometries below the PCell minimum and
+constants match the .itf file and the kit module and its Rosa and fitted constants those of
+``passives.py``, that geometries below the PCell minimum and
 garbled inputs (geometry, sheet resistance and .itf files in ``tests/cases/spiral``) are
-refused, and that the choice of geometry takes the highest Q in either order of candidates.
-``tests/test_spiral_reference.py`` draws the three geometries of the reference and holds the
-model to it, checks the reference's partial inductances against Grover's formulas, and refuses
-drawn spirals whose tracks do not form one path from pin to pin.
+refused, and that the choice of geometry takes the highest Q in either order of candidates
+and searches the fitted range only. ngspice and ``passives.py`` both refuse a geometry just
+outside that range. ``tests/test_spiral_reference.py`` draws the three geometries and the grid
+of the reference and holds the model to it within 2% in L, and its AC R between the two
+bounds. It checks the reference's partial inductances against Grover's formulas and Rosa's B
+against Grover's values, feeds the 2% check and the R bounds values just past each limit, and
+refuses drawn spirals whose tracks do not form one path from pin to pin and geometries that
+are missing or garbled. The raised coefficient of ``tests/cases/mutations`` is applied to a
+copy of the package, and the reference catches it.

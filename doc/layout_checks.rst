@@ -49,7 +49,7 @@ steps and flags an N+ shape that the grown taps do not touch at all. Two cases t
   farthest point.
 
 On ccc_lna the worst point lies on the upper edge of the left pair device's N+ Activ (x -15.66 to
--5.08 um, y 165.62 to 170.62 um), halfway between the guard ring's inner left edge at x = -18.86 um
+-5.08 um, y 170.965 to 175.965 um), halfway between the guard ring's inner left edge at x = -18.86 um
 and the device's own tie strip at x = -4.83 um, so it is (18.86 - 4.83) / 2 = 7.015 um from
 either. The script reads 7.015 um.
 
@@ -110,7 +110,8 @@ generator. The script now fails it at 0.230 um over a run of 8.380 um.
 Results on ccc_lna
 ------------------
 
-From ``make rules BLOCK=ccc_lna`` at a5bbfdc. A rule with no judged pair within 5 um of its
+From ``make rules BLOCK=ccc_lna`` at a5bbfdc. The layout of 3682b79, whose larger spirals
+move the core up by 5.345 um, gives the same figures. A rule with no judged pair within 5 um of its
 space has a margin above 5 um. Before a5bbfdc the script judged no pair on Metal2 to Metal5,
 since both lines of each near pair there are wide.
 
@@ -155,8 +156,8 @@ since both lines of each near pair there are wide.
      - none
      - above 5
 
-By hand from the layout's coordinates, the ibias bar's upper edge lies at y = 224.43 um, and the
-Metal2 that joins the reference device's gate and drain starts at y = 226.16 um, between the gate
+By hand from the layout's coordinates, the ibias bar's upper edge lies at y = 229.775 um, and the
+Metal2 that joins the reference device's gate and drain starts at y = 231.505 um, between the gate
 pad's left edge at x = -1.915 um and the drain wire's left edge at x = -0.055 um. That gives
 1.730 um over a run of 1.860 um, which the script reads.
 

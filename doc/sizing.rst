@@ -10,7 +10,7 @@ is taken from an .op of the whole block, and the design is then simulated at eve
 and corrected until the simulated figures keep the spec file's margins.
 
 Run ``make size`` (or ``make size ccc_lna`` to also build the views). ``make size`` at commit
-7630388 took 37 s on 8 cores, most of it in the correction loop.
+3682b79 took 43 s on 8 cores, most of it in the correction loop.
 
 gm/ID tables
 ------------
@@ -141,12 +141,12 @@ which issue 10 adds to the extraction and to the sizing.
 Result
 ------
 
-The table comes from ``make size`` at commit 7630388, and is the ``simulated`` and
-``predicted`` part of ``designs/ccc_lna.json``, which ``make size`` wrote unchanged again
-at 9d12db8. The loop converged in its
-eighth and last iteration, at 20 fingers of 5 um, C_c 42.83 um square, C_t 10.835 um square,
-L_s 5 turns (w 8 um, d 128.25 um), L_d 5 turns (w 8 um, d 124.32 um) and a 4.15 um reference.
-Predicted values are in parentheses.
+The table comes from ``make size`` at commit 3682b79, with the spiral model of
+doc/inductor_model.rst, and is the ``simulated`` and ``predicted`` part of
+``designs/ccc_lna.json``. The loop converged in its sixth iteration, at
+20 fingers of 5 um, C_c 42.895 um square, C_t 10.53 um square,
+L_s 5 turns (w 8.5 um, d 131.48 um), L_d 5 turns (w 8.5 um, d 132.23 um) and a 4.16 um
+reference. Predicted values are in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -161,41 +161,41 @@ Predicted values are in parentheses.
      - S12 (dB)
      - K
    * - tt
-     - 467.6
-     - 0.945
-     - 1.181
-     - -15.68 (-16.07)
-     - 16.59 (16.62)
-     - 2.76 (2.75)
-     - -30.12
-     - 1.577
+     - 467.1
+     - 0.944
+     - 1.180
+     - -15.52 (-16.18)
+     - 16.55 (16.58)
+     - 2.77 (2.75)
+     - -30.13
+     - 1.593
    * - ss_hot
-     - 383.3
-     - 0.776
+     - 382.9
+     - 0.775
      -
-     - -14.26 (-13.94)
-     - 14.25 (14.12)
-     - 3.80 (3.70)
+     - -14.05 (-13.94)
+     - 14.40 (14.28)
+     - 3.80 (3.69)
      - -30.01
-     - 1.602
+     - 1.618
    * - ff_cold
-     - 539.4
-     - 1.090
+     - 538.6
+     - 1.088
      -
-     - -16.85 (-17.93)
-     - 17.86 (17.88)
-     - 1.95 (2.00)
-     - -30.33
-     - 1.571
+     - -16.76 (-18.30)
+     - 17.77 (17.79)
+     - 1.96 (2.00)
+     - -30.34
+     - 1.588
    * - ff_hot
-     - 582.1
-     - 1.175
+     - 581.7
+     - 1.174
      - 1.427
-     - -16.93 (-18.57)
-     - 16.50 (16.53)
-     - 2.96 (2.95)
+     - -16.78 (-18.78)
+     - 16.46 (16.49)
+     - 2.97 (2.95)
      - -30.30
-     - 1.607
+     - 1.623
 
-These are schematic figures. The spec rows are judged after extraction, which is not
-written yet.
+These are schematic figures. The spec rows are judged on the extracted netlist, whose
+figures README.md gives.

@@ -33,20 +33,22 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 
 ## Status
 
-`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts. After extraction every row is met except gain and gain_mc at ss_hot, which stand in `signoff/pending` with their figures: the layout's wiring costs about 3 dB of gain, and the sizing does not see it yet. The five planted faults are all caught. The table gives the design from `make size` at commit 7630388, from `.ci/run` at commit e53e843: `make figures` on the schematic, and `signoff run` on the extracted netlist in parentheses. IIP3 is the least of the three centres, and P1dB is a stretch row (doc/benches.rst).
+`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts. After extraction every row is met except gain and gain_mc at ss_hot, which stand in `signoff/pending` with their figures: the layout's wiring costs about 3 dB of gain, and the sizing does not see it yet. The five planted faults are all caught. The table gives the design from `make size` at commit 3682b79: `make figures` on the schematic, and `signoff run` on the extracted netlist in parentheses, both run at 3682b79. IIP3 is the least of the three centres, and P1dB is a stretch row (doc/benches.rst).
 
 | Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | NF max (dB) | S12 max (dB) | K min | IIP3 (dBm) | P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.945 (0.927) | -15.68 (-18.80) | 16.59 (14.42) | 2.76 (3.14) | -30.12 (-30.08) | 1.58 (3.56) | 6.11 (7.28) | -0.66 (1.66) |
-| ss_hot | 0.776 (0.762) | -14.26 (-16.64) | 14.25 (11.31) | 3.80 (4.24) | -30.01 (-30.01) | 1.60 (4.00) | 6.42 (8.32) | 0.70 (4.12) |
-| ff_cold | 1.090 (1.068) | -16.85 (-17.96) | 17.86 (17.26) | 1.95 (2.24) | -30.33 (-30.13) | 1.57 (3.18) | 2.82 (6.40) | -0.54 (-0.45) |
-| ff_hot | 1.175 (1.149) | -16.93 (-19.17) | 16.50 (15.78) | 2.96 (3.42) | -30.30 (-30.40) | 1.61 (3.77) | 6.16 (6.09) | 0.76 (0.94) |
+| tt | 0.944 (0.926) | -15.51 (-18.90) | 16.55 (14.53) | 2.77 (3.15) | -30.13 (-30.09) | 1.59 (3.57) | 6.27 (7.25) | -0.56 (1.56) |
+| ss_hot | 0.775 (0.761) | -14.05 (-16.66) | 14.40 (11.48) | 3.80 (4.25) | -30.01 (-30.02) | 1.62 (4.01) | 6.54 (8.35) | 0.65 (3.93) |
+| ff_cold | 1.088 (1.067) | -16.76 (-18.21) | 17.77 (17.29) | 1.96 (2.25) | -30.34 (-30.15) | 1.59 (3.19) | 2.78 (6.43) | -0.38 (-0.46) |
+| ff_hot | 1.174 (1.148) | -16.78 (-19.37) | 16.46 (15.83) | 2.97 (3.43) | -30.30 (-30.43) | 1.62 (3.79) | 6.32 (6.07) | 0.88 (0.90) |
 
-Under 30 mismatch samples the extracted netlist gives at most 1.339 mA at ff_hot (1.427 mA on the schematic, limit 1.5 mA), S11 of -13.30 dB, gain of 9.82 dB and NF of 4.69 dB at ss_hot (limits -10 dB, 12 dB and 5 dB), and a balance of 0.074 dB and 0.92 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 734.4 um by 733.4 um (538,642 um2 in signoff), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
+Under 30 mismatch samples the extracted netlist gives at most 1.338 mA at ff_hot (1.427 mA on the schematic, limit 1.5 mA), S11 of -13.30 dB, gain of 10.00 dB and NF of 4.69 dB at ss_hot (limits -10 dB, 12 dB and 5 dB), and a balance of 0.070 dB and 0.97 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 761.4 um by 762.0 um (580,137 um2 in signoff), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
 
-Our spiral model has no field solver behind it. Against a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst, `python -m violet_match.spiral_reference` at 48ce670), it reads 4.3% high for a five-turn 9 um spiral and 6.7% high for a wide two-turn one, and its DC resistance is within 1.2%. With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at c12ed90, which `make figures` runs). The tightest point is L_d at 0.9, where the gain at ss_hot falls from 14.25 dB to 12.98 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
+The differential gain peaks at 2.498 GHz at tt on the schematic and at 2.314 GHz on the extracted netlist, where the output wiring loads the drain tank (`python -m violet_match.benches.gain_peak` on the sp run folders of the two runs above). At ss_hot the peaks are 2.438 GHz and 2.267 GHz. After extraction the band's upper edge therefore sets the gain row.
 
-Our own reading of LU.b and of the wide-metal spacing rules (doc/layout_checks.rst) gives these worst margins, from `make rules BLOCK=ccc_lna` at a5bbfdc. The kit's deck in signoff's drc passes the same layout. It also passes two wide lines, or a notch in a wide shape, closer than the wide-metal space, which our script fails, so that case stands in `signoff/pending` as a `tool:` row.
+Our spiral model has no field solver and no silicon measurement behind it. Its series L is the current-sheet expression with Rosa's corrections to separate tracks, the inner turn's opening for the leads, the leads' loop and four terms fitted to a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst). Against that reference it lies from -1.03% to +0.78% on a grid of 16 geometries that spans tracks of 2 to 20 um, 1 to 10 turns and outer diameters up to 300 um, and its DC resistance is within 1.3% (`python -m violet_match.spiral_reference --grid` at 3682b79). Before 3682b79 the model read 4.5% high for L_d and 24% high for the PCell's default. Sized again with the corrected model, L_s and L_d have five turns of 8.5 um track (6.28 nH and 6.31 nH in series, against 6.30 nH and 6.33 nH in the reference). With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at 3682b79, which `make figures` runs). The tightest point is L_d at 0.9, where the gain at ss_hot falls from 14.40 dB to 12.95 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
+
+Our own reading of LU.b and of the wide-metal spacing rules (doc/layout_checks.rst) gives these worst margins, from `make rules BLOCK=ccc_lna` at a5bbfdc and again at 3682b79, whose larger spirals leave every figure as it was. The kit's deck in signoff's drc passes the same layout. It also passes two wide lines, or a notch in a wide shape, closer than the wide-metal space, which our script fails, so that case stands in `signoff/pending` as a `tool:` row.
 
 | Block | Rule | Shapes measured | Worst | Margin (um) |
 |---|---|---|---|---|
