@@ -359,7 +359,8 @@ at review found two more cases in the layout generator, which cases 6 and 7 give
      - tests/test_spiral_reference.py: the Greenhouse code against Grover's
        formulas within 1%, the model at the three geometries and the grid,
        and tests/cases/mutations/spiral_coefficient_raised.patch applied to
-       a copy, which moves the first cut's L_s from -0.3% to +8.9%.
+       a copy, which moves the first cut's L_s from -0.3% to +8.9% (as the
+       test prints it with ``pytest -s``).
    * - 2\. S12 and S21 swapped in sp_post passed every test, because every
        test network was reciprocal.
      - high

@@ -154,7 +154,8 @@ n w + (n - 1) s wide puts the turns' currents closer together than their pitch, 
 no thickness has a smaller geometric mean distance than the 3 um track, and the inner turn
 was counted as closed. Each of them adds inductance, so the bias had one sign. For the L_d
 of that design (w = 8 um, s = 2.1 um, d = 124.32 um, five turns), whose reference is
-5.944 nH, the terms moved L as follows:
+5.944 nH, the terms moved L as follows. Each row adds one term of ``passives.inductance_terms``
+at 3682b79, and the first row is the former expression.
 
 .. list-table::
    :header-rows: 1
@@ -348,8 +349,9 @@ at 1.1 ohm each. The tests hold the code to Grover's formulas for one bar (84.12
 at w + t = 5 um), for two parallel bars 20 um apart (108.54 pH as a loop), for two filaments
 end to end and for two meeting at 45 degrees, all within 1%. A closed octagon of 8 um by 3 um
 track whose mean of flats and corners is 200 um reads 0.3% below Grover's circular ring of the
-same mean diameter and section (0.4757 nH), and the test allows 3%. Going from four to eight filaments moves L by
-less than 0.05% at the three geometries below.
+same mean diameter and section (0.4757 nH), and the test allows 3%. With eight filaments in place of four
+(``spiral_reference.inductance(segments, 8)``, run at 3682b79), L moves by +0.04% for the
+first cut's L_s, -0.01% for the wide two-turn spiral and -0.17% for the PCell's default.
 
 The reference reads high when a straight run is cut into pieces shorter than about w + t,
 because neighbouring pieces then couple as thin filaments. A 20 um bar of 8 um by 3 um reads

@@ -13,7 +13,6 @@ import klayout.db as db
 import pytest
 
 from violet_match.kits import ihp_sg13g2 as kit
-from violet_match.layout import primitives as prim
 
 ROOT = Path(__file__).resolve().parents[1]
 LATCHUP = ROOT / "rules" / "latchup.py"
@@ -68,7 +67,14 @@ def test_odd_plate_stays_on_grid(tmp_path, side):
     path.write_text(json.dumps(design))
     layout = db.Layout()
     layout.read(str(build(ROOT, tmp_path / "ccc_lna.gds", path)))
-    assert prim.off_grid(layout, layout.top_cells()[0]) == 0
+    top = layout.top_cells()[0]
+    step = round(kit.RULES["grid"] / layout.dbu)
+    placed = [(instance.cell.name, instance.trans.disp) for instance in top.each_inst()]
+    plate = f"cmim_w{side:g}".replace(".", "p")
+    assert any(name.startswith(plate) for name, _ in placed), [name for name, _ in placed]
+    assert [(name, disp) for name, disp in placed if disp.x % step or disp.y % step] == []
+    drawn = [shape.bbox() for index in layout.layer_indexes() for shape in top.shapes(index).each()]
+    assert [box for box in drawn if any(value % step for value in (box.left, box.bottom, box.right, box.top))] == []
 
 
 def test_latchup_passes(built):

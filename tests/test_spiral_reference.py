@@ -294,6 +294,7 @@ print(f"{{row.l_difference:+.4f}}")
     result = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True,
                             timeout=120, env=dict(os.environ, PYTHONPATH=str(copy)))
     assert result.returncode == 0, result.stderr
+    print(f"first_cut_ls with the raised coefficient: {result.stdout.split()[-1]}")
     assert abs(float(result.stdout.split()[-1])) > reference.L_LIMIT
 
 

@@ -471,6 +471,15 @@ def best_of(choices):
     return max(choices, key=lambda choice: (choice.q, -choice.spiral.outer_diameter))
 
 
+def inner_diameter_steps(w, s, nr_r, max_outer):
+    """Least and greatest inner diameter, in steps of the PCell's grid, from the PCell's minimum
+    to an outer diameter of `max_outer`; all in m. The greatest is below the least when none fits."""
+    grid = kit.SPIRAL_W_GRID
+    least = math.ceil(min_inner_diameter(w, s, nr_r) / UM / grid - 1e-6)
+    most = math.floor((max_outer - 2 * w - 2 * (nr_r - 1) * (w + s + kit.SPIRAL_TURN_STEP * UM)) / UM / grid + 1e-6)
+    return least, most
+
+
 def choose_spiral(target, max_outer=250e-6, frequency=MODEL_FREQUENCY, rsh_tm2=RSH_TM2_TYP, temp=TNOM,
                   widths=None, spacings=(2.1e-6, 2.5e-6, 3e-6, 4e-6), turns=range(1, 11), tolerance=0.005):
     """The PCell geometry with the best Q for an effective inductance at `frequency`, no wider
@@ -501,8 +510,7 @@ def choose_spiral(target, max_outer=250e-6, frequency=MODEL_FREQUENCY, rsh_tm2=R
     for nr_r in turns:
         for w in widths:
             for s in spacings:
-                least = math.ceil(min_inner_diameter(w, s, nr_r) / UM / grid - 1e-6)
-                most = math.floor((max_outer - 2 * w - 2 * (nr_r - 1) * (w + s + kit.SPIRAL_TURN_STEP * UM)) / UM / grid + 1e-6)
+                least, most = inner_diameter_steps(w, s, nr_r, max_outer)
                 if most < least:
                     continue
 

@@ -560,10 +560,7 @@ def fit_geometries(count=FIT_COUNT, seed=FIT_SEED):
     grid = kit.SPIRAL_W_GRID
 
     def bounds(w, s, turns):
-        least = math.ceil(kit.spiral_min_d(w, s, turns) / grid - 1e-6)
-        most = math.floor((passives.FITTED["outer"] - 2 * w - 2 * (turns - 1) * (w + s + kit.SPIRAL_TURN_STEP))
-                          / grid + 1e-6)
-        return least, most
+        return passives.inner_diameter_steps(w * UM, s * UM, turns, passives.FITTED["outer"] * UM)
 
     geometries = {}
     while len(geometries) < count:

@@ -11,14 +11,9 @@ from violet_match.layout import wiring
 from violet_match.layout.wiring import label, stack, wire
 
 
-def on_grid(value):
-    grid = kit.RULES["grid"]
-    return round(value / grid) * grid
-
-
 def centre(cell_box):
     """Offset that centres a cell on x = 0, on the drawing grid even for an odd width."""
-    return on_grid(-(cell_box.left + cell_box.right) / 2)
+    return wiring.snap(-(cell_box.left + cell_box.right) / 2)
 
 
 def box(x1, y1, x2, y2):
@@ -154,7 +149,7 @@ def build(design):
     # cross-coupling capacitors below the pair, bottom plates on the inputs
     cc_box = c_c.cell.dbbox()
     # a plate with an odd number of grid steps would put its centre, and all its vias, off grid
-    y_cc = on_grid(y_in - (cc_box.top + cc_box.bottom) / 2)
+    y_cc = wiring.snap(y_in - (cc_box.top + cc_box.bottom) / 2)
     x_cc = 21.5
     caps = {}
     for side in (-1, 1):
@@ -172,7 +167,7 @@ def build(design):
         floor.shape("TopMetal1", box(side * (half + 1), pin.bottom, side * (edge - 4.5), pin.top))
         stack_area = box(side * edge, pin.bottom, side * (edge - 4.5), pin.top)
         floor.stack(stack_area, "Metal5", "TopMetal1")
-        floor.shape("Metal5", box(side * edge, pin.bottom, side * on_grid(x_cc + cc_box.width() / 2), pin.top))
+        floor.shape("Metal5", box(side * edge, pin.bottom, side * wiring.snap(x_cc + cc_box.width() / 2), pin.top))
         floor.label(source_net, prim.Terminal("TopMetal1", stack_area))
 
         # bottom plate to the source strap on Metal5
@@ -298,9 +293,6 @@ def build(design):
 
     floor.label("vdd", vdd_bar)
     floor.label("vss", vss_bar)
-    faults = prim.off_grid(layout, floor.top)
-    if faults:
-        raise ValueError(f"{faults} vertices or edges of the layout are off the {kit.RULES['grid']} um grid")
     return layout, floor.top
 
 

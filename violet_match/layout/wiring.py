@@ -23,7 +23,7 @@ MIN_WIDTH = {"Metal1": 0.16, "Metal2": 0.20, "Metal3": 0.20, "Metal4": 0.20, "Me
 GRID = kit.RULES["grid"]
 
 
-def _snap(value):
+def snap(value):
     return round(value / GRID) * GRID
 
 
@@ -51,7 +51,7 @@ def wire(layout, cell, name, points, width):
 def _array(layout, cell, name, area, size, space):
     def row(start, stop):
         count = math.floor((stop - start + space) / (size + space) + 1e-9)
-        first = start + _snap((stop - start - (count * size + (count - 1) * space)) / 2)
+        first = start + snap((stop - start - (count * size + (count - 1) * space)) / 2)
         return [first + index * (size + space) for index in range(count)]
 
     xs, ys = row(area.left, area.right), row(area.bottom, area.top)
