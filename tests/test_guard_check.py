@@ -51,7 +51,10 @@ def built(tmp_path_factory):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
     out = tmp_path_factory.mktemp("guard") / "ccc_lna.gds"
-    environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit.klayout_path()), KLAYOUT_PYTHONPATH=str(ROOT))
+    # The kit's PCell library loads its code through fixed file names in the temporary folder,
+    # so every klayout run gets a folder of its own, or a run beside it can remove its files.
+    environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit.klayout_path()), KLAYOUT_PYTHONPATH=str(ROOT),
+                       TMPDIR=str(tmp_path_factory.mktemp("klayout_tmp")))
     run = subprocess.run([klayout, "-zz", "-rd", f"design={ROOT / 'designs' / 'ccc_lna.json'}", "-rd", f"out={out}",
                           "-r", str(ROOT / "violet_match" / "layout" / "ccc_lna.py")],
                          capture_output=True, text=True, timeout=120, env=environment, cwd=ROOT)

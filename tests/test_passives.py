@@ -188,7 +188,10 @@ def test_geometry_matches_the_pcell(tmp_path):
     script = tmp_path / "draw.py"
     out = tmp_path / "drawn.json"
     script.write_text(f"GEOMETRIES = {json.dumps(json.dumps(geometries))}\nOUT = {str(out)!r}\n" + PCELL_SCRIPT)
-    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), PDK="ihp-sg13g2")
+    # a temporary folder of its own, because the kit's PCell library writes fixed file names there
+    scratch = tmp_path / "klayout_tmp"
+    scratch.mkdir()
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), PDK="ihp-sg13g2", TMPDIR=str(scratch))
     result = subprocess.run(["klayout", "-zz", "-r", str(script)], cwd=tmp_path, env=env,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr

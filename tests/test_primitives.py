@@ -302,10 +302,12 @@ def test_off_grid_finder(layout):
 
 
 @pytest.fixture(scope="module")
-def probe():
+def probe(tmp_path_factory):
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
-    environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit.klayout_path()))
+    # a temporary folder of its own, because the kit's PCell library writes fixed file names there
+    environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit.klayout_path()),
+                       TMPDIR=str(tmp_path_factory.mktemp("klayout_tmp")))
     run = subprocess.run([klayout, "-zz", "-rd", f"root={ROOT}", "-r", str(CASES / "spiral_probe.py")],
                          capture_output=True, text=True, timeout=120, env=environment)
     lines = [line for line in run.stdout.splitlines() if line.startswith("PROBE ")]

@@ -29,8 +29,12 @@ def build(package_root, out, design=ROOT / "designs" / "ccc_lna.json"):
     """The ccc_lna layout from the generator under package_root, built with `klayout -zz` as `make ccc_lna` does."""
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"
+    # The kit's PCell library loads its code through fixed file names in the temporary folder,
+    # so every klayout run gets a folder of its own, or a run beside it can remove its files.
+    scratch = out.parent / "klayout_tmp"
+    scratch.mkdir(exist_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PATH=str(kit.klayout_path()),
-                       KLAYOUT_PYTHONPATH=str(package_root))
+                       KLAYOUT_PYTHONPATH=str(package_root), TMPDIR=str(scratch))
     run = subprocess.run([klayout, "-zz", "-rd", f"design={design}", "-rd", f"out={out}",
                           "-r", str(package_root / "violet_match" / "layout" / "ccc_lna.py")],
                          capture_output=True, text=True, timeout=120, env=environment, cwd=package_root)
