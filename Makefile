@@ -15,7 +15,7 @@ XSCHEM_TCL = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem;
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
-.PHONY: setup benches $(BLOCKS) size sized views figures guard-check rules signoff test clean
+.PHONY: setup benches $(BLOCKS) size sized views figures guard-check routed rules signoff test clean
 
 setup: $(VENV)/.installed
 
@@ -48,6 +48,11 @@ $(BLOCKS): %: setup benches
 	rm -f build/$@/$@.extracted.spice
 	$(PY) -m violet_match.extract build/$@/$@.gds build/$@/$@.spice build/$@/$@.extracted.spice || \
 	  echo "$@: no extracted netlist, see the extract: line above"
+	# signoff's pex takes no L or K element, so the netlist above has the route inductors shorted
+	# and this one keeps them, for `make routed`
+	rm -f build/$@/$@.routed.spice
+	$(PY) -m violet_match.extract --inductors build/$@/$@.gds build/$@/$@.spice build/$@/$@.routed.spice || \
+	  echo "$@: no extracted netlist with route inductors"
 
 # design files from the spec files; `sized` writes them into build/ for signoff's [[rebuilt]]
 size: benches
@@ -88,6 +93,10 @@ BLOCK ?= ccc_lna
 guard-check: setup
 	$(PY) rules/guard_check.py build/$(BLOCK)/$(BLOCK).gds
 
+# the sp bench at every corner on the extracted netlist that keeps its route inductors
+routed: setup
+	$(PY) -m violet_match.benches.routed specs/$(BLOCK).toml build/$(BLOCK)/$(BLOCK).routed.spice
+
 # our own reading of LU.b and of the wide-metal spacing rules in a built layout, beside the kit's deck
 rules: setup
 	status=0; \
@@ -106,7 +115,9 @@ signoff: $(BLOCKS)
 # the blocks are built once, and signoff runs on those builds
 test: setup $(BLOCKS) sized
 	$(PY) -m pytest -q
-	for block in $(BLOCKS); do $(MAKE) guard-check BLOCK=$$block && $(MAKE) rules BLOCK=$$block || exit 1; done
+	for block in $(BLOCKS); do \
+	  $(MAKE) guard-check BLOCK=$$block && $(MAKE) rules BLOCK=$$block && $(MAKE) routed BLOCK=$$block || exit 1; \
+	done
 	$(signoff_run)
 
 clean:

@@ -118,6 +118,100 @@ For ccc_lna the netlist holds 52 devices, 524 resistors and 2296 capacitors, 137
 of which 901 fF belong to the spirals, 324 fF are fringe, 98 fF plate to the substrate, 15 fF
 crossings and 33 fF neighbours (``make ccc_lna`` at e2d0673).
 
+Inductance
+----------
+
+The long routes of the RF nets carry series inductance, which the RC network alone would
+miss. An RF net is one that reaches the LA or LB pin of a spiral, other than vdd, vss and the
+substrate, so in ccc_lna these are inp, inn, outp and outn (``extract()`` takes ``rf_nets``, a
+set of names, in place of that rule). On such a net, every rectangle on Metal1 to TopMetal2
+whose long side is at least twice its short side is a segment along its centre line, with the
+short side as its width and the layer's thickness from the stack. A net whose segments add up
+to more than 100 um (``routes.RF_MIN_LENGTH``) gets an inductor in each of its segments.
+
+The inductor is placed at the middle of its segment. The rectangle is cut into an even number
+of pieces, two at least, and the resistor between the two middle pieces ends at a new node,
+from which the inductor runs on to the upper piece. Every segment points toward increasing x
+or y, and every inductor's first node lies on that lower side, so the sign of each coupling
+follows from the geometry alone.
+
+The values come from ``violet_match/routes.py``. A segment's self term is Grover's partial
+self-inductance of a straight bar, L = (mu0 l / 2 pi) [ln(2l / (w + t)) + 1/2 + (w + t) / (3l)].
+Two parallel segments couple as filaments on their centre lines with any offset along them,
+M = (mu0 / 4 pi) [F(b2 - a1) - F(b1 - a1) - F(b2 - a2) + F(b1 - a2)] with
+F(x) = x asinh(x / d) - sqrt(x^2 + d^2), positive when both point the same way. The distance d
+includes the height between two layers. Segments closer than the GMD of their sections,
+0.2235 (w + t), are taken at that GMD, and that includes collinear ones (d = 0). For a bar
+with itself this gives Grover's self term back, so two halves of a bar add up to the whole.
+Perpendicular segments do not couple. Every mutual is written as a coupling
+``K<n> L<i> L<j>`` of k = M / sqrt(L1 L2), and a set whose inductance matrix is not positive
+definite is refused.
+
+For ccc_lna the extraction finds 120 inductors with 4440 couplings. The table gives the sums
+of the self terms and the longest segment of each net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Segments
+     - Length (um)
+     - Sum of L (pH)
+     - Longest segment
+   * - outp
+     - 31
+     - 652
+     - 579
+     - TopMetal2, 408 um, 430 pH
+   * - outn
+     - 29
+     - 643
+     - 581
+     - TopMetal2, 413 um, 436 pH
+   * - inp
+     - 30
+     - 366
+     - 226
+     - Metal5, 72 um, 48 pH
+   * - inn
+     - 30
+     - 362
+     - 223
+     - Metal5, 77 um, 52 pH
+
+The two drain risers run side by side 24 um apart, with M = 213 pH (k = 0.49). With the
+currents of the differential mode, the drain routes' two TopMetal2 segments give 273 pH on
+outp and 280 pH on outn, 4.3% and 4.4% of L_d (``routes.half_circuit_inductance`` with each
+segment pointing from the transistor to the spiral). The sizing calls the same function with
+the segments of the floorplan. Each segment then has to point the way its route runs from the
+device to the far end, on both sides.
+
+Signoff's pex check accepts no L element in a project's extraction ("L1 is no kit device,
+resistor or capacitor"). The netlist that ``make ccc_lna`` writes therefore has every inductor
+shorted and no K line, and it says so in its header. ``violet-match extract --inductors``
+writes them. ngspice 45 reads the K lines inside the subcircuit. We ran signoff's sp deck at
+tt with ngspice on both netlists, and the inductors move the figures little. The gain peak
+comes from ``python -m violet_match.benches.gain_peak`` on each run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - S11 max (dB)
+     - Gain min (dB)
+     - K min
+     - Gain peak
+   * - Inductors shorted
+     - -18.90
+     - 14.53
+     - 3.58
+     - 15.85 dB at 2.314 GHz
+   * - With ``--inductors``
+     - -19.05
+     - 14.50
+     - 3.06
+     - 15.90 dB at 2.309 GHz
+
 Checks
 ------
 
@@ -131,14 +225,26 @@ outside the model has the same Y parameters as the model with them inside.
 our code and Magic (``signoff extract``) and prints the ratio of the totals.
 ``tests/test_extract_block.py`` extracts the built ccc_lna and checks the port order, the
 twenty fingers of each pair transistor at their own gate nodes, the measured spiral sizes
-against the design file, and that a schematic with one device removed is refused with one
-``extract:`` line and no netlist.
+against the design file, that only the four signal nets carry inductors, and that a schematic
+with one device removed is refused with one ``extract:`` line and no netlist.
+
+``tests/test_routes.py`` checks the self term of a 500 um TopMetal2 bar (546.7 pH) by hand, the
+mutual of two antiparallel 300 um bars 20 um apart (-148.0 pH) by hand and against the Neumann
+integral of ``spiral_reference.filament_mutual``, its symmetry, the collinear and stacked cases
+and the refusal of a diagonal, zero-length or zero-width segment. In ``tests/test_extract.py``
+the same 500 um bar is extracted with one inductor of that value, a net of 90 um stays RC while
+one of 110 um gets its inductors, and a hairpin of two 304 um legs simulated in ngspice must
+show L1 + L2 + L3 - 2M (310 pH), which holds only if the coupling's sign and the node order
+agree.
 
 Limits
 ------
 
-The extraction has no inductance. Each route is a resistor ladder with capacitance, so the
-drain routes to the tank spirals miss their partial inductance (issue 10). Fringe capacitance
-is not shielded by wires below or beside, which overstates it for dense wiring. A gate
-finger fed from both ends gets R/12, the distributed value, but one fed from a single end
-would get R/6 against R/3. Diffusion and the MIM's top-plate vias carry no resistance.
+The route inductors stay out of the netlist that signoff judges, so the judged figures still
+miss them. Each segment has one inductor at its middle, which is fine for routes far shorter
+than a wavelength. The rule for segments also takes in the slabs of a wide plate, such as
+the MIM bottom plates on inp and inn, which get inductors of about 20 pH that no current
+really sees. Fringe capacitance is not shielded by wires below or beside, which overstates
+it for dense wiring. A gate finger fed from both ends gets R/12, the distributed value, but
+one fed from a single end would get R/6 against R/3. Diffusion and the MIM's top-plate vias
+carry no resistance.

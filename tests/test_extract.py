@@ -203,3 +203,108 @@ def test_topmetal2_line_resistance(tmp_path, corner, temp, sheet):
                       ".control", "op", "let ohms = -1 / i(vdrive)", "print ohms", ".endc"])
     result = ngspice.run(body, tmp_path / corner, expect=("ohms",))
     assert result.figures["ohms"] == near(expected, 0.01)
+
+
+# series inductance of RF routes
+
+def test_topmetal2_route_gets_its_self_inductance(tmp_path):
+    path = gds(tmp_path, [("TopMetal2", 0, 0, 500, 4)], [("TopMetal2", "a", 1, 2)])
+    extraction = extract.extract(path, rf_nets={"a"})
+
+    # 500 um by 4 um, 3 um thick: 2e-7 * 500e-6 * (ln(1000 / 7) + 0.5 + 7 / 1500) = 546.7 pH
+    assert len(extraction.inductors) == 1 and extraction.couplings == []
+    assert extraction.inductors[0][2] == near(546.7e-12, 0.02)
+
+
+def test_route_without_rf_nets_stays_rc(tmp_path):
+    # no spiral, so no net is an RF net by the default rule
+    path = gds(tmp_path, [("TopMetal2", 0, 0, 500, 4)], [("TopMetal2", "a", 1, 2)])
+    assert extract.extract(path).inductors == []
+
+
+@pytest.mark.parametrize("top, count", [(30, 0), (50, 2)])
+def test_rf_length_limit(tmp_path, top, count):
+    # a 64 um bar and a riser of top - 4 um: 90 um in all stays RC, 110 um gets an
+    # inductor in each of its two rectangles, which are perpendicular and do not couple
+    boxes = [("TopMetal2", 0, 0, 64, 4), ("TopMetal2", 60, 0, 64, top)]
+    extraction = extract.extract(gds(tmp_path, boxes, [("TopMetal2", "a", 1, 2)]), rf_nets={"a"})
+    assert len(extraction.inductors) == count
+    assert extraction.couplings == []
+
+
+def test_rf_net_that_is_not_drawn(tmp_path):
+    path = gds(tmp_path, [("TopMetal2", 0, 0, 500, 4)], [("TopMetal2", "a", 1, 2)])
+    with pytest.raises(ExtractionError, match="RF net b "):
+        extract.extract(path, rf_nets={"a", "b"})
+
+
+def test_hairpin_sees_the_coupling_of_its_antiparallel_legs(tmp_path):
+    # two 304 um legs 20 um apart (centres at y = 2 and 22) joined by a 16 um riser at x = 300
+    boxes = [("TopMetal2", 0, 0, 300, 4), ("TopMetal2", 0, 20, 300, 24), ("TopMetal2", 300, 0, 304, 24)]
+    path = gds(tmp_path, boxes, [("TopMetal2", "a", 1, 2)])
+    extractor = extract._Extractor(path, None, extract.read_stack(), rf_nets={"a"})
+    extraction = extractor.run()
+    nodes = extraction.nodes
+
+    # both legs point toward +x, so their k is positive and each inductor's first node
+    # is on its left: the current that runs back along the upper leg then subtracts 2 M
+    assert len(extraction.inductors) == 3 and len(extraction.couplings) == 1
+    first, second, k = extraction.couplings[0]
+    assert k > 0
+    centre = {nodes.find(piece.node): piece.box.center() for piece in extractor.pieces["TopMetal2"]}
+    for index in (first, second):
+        a, b, _ = extraction.inductors[index]
+        left = [other for x, y, *_ in extraction.resistors for node, other in ((x, y), (y, x)) if node == a]
+        assert len(left) == 1 and centre[left[0]].x < centre[b].x and centre[left[0]].y == centre[b].y
+
+    # L(304, 4, 3) = 2e-7 * 304e-6 * (ln(608 / 7) + 0.5 + 7 / 912) = 302.3 pH per leg,
+    # L(16, 4, 3) = 6.9 pH for the riser, and M = 2e-7 * 304e-6 * (asinh(15.2)
+    # - sqrt(1 + 1 / 231.04) + 1 / 15.2) = 150.7 pH: 2 x 302.3 + 6.9 - 2 x 150.7 = 310.1 pH
+    # around the loop, against 913 pH with the wrong sign
+    far = next(piece for piece in extractor.pieces["TopMetal2"] if piece.box.left == 0 and piece.box.bottom == 20000)
+    far_name = extraction.node_names[nodes.find(far.node)]
+    extraction.ports.insert(1, far_name)
+    netlist = tmp_path / "top.spice"
+    extract.write(extraction, netlist, source=path.name)
+    text = netlist.read_text()
+    assert text.count("\nL") == 3 and text.count("\nK") == 1
+
+    body = "\n".join([".param rsh_tm2=0.011", f"xroute a {far_name} sub top", "Iin 0 a dc 0 ac 1", f"Vfar {far_name} 0 dc 0", "Vsub sub 0 dc 0",
+                      ".control", "ac lin 1 10meg 10meg", "let henry = imag(v(a)) / (2 * pi * 10e6)", "print henry",
+                      ".endc"])
+    result = ngspice.run(body, tmp_path / "loop", includes=[netlist], expect=("henry",))
+    assert result.figures["henry"] == near(310.1e-12, 0.02)
+
+
+def test_shorted_inductors_leave_an_rc_netlist(tmp_path):
+    path = gds(tmp_path, [("TopMetal2", 0, 0, 500, 4)], [("TopMetal2", "a", 1, 2)])
+    extraction = extract.extract(path, rf_nets={"a"})
+    netlist = tmp_path / "top.spice"
+    extract.write(extraction, netlist, source=path.name, inductors=False)
+
+    # 500 um in 26 pieces (25 of at most 20 um, made even for the middle) of 19.23 um, so
+    # the end centres lie 480.8 um apart and the ladder holds 0.011 x 480.8 / 4 = 1.322 ohm
+    lines = netlist.read_text().splitlines()
+    assert not any(line.startswith(("L", "K")) for line in lines)
+    resistors = [line.split() for line in lines if line.startswith("R")]
+    assert sum(float(words[3]) for words in resistors) == near(TOPMETAL2_SHEET * (500 - 500 / 26) / 4, 0.001)
+    assert all(words[1] != words[2] for words in resistors)
+
+
+def test_merge_keeps_inductors():
+    nodes = extract.Nodes()
+    substrate, low, middle, high = (nodes.new(net) for net in (0, 1, 1, 1))
+    extraction = extract.Extraction("top", ["a"], {0: "sub", 1: "a"}, substrate, nodes,
+                                    resistors=[(low, middle, 1e-6, "TopMetal2", 1e-4)],
+                                    inductors=[(middle, high, 1e-10)])
+    extract._Extractor.__new__(extract._Extractor)._merge(extraction)
+    assert extraction.resistors == [] and extraction.inductors == [(low, high, 1e-10)]
+
+
+def test_merge_refuses_a_shorted_inductor():
+    nodes = extract.Nodes()
+    substrate, low, high = (nodes.new(net) for net in (0, 1, 1))
+    extraction = extract.Extraction("top", ["a"], {0: "sub", 1: "a"}, substrate, nodes,
+                                    resistors=[(low, high, 1e-6, "TopMetal2", 1e-4)], inductors=[(low, high, 1e-10)])
+    with pytest.raises(ExtractionError, match="shorted"):
+        extract._Extractor.__new__(extract._Extractor)._merge(extraction)

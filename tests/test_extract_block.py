@@ -34,13 +34,19 @@ def test_every_finger_of_the_pair_sits_at_its_own_gate_node(block):
     for name, model, pins, params in block.devices:
         if model == "sg13_lv_nmos":
             fingers[name.rsplit("_", 1)[0] if name != "xmref" else name].append((pins, params))
-    assert sorted(fingers) == ["xm1", "xm2", "xmref"]
+    # the two dummies beside the reference are one device to the comparer, written finger by finger
+    assert sorted(fingers) == ["xm1", "xm2", "xmdum1", "xmref"]
+    count = json.loads((ROOT / "designs" / "ccc_lna.json").read_text())["devices"]["input_pair"]["fingers"]
     for pair in ("xm1", "xm2"):
-        assert len(fingers[pair]) == 20
+        assert len(fingers[pair]) == count
         assert all(params["ng"] == 1 and abs(params["w"] - 5.0) < 1e-6 for _, params in fingers[pair])
-        assert len({pins[1] for pins, _ in fingers[pair]}) == 20
+        assert len({pins[1] for pins, _ in fingers[pair]}) == count
         gates = {block.node_names[pins[1]].split("__")[0] for pins, _ in fingers[pair]}
         assert gates == {"g1" if pair == "xm1" else "g2"}
+    assert len(fingers["xmdum1"]) == 2
+    assert all({block.node_names[pin].split("__")[0] for pin in pins} == {"vss"} for pins, _ in fingers["xmdum1"])
+    reference = fingers["xmref"][0]
+    assert [block.node_names[pin].split("__")[0] for pin in reference[0]] == ["ibias", "ibias", "vss", "vss"]
 
 
 def test_spirals_measure_as_the_design_file_draws_them(block):
@@ -104,3 +110,19 @@ def test_spiral_capacitances_hang_on_its_own_ends(block):
             assert len(under) == 1, f"{name}: oxide capacitors at one end: {under}"
             assert [r for a, b, r in ground if {a, b} == {under[0], substrate}] == pytest.approx([sizes.substrate_r])
             assert [c for a, b, c in caps if {a, b} == {under[0], substrate}] == pytest.approx([sizes.substrate_c], rel=1e-9, abs=0)
+
+
+def test_route_inductors_sit_on_the_signal_nets_only(block, tmp_path):
+    # the nets that reach a spiral, less vdd and vss
+    nets = {block.net_names[block.nodes.net[a]] for a, _, _ in block.inductors}
+    assert nets == {"inp", "inn", "outp", "outn"}
+    assert all(0 < abs(k) < 1 for _, _, k in block.couplings)
+
+    # signoff takes no L element, so the netlist that make writes has them shorted
+    shorted, full = tmp_path / "shorted.spice", tmp_path / "full.spice"
+    extract.write(block, shorted, source="test", inductors=False)
+    extract.write(block, full, source="test")
+    assert not any(line.startswith(("L", "K")) for line in shorted.read_text().splitlines())
+    lines = full.read_text().splitlines()
+    assert sum(line.startswith("L") for line in lines) == len(block.inductors)
+    assert sum(line.startswith("K") for line in lines) == len(block.couplings)

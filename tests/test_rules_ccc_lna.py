@@ -95,10 +95,10 @@ def test_wide_space_passes(built):
 
 
 # By hand from coordinates read from the built layout (um): the left pair device's N+ Activ is
-# x -15.66 to -5.08, y 170.965 to 175.965. Its ties are the guard ring, whose inner edges are at
-# x -18.86 and y 168.615, and the device's own tie strip starting at x -4.83.
-N_PLUS = (-15.66, 170.965, -5.08, 175.965)
-RING_INNER_LEFT, RING_INNER_BOTTOM, DEVICE_TIE_LEFT = -18.86, 168.615, -4.83
+# x -18.20 to -5.58, y 177.425 to 182.425. Its ties are the guard ring, whose inner edges are at
+# x -21.40 and y 175.075, and the device's own tie strip starting at x -5.33.
+N_PLUS = (-18.20, 177.425, -5.58, 182.425)
+RING_INNER_LEFT, RING_INNER_BOTTOM, DEVICE_TIE_LEFT = -21.40, 175.075, -5.33
 
 
 def shape_box(layout, coordinates):
@@ -128,13 +128,15 @@ def test_corner_distance_by_hand(measured):
 
 def test_farthest_point_by_hand(measured):
     layout, _, ties, _ = measured
-    # the farthest point of the shape lies halfway between the ring's left inner edge and the device's
-    # tie, since the ring's lower edge is nearer than that only below y = 168.615 + 7.015
-    hand = (DEVICE_TIE_LEFT - RING_INNER_LEFT) / 2
+    # Halfway between the ring's left inner edge and the device's tie is 8.035 um, more than the
+    # Activ's upper edge lies above the ring's lower inner edge, so the farthest points are on that
+    # upper edge, 7.35 um from the ring, wherever both side ties are at least as far.
+    hand = N_PLUS[3] - RING_INNER_BOTTOM
+    assert (DEVICE_TIE_LEFT - RING_INNER_LEFT) / 2 > hand
     distance, point = latchup.farthest(db.Polygon(shape_box(layout, N_PLUS)), ties, round(latchup.LIMIT / layout.dbu))
     assert distance * layout.dbu == pytest.approx(hand, abs=0.002)
-    assert point.x * layout.dbu == pytest.approx((DEVICE_TIE_LEFT + RING_INNER_LEFT) / 2, abs=0.01)
-    assert point.y * layout.dbu >= RING_INNER_BOTTOM + hand - 0.01
+    assert point.y * layout.dbu == pytest.approx(N_PLUS[3], abs=0.002)
+    assert RING_INNER_LEFT + hand - 0.01 <= point.x * layout.dbu <= DEVICE_TIE_LEFT - hand + 0.01
 
 
 def patched_build(tmp_path, patch):
@@ -147,40 +149,44 @@ def patched_build(tmp_path, patch):
     return build(copy, tmp_path / "ccc_lna.gds")
 
 
-@pytest.mark.parametrize("patch, expected", [
-    ("reference_tie_pad_removed.patch", "joined to no vss metal"),
-    ("reference_tie_moved.patch", "LU.b violated"),
-])
-def test_broken_reference_tie_is_caught(tmp_path, patch, expected):
-    result = run(LATCHUP, patched_build(tmp_path, patch))
+def test_floating_reference_row_ties_are_named(tmp_path):
+    # The three ties are named and left out of the count. The pair's own ties stand 1.6 um from the
+    # dummies, so every Activ is still within reach and LU.b holds.
+    result = run(LATCHUP, patched_build(tmp_path, "reference_row_ties_floating.patch"))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.count("joined to no vss metal") == 3, result.stdout
+    assert "measured against 3 vss ties, 0 violations" in result.stdout
+
+
+def test_lifted_reference_row_is_caught(tmp_path):
+    result = run(LATCHUP, patched_build(tmp_path, "reference_row_lifted.patch"))
     assert result.returncode == 1, result.stdout + result.stderr
-    assert expected in result.stdout
-    # the moved tie stays joined to vss, so only its distance can fail it
-    assert ("joined to no vss metal" in result.stdout) == (patch == "reference_tie_pad_removed.patch")
     violations = [line for line in result.stdout.splitlines() if "LU.b violated" in line]
-    assert len(violations) == 1, result.stdout
-    # the reference device, above the bias resistors and 45 um clear of the guard ring, is the one too far
-    found = re.search(r"N\+ Activ at \((\S+), (\S+)\)-.* reaches ([\d.]+) um", violations[0])
-    assert float(found.group(2)) > 220.0, violations[0]
-    assert float(found.group(3)) > latchup.LIMIT
+    assert violations, result.stdout
+    # only the lifted row, 45 um above the ring with its ties 25 um aside, is too far
+    for line in violations:
+        found = re.search(r"N\+ Activ at \((\S+), (\S+)\)-.* reaches ([\d.]+) um", line)
+        assert float(found.group(2)) > 230.0, line
+        assert float(found.group(3)) > latchup.LIMIT
 
 
-# By hand from coordinates read from the built layout (um): the ibias bar on Metal2 has its upper
-# edge at y 229.775. Above it the reference's gate and drain join on Metal2 from y 231.505, between the
-# gate pad's left edge at x -1.915 and the 0.4 um drain wire's left edge at x -0.055. Both lines are
-# wider than 0.39 um, so M2.e judges them: 1.730 um apart over a run of 1.860 um.
-BIAS_BAR_TOP, REFERENCE_BOTTOM, REFERENCE_LEFT, DRAIN_WIRE_LEFT = 229.775, 231.505, -1.915, -0.055
+# By hand from coordinates read from the built layout (um): the via stack that joins the guard
+# ring to the vss bar has its Metal2 upper edge at y 175.075, from x -3.0 to 3.0. Above it the
+# reference's source strip, from its source strap across to its tie, starts at y 176.445 between
+# x -0.465 and 0.885. Both are wider than 0.39 um, so M2.e judges them: 1.370 um apart over a
+# run of 1.350 um.
+STACK_TOP, STRIP_BOTTOM, STRIP_LEFT, STRIP_RIGHT = 175.075, 176.445, -0.465, 0.885
 
 
 def test_wide_space_nearest_by_hand(built):
     layout = db.Layout()
     layout.read(str(built))
     metal = db.Region(layout.top_cells()[0].begin_shapes_rec(layout.find_layer(*kit.LAYERS["Metal2"]))).merged()
-    bottom, bar, left, right = (round(value / layout.dbu) for value in
-                                (REFERENCE_BOTTOM, BIAS_BAR_TOP, REFERENCE_LEFT, DRAIN_WIRE_LEFT))
+    bottom, stack_top, left, right = (round(value / layout.dbu) for value in
+                                      (STRIP_BOTTOM, STACK_TOP, STRIP_LEFT, STRIP_RIGHT))
     edges = list(metal.edges().each())
     assert any(edge.y1 == edge.y2 == bottom and sorted((edge.x1, edge.x2)) == [left, right] for edge in edges)
-    assert any(edge.y1 == edge.y2 == bar and min(edge.x1, edge.x2) < left and max(edge.x1, edge.x2) >= right
+    assert any(edge.y1 == edge.y2 == stack_top and min(edge.x1, edge.x2) < left and max(edge.x1, edge.x2) >= right
                for edge in edges)
 
     result = run(WIDE_SPACE, built)
@@ -188,8 +194,8 @@ def test_wide_space_nearest_by_hand(built):
     summary = next(line for line in result.stdout.splitlines() if line.startswith("wide_space: M2.e: "))
     found = re.search(r"nearest (\S+) um over a run of (\S+) um", summary)
     assert found, summary
-    assert float(found.group(1)) == pytest.approx(REFERENCE_BOTTOM - BIAS_BAR_TOP, abs=0.002)
-    assert float(found.group(2)) == pytest.approx(DRAIN_WIRE_LEFT - REFERENCE_LEFT, abs=0.002)
+    assert float(found.group(1)) == pytest.approx(STRIP_BOTTOM - STACK_TOP, abs=0.002)
+    assert float(found.group(2)) == pytest.approx(STRIP_RIGHT - STRIP_LEFT, abs=0.002)
 
 
 def test_drain_pad_strip_is_caught(tmp_path):
@@ -197,4 +203,4 @@ def test_drain_pad_strip_is_caught(tmp_path):
     assert result.returncode == 1, result.stdout + result.stderr
     violations = [line for line in result.stdout.splitlines() if "M2.e violated" in line]
     assert len(violations) == 1, result.stdout
-    assert "Metal2 lines 0.230 um apart over a run of 8.380 um" in violations[0]
+    assert "Metal2 lines 0.230 um apart over a run of 10.420 um" in violations[0]

@@ -42,10 +42,14 @@ def test_netlist_has_every_device_on_its_nets(tmp_path):
     assert "IS MISSING" not in text
     assert re.search(r"^\.subckt ccc_lna inp inn outp outn ibias vdd vss$", text, re.M)
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
-    assert len(lines) == 14
+    assert len(lines) == 16
     assert lines["XM1"][1:5] == ["outp", "g1", "inp", "vss"]
     assert lines["XM2"][1:5] == ["outn", "g2", "inn", "vss"]
     assert lines["XMref"][1:5] == ["ibias", "ibias", "vss", "vss"]
+    # the reference is one finger drawn as the pair's, with a dummy of the same size on each side
+    assert "w=5u" in lines["XMref"] and "ng=1" in lines["XMref"] and "l=0.13u" in lines["XMref"]
+    for dummy in ("XMdum1", "XMdum2"):
+        assert lines[dummy][1:5] == ["vss"] * 4 and lines[dummy][5:] == lines["XMref"][5:]
     # cross-coupling: each input reaches the other device's gate
     assert lines["XCc1"][1:3] == ["g2", "inp"] and lines["XCc2"][1:3] == ["g1", "inn"]
     assert lines["XLd1"][1:4] == ["outp", "vdd", "vss"] and lines["XLs2"][1:4] == ["inn", "vss", "vss"]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from violet_match import cli, gmid, ngspice
+from violet_match import cli, gmid, ngspice, passives
 from violet_match import spec as spec_reader
 from violet_match.topologies import ccc_cg
 
@@ -135,18 +135,70 @@ def pair_current_from_op(spec, name, tmp_path):
     return (run.figures["idd_ma"] * 1e-3 - corner(spec, name).params["ibias"]) / 2
 
 
-@pytest.mark.parametrize("name", ["tt", "ff_hot"])
-def test_predicted_pair_current_is_the_op_of_the_block(spec, design, name, tmp_path):
-    # finding 1: the bias comes from the real branch, not from the width ratio
+def test_predicted_pair_current_is_the_op_of_the_block(spec, design, tmp_path):
+    # the tables' pair current, with the spirals' DC drops, against .op of the built block at every corner
     if not (ROOT / "build" / "ccc_lna" / "ccc_lna.spice").is_file():
         raise FileNotFoundError("build/ccc_lna/ccc_lna.spice is missing: run `make ccc_lna` first")
-    predicted = design["bias"]["pair_current_ua"][name] * 1e-6
-    measured = pair_current_from_op(spec, name, tmp_path)
-    ratio = design["devices"]["input_pair"]["w"] * design["devices"]["input_pair"]["fingers"] / (
-        design["devices"]["reference"]["w"] * design["devices"]["reference"]["fingers"])
-    print(f"{name}: predicted {predicted * 1e6:.2f} uA, op {measured * 1e6:.2f} uA, "
-          f"width ratio alone {ratio * corner(spec, name).params['ibias'] * 1e6:.2f} uA")
-    assert predicted == pytest.approx(measured, rel=0.05)
+    pair = design["devices"]["input_pair"]
+    ratio = pair["w"] * pair["fingers"] / (design["devices"]["reference"]["w"] * design["devices"]["reference"]["fingers"])
+    for item in spec.corners:
+        predicted = design["bias"]["predicted_pair_current_ua"][item.name] * 1e-6
+        measured = pair_current_from_op(spec, item.name, tmp_path)
+        print(f"{item.name}: predicted {predicted * 1e6:.2f} uA, op {measured * 1e6:.2f} uA, "
+              f"width ratio alone {ratio * item.params['ibias'] * 1e6:.2f} uA")
+        assert predicted == pytest.approx(measured, rel=0.05), item.name
+
+
+def test_pair_device_follows_the_source_drop(spec, design):
+    # a source spiral of more DC resistance lowers the pair current, and the tables see it
+    tt = corner(spec, "tt")
+    table = gmid.table(tt, TABLES)
+    devices = design["devices"]
+    plain = ccc_cg.pair_device(table, devices, tt)
+    long_source = {**devices, "l_s": {**devices["l_s"], "w": devices["l_s"]["w"] / 2}}
+    lower = ccc_cg.pair_device(table, long_source, tt)
+    assert lower.current < plain.current
+    # with the spiral drops, the source sits I R_dc above vss: a few mV, not volts
+    r_source = passives.series_resistance(ccc_cg.spiral(devices["l_s"]), tt.params["rsh_tm2"], tt.temp, frequency=0)
+    assert 0 < plain.current * r_source < 0.01
+
+
+def test_mirror_vgs_carries_ibias(spec):
+    # the reference at the solved gate voltage carries ibias, by a lookup in the same tables
+    tt = corner(spec, "tt")
+    table = gmid.table(tt, TABLES)
+    vgs = ccc_cg.mirror_vgs(table, tt)
+    width = ccc_cg.REFERENCE["w"] * 1e-6
+    assert table.lookup("id_w", 0.13, vgs, vgs, 0.0) * width == pytest.approx(10e-6, rel=1e-4)
+
+
+def test_mirror_refuses_a_current_out_of_reach(spec):
+    tt = corner(spec, "tt")
+    with pytest.raises(ValueError, match="cannot carry"):
+        ccc_cg.mirror_vgs(gmid.table(tt, TABLES), replace(tt, params={**tt.params, "ibias": 1.0}))
+
+
+@pytest.mark.parametrize("fingers, scale, expected", [
+    (30, 0.5, 26),     # 30 / 1.15 = 26.1
+    (10, 2.0, 12),     # 10 * 1.15 = 11.5
+    (20, 1.01, 21),    # a wish below one finger still moves one
+    (20, 0.99, 19),
+    (20, 1.0, 20),
+])
+def test_finger_count_moves_in_bounded_steps(fingers, scale, expected):
+    assert ccc_cg.FINGER_STEP == 1.15
+    assert ccc_cg.next_fingers(fingers, scale) == expected
+
+
+def test_resized_keeps_the_boost():
+    # C_c follows the finger count, so A = C_c / (C_c + C_gs) stays
+    devices = {"input_pair": {"w": 5.0, "l": 0.13, "fingers": 20}, "c_c": {"w": 40.0, "l": 40.0}}
+    before = ccc_cg.mim(devices["c_c"])
+    ccc_cg.resized(devices, 25)
+    assert devices["input_pair"]["fingers"] == 25
+    assert ccc_cg.mim(devices["c_c"]) == pytest.approx(before * 25 / 20, rel=0.01)
+    ccc_cg.resized(devices, 200)
+    assert devices["input_pair"]["fingers"] == ccc_cg.MAX_FINGERS
 
 
 def test_design_keeps_every_margin_at_every_corner(spec, design):
@@ -157,6 +209,7 @@ def test_design_keeps_every_margin_at_every_corner(spec, design):
         for figure in ccc_cg.FIGURES:
             assert figure in values, f"{name}: no simulated {figure} in the design file"
         assert ("idd_mc_ma" in values) == (name in ccc_cg.MISMATCH_CORNERS)
+        assert ("idd_3sigma_ma" in values) == (name in ccc_cg.MISMATCH_CORNERS)
     found = ccc_cg.misses(design["simulated"], goals)
     assert not found, "\n".join(f"{c} {f} = {v} (goal {g})" for c, f, v, g, _ in found)
     assert design["converged"] and not design["misses"]
@@ -171,6 +224,33 @@ def test_design_file_figures_are_those_of_its_devices(spec, design, tmp_path):
         assert fresh[figure] == pytest.approx(design["simulated"]["tt"][figure], abs=2e-3), figure
 
 
+def test_tank_peak_at_tt_lies_in_the_band(spec, design):
+    # the sized tank, with the route inductance and the mixer load, peaks inside the band at tt
+    peaks = {name: values["peak_ghz"] for name, values in design["simulated"].items()}
+    assert set(peaks) == {corner.name for corner in spec.corners}
+    assert 2.40 <= peaks["tt"] <= 2.48
+    assert abs(peaks["tt"] - 2.44) <= ccc_cg.PEAK_TOLERANCE_MHZ / 1e3
+
+
+def test_route_inductance_is_in_the_design_file(design):
+    # half-circuit inductance of each routed net from the floorplan, the drains far longer than the sources
+    routes = design["routes_nh"]
+    assert set(routes) == set(ccc_cg.ROUTED)
+    assert routes["outp"] == routes["outn"] and routes["inp"] == routes["inn"]
+    assert 0.2 < routes["outp"] < 0.4 and 0.02 < routes["inp"] < routes["outp"]
+
+
+def test_routed_netlist_puts_each_route_between_device_and_far_end(spec, design):
+    text = ccc_cg.netlist(design["devices"], spec, {"outp": 3e-10, "outn": 3e-10, "inp": 8e-11, "inn": 8e-11})
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line and not line.startswith(".")}
+    assert lines["XM1"][1:4] == ["outp_route", "g1", "inp_route"]
+    assert lines["XM2"][1:4] == ["outn_route", "g2", "inn_route"]
+    assert lines["XCc1"][1:3] == ["g2", "inp_route"]
+    assert lines["Lroute_outp"][1:] == ["outp_route", "outp", "3e-10"]
+    assert lines["XLs1"][1] == "inp" and lines["XLd1"][1] == "outp"
+    assert ccc_cg.netlist(design["devices"], spec) == ccc_cg.netlist(design["devices"], spec, {})
+
+
 def test_prediction_is_written_for_every_corner(spec, design):
     for name in (corner.name for corner in spec.corners):
         predicted = design["predicted"][name]
@@ -180,14 +260,24 @@ def test_prediction_is_written_for_every_corner(spec, design):
 
 # goals and misses
 
+def test_three_sigma_by_hand():
+    # mean 2, sample sigma 1 for (1, 2, 3): 2 + 3 = 5, in either order
+    assert ccc_cg.three_sigma([1.0, 2.0, 3.0]) == pytest.approx(5.0)
+    assert ccc_cg.three_sigma([3.0, 1.0, 2.0]) == pytest.approx(5.0)
+    with pytest.raises(ValueError):
+        ccc_cg.three_sigma([1.0])
+
+
 def test_goals_are_the_limits_moved_in_by_the_margins(spec):
     assert ccc_cg.targets(spec) == {
         "idd_ma": ("max", pytest.approx(1.35)),
         "s11_max_db": ("max", -13.0),
         "av_min_db": ("min", 14.0),
         "nf_max_db": ("max", 4.0),
-        "s12_max_db": ("max", -30.0),
+        "s12_max_db": ("max", -28.0),
         "idd_mc_ma": ("max", pytest.approx(1.5)),
+        "idd_3sigma_ma": ("max", pytest.approx(1.5)),
+        "peak_offset_mhz": ("max", 20.0),
     }
 
 
@@ -196,8 +286,10 @@ def test_goals_are_the_limits_moved_in_by_the_margins(spec):
     ("s11_max_db", -13.001, -12.999),
     ("av_min_db", 14.001, 13.999),
     ("nf_max_db", 3.999, 4.001),
-    ("s12_max_db", -30.001, -29.999),
+    ("s12_max_db", -28.001, -27.999),
+    ("peak_offset_mhz", 19.999, 20.001),
     ("idd_mc_ma", 1.4999, 1.5001),
+    ("idd_3sigma_ma", 1.4999, 1.5001),
 ])
 def test_a_figure_just_past_its_goal_is_a_miss(spec, figure, inside, outside):
     goals = ccc_cg.targets(spec)
@@ -242,16 +334,3 @@ def test_size_refuses_a_topology_it_cannot_size_yet(tmp_path, capsys):
                      "--benches", str(BENCHES)]) == 2
     assert "unknown topology 'cascode_cg'" in capsys.readouterr().err
     assert not out.exists()
-
-
-def test_reference_solve_fails_for_a_current_out_of_reach(spec, design, tmp_path):
-    runner = ccc_cg.Runner(tmp_path, BENCHES, [ROOT / "models" / "inductor2.lib"])
-    with pytest.raises(ValueError, match="no reference width"):
-        ccc_cg.solve_reference(runner, design["devices"], spec, corner(spec, "tt"), 20e-3)
-
-
-def test_reference_is_split_into_fingers_of_at_most_10_um():
-    assert ccc_cg.reference_size(3.6) == {"w": 3.6, "l": 0.13, "fingers": 1}
-    assert ccc_cg.reference_size(10.0) == {"w": 10.0, "l": 0.13, "fingers": 1}
-    assert ccc_cg.reference_size(10.01) == {"w": 5.0, "l": 0.13, "fingers": 2}
-    assert np.isclose(sum([ccc_cg.reference_size(23.4)["w"]] * ccc_cg.reference_size(23.4)["fingers"]), 23.4, atol=0.02)

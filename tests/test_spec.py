@@ -16,6 +16,7 @@ CASCODE = ROOT / "specs" / "cascode_lna.toml"
 LIMITS = ROOT / "signoff" / "ccc_lna.limits.toml"
 CASES = "tests/cases/spec"
 CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot")
+CROSSINGS = ("ss_hot_bcs", "ff_hot_wcs")
 
 
 def variant(tmp_path, changes=None, top=(), margins=(), text=None):
@@ -69,14 +70,14 @@ def test_ccc_lna_conditions():
     assert spec.c_mixer == 200e-15
     assert spec.c_pad == 100e-15
     assert spec.ibias == 10e-6
-    assert spec.margins == {"s11": 3.0, "gain": 2.0, "nf": 1.0, "s12": 5.0, "idd": 0.15e-3}
+    assert spec.margins == {"s11": 3.0, "gain": 2.0, "nf": 1.0, "s12": 3.0, "idd": 0.15e-3}
 
 
 def test_ccc_lna_corners():
     spec = load(CCC)
-    assert tuple(corner.name for corner in spec.corners) == CORNERS
+    assert tuple(corner.name for corner in spec.corners) == CORNERS + CROSSINGS
     assert all(isinstance(corner, Corner) for corner in spec.corners)
-    tt, ss_hot, ff_cold, ff_hot = spec.corners
+    tt, ss_hot, ff_cold, ff_hot, ss_hot_bcs, ff_hot_wcs = spec.corners
     assert (tt.process, tt.vdd, tt.temp, tt.res, tt.cap) == ("tt", 1.2, 27.0, "typ", "typ")
     assert tt.params == {"ibias": 10e-6, "rsh_tm1": 0.018, "rsh_tm2": 0.011}
     assert (ss_hot.process, ss_hot.vdd, ss_hot.temp, ss_hot.res, ss_hot.cap) == ("ss", 1.08, 85.0, "wcs", "wcs")
@@ -84,6 +85,50 @@ def test_ccc_lna_corners():
     assert (ff_cold.vdd, ff_cold.temp) == (1.32, -40.0)
     assert (ff_hot.process, ff_hot.vdd, ff_hot.temp, ff_hot.res, ff_hot.cap) == ("ff", 1.32, 85.0, "bcs", "bcs")
     assert ff_hot.params == {"ibias": 11e-6, "rsh_tm1": 0.015, "rsh_tm2": 0.0075}
+    assert (ss_hot_bcs.process, ss_hot_bcs.vdd, ss_hot_bcs.temp, ss_hot_bcs.cap) == ("ss", 1.08, 85.0, "bcs")
+    assert ss_hot_bcs.params == {"ibias": 9e-6, "rsh_tm1": 0.021, "rsh_tm2": 0.0145}
+    assert (ff_hot_wcs.process, ff_hot_wcs.vdd, ff_hot_wcs.res, ff_hot_wcs.cap) == ("ff", 1.32, "wcs", "wcs")
+
+
+def crossing_variant(tmp_path, config):
+    """The ccc_lna spec file with its limits in tmp_path/signoff and `config` as the signoff configuration beside them."""
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / "ccc_lna.limits.toml").write_text(LIMITS.read_text())
+    (folder / "ccc_lna.toml").write_text(config)
+    return variant(tmp_path, {"limits": json.dumps(str(folder / "ccc_lna.limits.toml"))})
+
+
+CROSSING = """[[corner]]
+name = "{name}"
+process = "ss"
+vdd = 1.08
+temp = 85
+cap = "bcs"
+params = {{ibias = 9e-6}}
+"""
+
+
+def test_crossing_corner_added(tmp_path):
+    spec = load(crossing_variant(tmp_path, CROSSING.format(name="slow_bcs")))
+    assert tuple(corner.name for corner in spec.corners) == CORNERS + ("slow_bcs",)
+    assert spec.corners[-1].cap == "bcs"
+    assert spec.rows["gain"].corners == CORNERS + ("slow_bcs",)
+
+
+def test_no_crossings(tmp_path):
+    assert tuple(corner.name for corner in load(crossing_variant(tmp_path, "kind = \"analog\"\n")).corners) == CORNERS
+
+
+@pytest.mark.parametrize("config, key", [
+    (CROSSING.format(name="ss_hot"), "corner.name"),
+    (CROSSING.format(name="slow") + CROSSING.format(name="slow"), "corner.name"),
+    (CROSSING.format(name="slow").replace('"ss"', '"nokit"'), "corner.slow.process"),
+    ("corner = 3\n", "corner"),
+    ("[[corner]\nname = \"x\"\n", "signoff configuration"),
+])
+def test_bad_crossing(config, key, tmp_path):
+    refused(crossing_variant(tmp_path, config), key)
 
 
 def test_ccc_lna_rows():
@@ -92,7 +137,7 @@ def test_ccc_lna_rows():
                           "p1db", "k", "area"]
     s11 = rows["s11"]
     assert (s11.figure, s11.min, s11.max, s11.unit) == ("sp.s11_max_db", None, -10.0, "dB")
-    assert (s11.samples, s11.stretch, s11.corners) == (None, False, CORNERS)
+    assert (s11.samples, s11.stretch, s11.corners) == (None, False, CORNERS + CROSSINGS)
     assert (rows["gain"].min, rows["gain"].max) == (12.0, None)
     assert (rows["idd"].figure, rows["idd"].max, rows["idd"].unit) == ("op.idd_ma", 1.5, "mA")
     assert (rows["s12_mc"].samples, rows["balance_phase"].unit) == (30, "deg")
@@ -352,7 +397,7 @@ def test_check_spec(capsys, monkeypatch):
     assert "c_pad              100 fF" in lines
     assert "idd_max            1.5 mA" in lines
     assert "corner ff_hot      ff, 1.32 V, 85 C, res bcs, cap bcs, ibias=1.1e-05 rsh_tm1=0.015 rsh_tm2=0.0075" in lines
-    assert "row s11            sp.s11_max_db at most -10 dB, corners tt ss_hot ff_cold ff_hot" in lines
+    assert "row s11            sp.s11_max_db at most -10 dB, corners tt ss_hot ff_cold ff_hot ss_hot_bcs ff_hot_wcs" in lines
     assert len([line for line in lines if line.startswith("row ")]) == 12
 
 

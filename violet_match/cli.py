@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from . import extract, gmid, ngspice, spec as spec_reader
+from .benches import BenchDataError
 from .topologies import get as topology
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,7 +41,7 @@ def size(argv):
     try:
         tables = {corner.name: gmid.table(corner, args.tables) for corner in spec.corners}
         design = module.size(spec, tables, runner)
-    except (ValueError, ngspice.NgspiceError, gmid.TableError) as error:
+    except (ValueError, ngspice.NgspiceError, gmid.TableError, BenchDataError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
 

@@ -4,8 +4,9 @@ Connectivity and devices come from LayoutVsSchematic, and the nets are named by
 comparing them with the schematic. Every conductor outside the IND marker is cut
 into rectangles, each rectangle a node, with resistors between touching pieces
 and through vias, and capacitors to the substrate, to crossing wires below and to
-neighbours on the same layer. Spirals are written with their own capacitances
-outside the model, which is instantiated with caps=0.
+neighbours on the same layer. Long routes of the RF nets also get an inductor at
+their middle, coupled to the other routes. Spirals are written with their own
+capacitances outside the model, which is instantiated with caps=0.
 """
 
 import argparse
@@ -16,8 +17,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 
-from . import passives
+from . import passives, routes
 from .kits import ihp_sg13g2 as kit
 
 EPS0 = 8.8541878128e-12
@@ -48,6 +50,9 @@ PIECES_MAX = 60
 
 # neighbours on one layer couple up to this many metal thicknesses apart
 COUPLING_REACH = 5.0
+
+# nets that reach a spiral but carry no signal, so their routes get no inductance
+SUPPLY_NETS = ("vdd", "vss")
 
 # centre-to-end resistance of a gate finger over the lumped one
 GATE_SPREAD = 1.0 / 3.0
@@ -226,6 +231,8 @@ def read_schematic(path):
         raise ExtractionError(f"{path}: {str(error).splitlines()[0]}") from None
     if netlist.top_circuit_count() == 0:
         raise ExtractionError(f"{path}: no subcircuit")
+    # dummies drawn as separate devices on one net are one device to the comparer, as in the layout
+    netlist.combine_devices()
     return netlist
 
 
@@ -315,6 +322,24 @@ def _rectangles(region):
     return boxes
 
 
+def _route_segment(box, dbu, net, layer, conductor):
+    """The rectangle as a segment toward increasing x or y, or None when it is shorter than twice its width."""
+    long, short = max(box.width(), box.height()), min(box.width(), box.height())
+    if long < 2 * short:
+        return None
+    centre = box.center()
+    elevation = conductor.bottom + conductor.thickness / 2
+    if box.width() >= box.height():
+        ends = (box.left * dbu, centre.y * dbu, box.right * dbu, centre.y * dbu)
+    else:
+        ends = (centre.x * dbu, box.bottom * dbu, centre.x * dbu, box.top * dbu)
+    return routes.Segment(net, layer, *ends, short * dbu, conductor.thickness, elevation)
+
+
+def _corners(box):
+    return box.left, box.bottom, box.right, box.top
+
+
 def _squares(box, other):
     """Squares from a rectangle's centre to the side where it touches another, or None apart."""
     if box.top == other.bottom or box.bottom == other.top:
@@ -326,12 +351,14 @@ def _squares(box, other):
     return None
 
 
-def _cut(box, dbu):
-    """A rectangle cut along its longer side into pieces of at most PIECE_SQUARES widths."""
+def _cut(box, dbu, least=1, even=False):
+    """A rectangle cut along its longer side into pieces of at most PIECE_SQUARES widths, and at least `least`."""
     horizontal = box.width() >= box.height()
     length, width = (box.width(), box.height()) if horizontal else (box.height(), box.width())
     step = max(PIECE_SQUARES * width, PIECE_MIN / dbu)
-    count = min(PIECES_MAX, max(1, math.ceil(length / step - 1e-9)))
+    count = min(PIECES_MAX, max(least, math.ceil(length / step - 1e-9)))
+    if even:
+        count += count % 2
     edges = [round(i * length / count) for i in range(count + 1)]
     if horizontal:
         return [db.Box(box.left + a, box.bottom, box.left + b, box.top) for a, b in zip(edges, edges[1:])]
@@ -350,15 +377,26 @@ class Extraction:
     devices: list = field(default_factory=list)   # (name, model, [nodes], {param: value})
     resistors: list = field(default_factory=list)   # (node, node, ohm, layer, squares)
     capacitors: list = field(default_factory=list)   # (node, node, F, kind)
+    inductors: list = field(default_factory=list)   # (node, node, H)
+    couplings: list = field(default_factory=list)   # (inductor index, inductor index, k)
     sheets: dict = field(default_factory=dict)   # ohm/sq of each wiring layer, typical
 
     def capacitance(self, kinds=None):
         return sum(c for _, _, c, kind in self.capacitors if kinds is None or kind in kinds)
 
+    def inductance(self):
+        """Sum of the inductors' own values on each net, H."""
+        totals = defaultdict(float)
+        for a, _, henry in self.inductors:
+            totals[self.net_names[self.nodes.net[a]]] += henry
+        return dict(totals)
+
 
 class _Extractor:
-    def __init__(self, gds, schematic, stack, cell=None, substrate=None):
+    def __init__(self, gds, schematic, stack, cell=None, substrate=None, rf_nets=None):
         self.stack = stack
+        self.rf_names = set(rf_nets) if rf_nets is not None else None
+        self.spiral_nets = set()
         self.layout = db.Layout()
         try:
             self.layout.read(str(gds))
@@ -536,6 +574,7 @@ class _Extractor:
                 if net is None:
                     raise ExtractionError(f"spiral pin {pin_name} at {pin} is not connected")
                 device.connect_terminal(spiral_class.terminal_id(terminal), net)
+                self.spiral_nets.add(net.cluster_id)
                 self.spiral_points.setdefault(device.id(), {})[terminal] = (metal, point)
             for key, value in size.items():
                 device.set_parameter(key, value)
@@ -644,6 +683,12 @@ class _Extractor:
 
         self.channels = Grid([Piece("channel", None, box, None) for box in _rectangles(self.channel)], round(20.0 / self.dbu))
 
+        # long routes of the RF nets, each with an inductor at its middle
+        segments, places = self._route_segments(circuit, names, substrate_net)
+        selfs, mutuals = routes.inductances(segments)
+        middles = {places[index]: index for index, _ in selfs}
+        series = {}
+
         # pieces of every net on every wiring layer, and the diffusion under the contacts
         pieces = {name: [] for name in WIRING + ("Activ",)}
         resistors = []
@@ -652,7 +697,7 @@ class _Extractor:
             for layer in WIRING:
                 region = self.lvs.shapes_of_net(net, self.metal[layer], True)
                 if not region.is_empty():
-                    resistors += self._wire(layer, key, region, nodes, pieces[layer])
+                    resistors += self._wire(layer, key, region, nodes, pieces[layer], middles, series)
             for region, joined in ((self.lvs.shapes_of_net(net, self.sd, True), False),
                                    (self.lvs.shapes_of_net(net, self.ptap, True), True)):
                 for polygon in region.merged().each():
@@ -687,13 +732,62 @@ class _Extractor:
                 for (a, b, name), count in groups.items():
                     resistors.append((a, b, stack.vias[name] / count, name, None))
 
+        inductors, couplings = self._inductors(selfs, mutuals, series)
         extraction = Extraction(self.top.name, ports, names, substrate, nodes, resistors=resistors,
+                                inductors=inductors, couplings=couplings,
                                 sheets={name: stack.conductors[name].sheet for name in WIRING})
         self._devices(extraction, fingers, device_names, grids, spirals)
         self._capacitances(extraction, grids)
         self._merge(extraction)
         self._name_nodes(extraction, grids)
         return extraction
+
+    def _rf_nets(self, names, substrate_net):
+        """Nets that reach a spiral, other than the supplies and the substrate, or those named."""
+        if self.rf_names is None:
+            return {key for key in self.spiral_nets if key != substrate_net and names.get(key) not in SUPPLY_NETS}
+        found = {key for key, name in names.items() if name in self.rf_names}
+        missing = sorted(self.rf_names - {names[key] for key in found})
+        if missing:
+            raise ExtractionError(f"RF net {', '.join(missing)} is not in the layout")
+        return found
+
+    def _route_segments(self, circuit, names, substrate_net):
+        """The RF nets' rectangles on the metals that are at least twice as long as wide, and where each lies."""
+        rf_nets = self._rf_nets(names, substrate_net)
+        segments, places = [], []
+        for net in circuit.each_net():
+            key = net.cluster_id
+            if key not in rf_nets:
+                continue
+            for layer in METALS:
+                region = self.lvs.shapes_of_net(net, self.metal[layer], True)
+                for box in _rectangles(region):
+                    segment = _route_segment(box, self.dbu, names.get(key, str(key)), layer, self.stack.conductors[layer])
+                    if segment is not None:
+                        segments.append(segment)
+                        places.append((key, layer, _corners(box)))
+        return segments, places
+
+    def _inductors(self, selfs, mutuals, series):
+        """Inductors in the order of their segments, and the coupling coefficient of every mutual."""
+        order, inductors = {}, []
+        for index, henry in selfs:
+            if index not in series:
+                raise ExtractionError(f"route segment {index} got no inductor")
+            middle, upper = series[index]
+            order[index] = len(inductors)
+            inductors.append((middle, upper, henry))
+        matrix = np.diag([henry for _, _, henry in inductors])
+        couplings = []
+        for first, second, mutual in mutuals:
+            i, j = order[first], order[second]
+            matrix[i, j] = matrix[j, i] = mutual
+            couplings.append((i, j, mutual / math.sqrt(inductors[i][2] * inductors[j][2])))
+        # a matrix that is not positive definite would make the routes a source of energy
+        if inductors and np.linalg.eigvalsh(matrix).min() <= 0:
+            raise ExtractionError("the inductance matrix of the routes is not positive definite")
+        return inductors, couplings
 
     def _pwell_point(self):
         for polygon in self.pwell.each():
@@ -707,12 +801,24 @@ class _Extractor:
                 return net
         return None
 
-    def _wire(self, layer, net, region, nodes, found):
-        """Pieces of one net on one layer, with a resistor between every two that touch."""
+    def _wire(self, layer, net, region, nodes, found, middles=None, series=None):
+        """Pieces of one net on one layer, with a resistor between every two that touch.
+
+        A rectangle in `middles` is cut into an even number of pieces, and the
+        resistor across its middle ends at a new node, from which its inductor
+        will run to the upper piece. `series` gets (new node, upper piece's node)
+        under the rectangle's segment index.
+        """
         sheet = self.stack.conductors[layer].sheet
-        row = []
+        row, splits = [], []
         for box in _rectangles(region):
-            row += [Piece(layer, net, part, nodes.new(net)) for part in _cut(box, self.dbu)]
+            index = middles.get((net, layer, _corners(box))) if middles else None
+            options = {"least": 2, "even": True} if index is not None else {}
+            parts = [Piece(layer, net, part, nodes.new(net)) for part in _cut(box, self.dbu, **options)]
+            if index is not None:
+                half = len(parts) // 2
+                splits.append((index, parts[half - 1].node, parts[half].node))
+            row += parts
         found.extend(row)
         grid = Grid(row, round(20.0 / self.dbu))
         # A gate finger fed from its ends carries current that falls off along it, so
@@ -729,6 +835,16 @@ class _Extractor:
                     continue
                 squares = near * spread[piece.node] + _squares(other.box, piece.box) * spread[other.node]
                 resistors.append((piece.node, other.node, sheet * squares, layer, squares))
+
+        # split the resistor across each route's middle for its inductor
+        for index, lower, upper in splits:
+            hits = [place for place, (a, b, *_) in enumerate(resistors) if {a, b} == {lower, upper}]
+            if len(hits) != 1:
+                raise ExtractionError(f"the middle of a {layer} route has {len(hits)} resistors across it")
+            _, _, ohms, _, squares = resistors[hits[0]]
+            middle = nodes.new(net)
+            resistors[hits[0]] = (lower, middle, ohms, layer, squares)
+            series[index] = (middle, upper)
         return resistors
 
     def _devices(self, extraction, fingers, device_names, grids, spirals):
@@ -874,6 +990,15 @@ class _Extractor:
                                 for a, b, ohms, layer, squares in kept if nodes.find(a) != nodes.find(b)]
         extraction.capacitors = [(nodes.find(a), nodes.find(b), farad, kind)
                                  for a, b, farad, kind in extraction.capacitors if nodes.find(a) != nodes.find(b)]
+        # an inductor is never dropped, because its index names it in the couplings
+        inductors = []
+        for a, b, henry in extraction.inductors:
+            a, b = nodes.find(a), nodes.find(b)
+            if a == b:
+                raise ExtractionError(f"an inductor of {henry * 1e12:.3g} pH on net "
+                                      f"{extraction.net_names.get(nodes.net[a])} is shorted by merged resistors")
+            inductors.append((a, b, henry))
+        extraction.inductors = inductors
         extraction.devices = [(name, model, [nodes.find(n) for n in pins], params)
                               for name, model, pins, params in extraction.devices]
         extraction.substrate = nodes.find(extraction.substrate)
@@ -918,6 +1043,9 @@ def _all_nodes(extraction):
     for a, b, *_ in extraction.capacitors:
         yield a
         yield b
+    for a, b, _ in extraction.inductors:
+        yield a
+        yield b
     for _, _, pins, _ in extraction.devices:
         yield from pins
     yield extraction.substrate
@@ -931,9 +1059,14 @@ def _inside(region):
     raise ExtractionError("an empty terminal")
 
 
-def extract(gds, schematic=None, cell=None, stack_path=None, substrate=None):
+def extract(gds, schematic=None, cell=None, stack_path=None, substrate=None, rf_nets=None):
+    """The RC network of a layout, with inductors on the long routes of its RF nets.
+
+    The RF nets are those that reach a spiral, other than SUPPLY_NETS and the
+    substrate. `rf_nets` (a set of names) replaces that rule.
+    """
     stack = read_stack(stack_path)
-    extractor = _Extractor(gds, schematic, stack, cell=cell, substrate=substrate)
+    extractor = _Extractor(gds, schematic, stack, cell=cell, substrate=substrate, rf_nets=rf_nets)
     return extractor.run()
 
 
@@ -943,15 +1076,38 @@ def _si(value, unit=""):
     return f"{value:.6g}{unit}"
 
 
-def write(extraction, path, source=""):
+def _shorted_names(extraction):
+    """Node names with the two ends of every inductor under one name, the bare one where there is one."""
     names = extraction.node_names
+    parent = {}
+
+    def find(node):
+        while parent.get(node, node) != node:
+            node = parent[node]
+        return node
+
+    for a, b, _ in extraction.inductors:
+        a, b = find(a), find(b)
+        if a != b:
+            keep, drop = (b, a) if "__" in names[a] and "__" not in names[b] else (a, b)
+            parent[drop] = keep
+    return {node: names[find(node)] for node in names}
+
+
+def write(extraction, path, source="", inductors=True):
+    """The extraction as one subcircuit. Without `inductors` every inductor is a short and no K line is written."""
+    shorted = not inductors and bool(extraction.inductors)
+    names = _shorted_names(extraction) if shorted else extraction.node_names
     ports = extraction.ports
     missing = [port for port in ports if port not in names.values()]
     if missing:
         raise ExtractionError(f"ports {', '.join(missing)} have no node in the layout")
     lines = [f"* {extraction.cell}, extracted from {source} by violet_match.extract (generated)",
-             "* thick-metal wires are written at typical sheet resistance and scaled to the corner's rsh_tm1 and rsh_tm2",
-             f".subckt {extraction.cell} {' '.join(ports)}"]
+             "* thick-metal wires are written at typical sheet resistance and scaled to the corner's rsh_tm1 and rsh_tm2"]
+    if shorted:
+        lines.append(f"* the {len(extraction.inductors)} route inductors are shorted here, "
+                     "because signoff takes no L element; --inductors writes them")
+    lines.append(f".subckt {extraction.cell} {' '.join(ports)}")
     for name, model, pins, params in extraction.devices:
         nodes = " ".join(names[n] for n in pins)
         if model == kit.NMOS:
@@ -977,6 +1133,11 @@ def write(extraction, path, source=""):
         lines.append(f"R{index} {names[a]} {names[b]} {value}")
     for index, (a, b, farad, kind) in enumerate(extraction.capacitors, 1):
         lines.append(f"C{index} {names[a]} {names[b]} {farad:.6g}")
+    if not shorted:
+        for index, (a, b, henry) in enumerate(extraction.inductors, 1):
+            lines.append(f"L{index} {names[a]} {names[b]} {henry:.6g}")
+        for index, (first, second, k) in enumerate(extraction.couplings, 1):
+            lines.append(f"K{index} L{first + 1} L{second + 1} {k:.6g}")
     lines.append(".ends")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
@@ -989,15 +1150,21 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("--cell")
     parser.add_argument("--stack", help="ITF layer stack (default: the kit's typical)")
+    parser.add_argument("--inductors", action="store_true",
+                        help="write the route inductors and their couplings, which signoff does not accept "
+                             "(default: shorted)")
     args = parser.parse_args(argv)
     try:
         extraction = extract(args.gds, args.schematic, cell=args.cell, stack_path=args.stack)
-        write(extraction, args.out, source=args.gds)
+        write(extraction, args.out, source=args.gds, inductors=args.inductors)
     except (ExtractionError, ValueError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
+    per_net = ", ".join(f"{net} {henry * 1e9:.3f} nH" for net, henry in sorted(extraction.inductance().items()))
+    state = "" if args.inductors or not extraction.inductors else " shorted"
     print(f"extract: {args.out}: {len(extraction.devices)} devices, {len(extraction.resistors)} resistors, "
-          f"{len(extraction.capacitors)} capacitors, {extraction.capacitance() * 1e15:.1f} fF")
+          f"{len(extraction.capacitors)} capacitors, {extraction.capacitance() * 1e15:.1f} fF, "
+          f"{len(extraction.inductors)} inductors{state}" + (f" ({per_net})" if per_net else ""))
     return 0
 
 

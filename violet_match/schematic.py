@@ -49,6 +49,8 @@ def ccc_lna(devices):
         (*nmos("M1", pair["w"], pair["l"], pair["fingers"]), {"D": "outp", "G": "g1", "S": "inp", "B": "vss"}),
         (*nmos("M2", pair["w"], pair["l"], pair["fingers"]), {"D": "outn", "G": "g2", "S": "inn", "B": "vss"}),
         (*nmos("Mref", ref["w"], ref["l"], ref["fingers"]), {"D": "ibias", "G": "ibias", "S": "vss", "B": "vss"}),
+        (*nmos("Mdum1", ref["w"], ref["l"], ref["fingers"]), {"D": "vss", "G": "vss", "S": "vss", "B": "vss"}),
+        (*nmos("Mdum2", ref["w"], ref["l"], ref["fingers"]), {"D": "vss", "G": "vss", "S": "vss", "B": "vss"}),
         (*mim("Cc1", devices["c_c"]), {"c0": "g2", "c1": "inp"}),
         (*mim("Cc2", devices["c_c"]), {"c0": "g1", "c1": "inn"}),
         (*rppd("Rb1", devices["r_b"]), {"P": "ibias", "M": "g1"}),

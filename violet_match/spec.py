@@ -5,7 +5,7 @@ import math
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from decimal import Decimal
 from numbers import Integral, Real
 from pathlib import Path
@@ -229,6 +229,10 @@ def load(path):
     if limits_path.name != f"{names['block']}.limits.toml":
         raise error(where, "block", names["block"], f"does not match limits = {shown(names['limits'])}")
     corners, rows = read_limits(limits, display(limits_path), names, where)
+    locked = tuple(corner.name for corner in corners)
+    corners += read_crossings(limits_path.with_name(f"{names['block']}.toml"), corners, kits.get(names["kit"]))
+    every = tuple(corner.name for corner in corners)
+    rows = {name: replace(row, corners=every) if row.corners == locked else row for name, row in rows.items()}
 
     # margins
     margins = read_margins(data.get("margins", MISSING), rows, where)
@@ -325,6 +329,29 @@ def read_limits(limits, where, names, spec_where):
                         f"names neither a bench ({', '.join(BENCHES)}) nor block = {shown(names['block'])} of {spec_where}")
         rows[row.name] = row
     return tuple(corners), rows
+
+
+def read_crossings(path, corners, kit):
+    """Corners that the block's signoff configuration adds to the locked ones, so the sizing holds them too."""
+    if not path.exists():
+        return ()
+    where = display(path)
+    try:
+        config = read_toml(path)
+    except ValueError as failure:
+        raise SpecError(f"{where}: the signoff configuration {failure}") from None
+    entries = config.get("corner", [])
+    if not isinstance(entries, list):
+        raise error(where, "corner", entries, "must be a list of [[corner]] tables")
+    known = {corner.name for corner in corners}
+    added = []
+    for index, entry in enumerate(entries, 1):
+        corner = read_corner(entry, f"corner[{index}]", where, kit)
+        if corner.name in known:
+            raise error(where, "corner.name", corner.name, "is given twice")
+        known.add(corner.name)
+        added.append(corner)
+    return tuple(added)
 
 
 def read_corner(entry, label, where, kit):

@@ -76,7 +76,8 @@ set wr_vecnames
 * wrdata writes 8 decimals by default, which jitters the time steps of a record beyond what
 * tones.read_record takes as evenly spaced
 set numdgt=10
-option reltol=1e-4
+* KLU as in tb_twotone.sch
+option reltol=1e-4 klu
 save v(drive) v(outp) v(outn)
 
 * 34 steps of 1 dB from p_start_dbm

@@ -85,7 +85,9 @@ set numdgt=10
 * 2.5 ps, and 5 ps does not.
 * The sources have no block capacitor, because the inputs sit at 0 V through L_s. A 1 uF block
 * let Newton fail now and then at this reltol, which cut the step.
-option reltol=1e-7 vntol=1e-9 trtol=700
+* KLU solves the extracted netlist in about 70% of Sparse's time, with the same waveforms to 1e-10 V
+* on a 200 ns run at tt. It is set here, not in the signoff configuration, because .noise refuses it.
+option reltol=1e-7 vntol=1e-9 trtol=700 klu
 save v(drive) v(outp) v(outn)
 
 * Both levels at the centre, where the slope is checked, and the upper level alone at the band edges

@@ -26,6 +26,13 @@ class Floor:
     def __init__(self, layout, name):
         self.layout = layout
         self.top = layout.create_cell(name)
+        self.routes = []
+
+    def route(self, net, layer, points, width):
+        """Records an RF route as drawn, each leg from the device end toward the far end."""
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            self.routes.append({"net": net, "layer": layer, "x1": round(x1, 3), "y1": round(y1, 3),
+                                "x2": round(x2, 3), "y2": round(y2, 3), "width": round(width, 3)})
 
     def place(self, drawn, trans):
         self.top.insert(db.DCellInstArray(drawn.cell.cell_index(), trans))
@@ -101,15 +108,49 @@ def build(design):
     ring_bottom = box(-1, y_vss - pin_half + 0.5, 1, y_vss - pin_half + 0.5 + ring_width)
     y_low = ring_bottom.top + clearance + 1.0
     dy = y_low + cell_box.top
+    gap = 5.0
     placed = {
-        "M1": floor.place(pair, db.DTrans(0, True, -4.5 - cell_box.right, dy)),
-        "M2": floor.place(pair, db.DTrans(2, False, 4.5 + cell_box.right, dy)),
+        "M1": floor.place(pair, db.DTrans(0, True, -gap - cell_box.right, dy)),
+        "M2": floor.place(pair, db.DTrans(2, False, gap + cell_box.right, dy)),
     }
-    reach = 4.5 + cell_box.width() + 2.5
+    reach = gap + cell_box.width() + 2.5
     ring_inner = box(-reach, ring_bottom.top + clearance, reach, max(t["d"].box.top for t in placed.values()) + 8.0)
     floor.place(prim.guard(layout, ring_inner, ring_width), db.DTrans())
     ring_outer = ring_inner.enlarged(clearance + ring_width, clearance + ring_width)
     ring_bottom = box(ring_outer.left, ring_outer.bottom, ring_outer.right, ring_outer.bottom + ring_width)
+
+    # The reference finger sits between the two halves of the pair, on their centroid and in
+    # their row, with a dummy finger on either side. It is drawn as a pair finger is.
+    unit = reference.cell.dbbox()
+    step = unit.width() + 1.0
+    x_ref = wiring.snap(-(unit.left + unit.right) / 2)
+    row = {}
+    for name, offset in (("dummy_left", -step), ("reference", 0.0), ("dummy_right", step)):
+        trans = db.DTrans(0, True, x_ref + offset, y_low + unit.top)
+        row[name] = (floor.place(reference, trans), trans)
+    for name in ("dummy_left", "dummy_right"):
+        # every terminal of a dummy on its own substrate tie
+        floor.shape("Metal1", row[name][1] * unit)
+    terminals, trans = row["reference"]
+    gate, drain_strap, source_strap, tie = (terminals[key].box for key in ("g", "d", "s", "b"))
+    own = reference.terminals
+
+    # gate to drain beside the drain strap, source strap across to the substrate tie
+    low = own["d"].box
+    floor.shape("Metal1", trans * db.DBox(own["g"].box.left, low.bottom, own["g"].box.left + 0.46, own["g"].box.bottom))
+    floor.shape("Metal2", trans * db.DBox(own["g"].box.left, low.bottom, low.right, low.top))
+    via_left = own["g"].box.left + 0.05
+    floor.shape("Via1", trans * db.DBox(via_left, low.bottom + 0.05, via_left + 0.19, low.bottom + 0.24))
+    high, bulk = own["s"].box, own["b"].box
+    floor.shape("Metal2", trans * db.DBox(high.left, high.bottom, bulk.right, high.top))
+    via_left = bulk.center().x - 0.095
+    floor.shape("Via1", trans * db.DBox(via_left, high.bottom + 0.12, via_left + 0.19, high.bottom + 0.31))
+    diode = trans * db.DBox(own["g"].box.left, low.bottom, low.right, low.top)
+
+    # ties of the row down to the ring
+    for name in row:
+        tie_box = row[name][0]["b"].box
+        floor.shape("Metal1", box(tie_box.left, ring_bottom.top - 0.5, tie_box.right, tie_box.top))
 
     # ring to the vss bar at the centre, the vss spine on Metal5 rises from there
     spine = 3.0
@@ -177,6 +218,9 @@ def build(design):
         floor.shape("Metal5", box(side * x_lo, pin.bottom, side * (inner_edge + 1.0), pin.top))
         floor.shape("Metal5", box(side * x_lo, pin.bottom, side * x_hi, strap.top))
         floor.shape("Metal5", box(strap.left, strap.bottom, strap.right, strap.top))
+        x_leg = side * (x_lo + x_hi) / 2
+        floor.route(source_net, "Metal5", [(x_leg, strap.top), (x_leg, pin.center().y), (side * edge, pin.center().y)],
+                    pin.height())
 
         # top plate tab and stack down to the gate layer
         gate_net = "g2" if side < 0 else "g1"
@@ -218,36 +262,18 @@ def build(design):
         floor.stack(upper_pad, "Metal1", "Metal2")
         nets["rb_top", side] = upper_pad
 
-    # reference device at the centre above the ibias bar, diode-connected, source to the vss spine
-    ref_box = reference.cell.dbbox()
     y_bias = nets["rb_top", -1].center().y
-    y_ref = y_bias + 2.0
-    ref = floor.place(reference, db.DTrans(db.DVector(centre(ref_box), y_ref - ref_box.bottom)))
-    gate = ref["g"].box
-    floor.shape("Metal1", box(gate.left - 1.0, gate.bottom, gate.right, gate.bottom + 0.8))
-    gate_pad = box(gate.left - 1.0, gate.bottom, gate.left - 0.1, gate.bottom + 0.8)
-    floor.stack(gate_pad, "Metal1", "Metal2")
-    drain = ref["d"].box
-    floor.shape("Metal2", box(gate_pad.left, drain.bottom, drain.right, drain.top))
-    floor.shape("Metal2", box(gate_pad.left, drain.bottom, gate_pad.right, gate_pad.top))
-    tie = ref["b"].box
-    tie_pad = box(tie.left, tie.top - 0.8, tie.right + 0.5, tie.top)
-    floor.shape("Metal1", tie_pad)
-    floor.stack(tie_pad, "Metal1", "Metal2")
-    source = ref["s"].box
-    source_pad = box(source.left - 0.5, source.bottom, tie_pad.right, source.top + 1.0)
-    floor.shape("Metal2", source_pad)
-    floor.stack(box(source_pad.left, source.top, source_pad.right, source_pad.top), "Metal2", "Metal5")
 
-    # ibias bar on Metal2 below the reference
+    # ibias bar on Metal2 above the ring, and the reference's diode up to it
     floor.wire("Metal2", [(nets["rb_top", -1].center().x, y_bias), (nets["rb_top", 1].center().x, y_bias)], 0.6)
-    floor.wire("Metal2", [(drain.center().x, y_bias), (drain.center().x, drain.bottom)], 0.4)
+    x_diode = wiring.snap(diode.left + 0.2)
+    floor.wire("Metal2", [(x_diode, diode.bottom), (x_diode, y_bias)], 0.4)
     bias_label = prim.Terminal("Metal2", box(-20.0, y_bias - 0.3, -19.0, y_bias + 0.3))
     floor.label("ibias", bias_label)
 
     # bias and supply capacitors above, bottom plates on the vss spine
     cb_box, cd_box = c_bias.cell.dbbox(), c_dec.cell.dbbox()
-    y_cb = source_pad.top + 6.0
+    y_cb = y_bias + 16.0
     cbias = floor.place(c_bias, db.DTrans(db.DVector(centre(cb_box), y_cb - cb_box.bottom)))
     y_cd = y_cb + cb_box.height() + 8.0
     cdec = floor.place(c_dec, db.DTrans(db.DVector(centre(cd_box), y_cd - cd_box.bottom)))
@@ -277,6 +303,8 @@ def build(design):
         pin = pins["l_d", side]["la"].box
         floor.wire("TopMetal2", [(x, pad.center().y), (x, pin.center().y), (side * (edge - 2.25), pin.center().y)], 4.0)
         floor.wire("TopMetal2", [(pad.center().x, pad.center().y), (x, pad.center().y)], 2.0)
+        floor.route(net, "TopMetal2", [(pad.center().x, pad.center().y), (x, pad.center().y)], 2.0)
+        floor.route(net, "TopMetal2", [(x, pad.center().y), (x, pin.center().y), (side * (edge - 2.25), pin.center().y)], 4.0)
         floor.shape("TopMetal1", box(side * (half + 1), pin.bottom, side * (edge - 4.5), pin.top))
         out_stack = box(side * edge, pin.bottom, side * (edge - 4.5), pin.top)
         floor.stack(out_stack, "TopMetal1", "TopMetal2")
@@ -293,19 +321,24 @@ def build(design):
 
     floor.label("vdd", vdd_bar)
     floor.label("vss", vss_bar)
+    build.routes = floor.routes
     return layout, floor.top
 
 
-def main(design_path, out_path):
+def main(design_path, out_path, routes_path=None):
     design = json.loads(open(design_path).read())
     layout, top = build(design)
     layout.write(out_path)
+    if routes_path:
+        with open(routes_path, "w") as stream:
+            json.dump({"generated": "by violet_match/layout/ccc_lna.py from " + design_path, "routes": build.routes},
+                      stream, indent=1)
     print(f"{out_path}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 
 
 if __name__ == "__main__":
     names = globals()
     if "design" in names and "out" in names:
-        main(names["design"], names["out"])
+        main(names["design"], names["out"], names.get("routes"))
     else:
-        main(*sys.argv[1:3])
+        main(*sys.argv[1:4])

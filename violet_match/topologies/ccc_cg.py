@@ -5,13 +5,19 @@ gm/ID tables at tt. The design is then simulated at every corner of the specific
 corrected until the simulated figures keep the spec file's margins, at most eight times.
 """
 
+import json
 import math
+import os
+import subprocess
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 from scipy.optimize import brentq
 
-from .. import gmid, ngspice, passives
-from ..benches import sp_post
+from .. import gmid, ngspice, passives, routes
+from ..benches import gain_peak, sp_post
 from ..kits import ihp_sg13g2 as kit
 from ..schematic import spice
 from ..layout.primitives import mim_capacitance, mim_size_for
@@ -28,9 +34,9 @@ FINGER_WIDTH = gmid.FINGER_WIDTH
 MIN_FINGERS = 4
 MAX_FINGERS = 60
 
-# reference device, one finger up to the kit's 10 um
-REFERENCE_MIN_W = 0.5
-REFERENCE_MAX_W = 40.0
+# The reference is one finger drawn as the pair's are, so the tables hold it as they hold the
+# pair, and the pair's current is set by its finger count.
+REFERENCE = {"w": FINGER_WIDTH, "l": LENGTH, "fingers": 1}
 
 # the cross-coupling capacitor is sized for this boost, within one MIM
 BOOST_TARGET = 0.85
@@ -155,6 +161,49 @@ def device_at(table, width, vgs, vds, length=LENGTH):
                   table.lookup("gamma", length, vgs, min(vds, GAMMA_VDS_MAX), 0.0))
 
 
+# current mirror
+
+def mirror_vgs(table, corner, reference=REFERENCE):
+    """Gate voltage of the diode-connected reference carrying the corner's ibias, from the tables."""
+    width = reference["w"] * reference["fingers"] * UM
+    ibias = corner.params["ibias"]
+
+    def error(vgs):
+        return table.lookup("id_w", reference["l"], vgs, vgs, 0.0) * width - ibias
+
+    low, high = float(gmid.VGS[1]), float(gmid.VGS[-1])
+    if error(low) > 0 or error(high) < 0:
+        raise ValueError(f"the reference cannot carry {ibias * 1e6:.1f} uA at {corner.name}")
+    return brentq(error, low, high, xtol=1e-6)
+
+
+def pair_device(table, devices, corner):
+    """One pair device at its operating point: the gate at the reference's, and the source and drain
+    moved off vss and vdd by the current through the spirals' DC resistance."""
+    pair = devices["input_pair"]
+    width = pair["w"] * pair["fingers"]
+    gate = mirror_vgs(table, corner, devices.get("reference", REFERENCE))
+    rsh_tm2, temp = corner.params["rsh_tm2"], corner.temp
+    r_source = passives.series_resistance(spiral(devices["l_s"]), rsh_tm2, temp, frequency=0)
+    r_drain = passives.series_resistance(spiral(devices["l_d"]), rsh_tm2, temp, frequency=0)
+    current = 0.0
+    for _ in range(20):
+        source = current * r_source
+        w = width * UM
+        vgs, vds = gate - source, corner.vdd - current * r_drain - source
+
+        def value(name):
+            return table.lookup(name, pair["l"], vgs, vds, source)
+
+        new = value("id_w") * w
+        if abs(new - current) < 1e-9:
+            break
+        current = new
+    return Device(current, vgs, value("gm_id") * current, value("gmb_id") * current, value("gds_id") * current,
+                  value("cgs_w") * w, value("cgd_w") * w, value("cdb_w") * w, value("csb_w") * w,
+                  table.lookup("gamma", pair["l"], vgs, min(vds, GAMMA_VDS_MAX), 0.0))
+
+
 # spirals and capacitors of a design
 
 def spiral(size):
@@ -199,14 +248,22 @@ class Point:
     y_channel: complex
 
 
-def stage(device, spec, frequency, kelvin, c_c, c_t, y_tank, y_source):
-    """Equations of one side at one frequency, the other side in antiphase."""
+def stage(device, spec, frequency, kelvin, c_c, c_t, y_tank, y_source, route=None):
+    """Equations of one side at one frequency, the other side in antiphase.
+
+    route holds the series inductance of the drain and source routes (H), between the device
+    and the tank node and between the device and the input pin.
+    """
     omega = 2 * math.pi * frequency
     r_ds = 1 / device.gds
+    route = route or {}
 
-    # drain node: tank spiral, C_t across the outputs, the mixer load
-    y_load = y_tank + 2 / spec.r_mixer + 1j * omega * (spec.c_mixer + 2 * c_t + device.cdb + device.cgd)
+    # output node: tank spiral, C_t across the outputs, the mixer load; the drain reaches it over its route
+    y_out = y_tank + 2 / spec.r_mixer + 1j * omega * (spec.c_mixer + 2 * c_t)
+    z_route = 1 / y_out + 1j * omega * route.get("drain", 0.0)
+    y_load = 1 / z_route + 1j * omega * (device.cdb + device.cgd)
     z_load = 1 / y_load
+    carried = abs(1 / y_out / z_route)
 
     # A and the drain gain depend on each other through C_gd
     gain = 0.0
@@ -218,32 +275,33 @@ def stage(device, spec, frequency, kelvin, c_c, c_t, y_tank, y_source):
             break
         gain = new
 
-    # source node: the pad, C_sb, and C_gs and C_c each across its own voltage
+    # source node: C_sb, and C_gs and C_c each across its own voltage; the pad sits at the pin
     c_in = spec.c_pad + device.csb + (1 + a) * device.cgs + (1 - a) * c_c
     y_channel = channel_admittance(g_eff, r_ds, z_load)
-    y_in = y_channel + 1j * omega * c_in + y_source
+    z_device = 1 / (y_channel + 1j * omega * (c_in - spec.c_pad)) + 1j * omega * route.get("source", 0.0)
+    y_in = 1 / z_device + 1j * omega * spec.c_pad + y_source
     z_in = 1 / y_in
     s11 = (z_in - spec.r_source) / (z_in + spec.r_source)
     f = noise_factor(device.gm, g_eff, r_ds, spec.r_source, z_load.real, device.gamma, kelvin, y_source.real)
     y_outside = 1 / spec.r_source + 1j * omega * c_in + y_source
     f += load_noise(g_eff, r_ds, spec.r_source, y_outside, y_load, y_tank.real, kelvin)
-    return Point(s11, gain, f, a, g_eff, c_in, y_channel)
+    return Point(s11, gain * carried, f, a, g_eff, c_in, y_channel)
 
 
-def half_circuit(devices, device, spec, corner, frequency):
+def half_circuit(devices, device, spec, corner, frequency, route=None):
     rsh_tm2, temp = corner.params["rsh_tm2"], corner.temp
     l_d, l_s = spiral(devices["l_d"]), spiral(devices["l_s"])
     return stage(device, spec, frequency, temp + KELVIN, mim(devices["c_c"], corner.cap), mim(devices["c_t"], corner.cap),
                  passives.admittance(l_d, frequency, rsh_tm2, temp)[0][0],
-                 passives.admittance(l_s, frequency, rsh_tm2, temp)[0][0])
+                 passives.admittance(l_s, frequency, rsh_tm2, temp)[0][0], route)
 
 
 def band(spec):
     return (spec.band_low, spec.centre, spec.band_high)
 
 
-def predict(devices, device, spec, corner):
-    points = [half_circuit(devices, device, spec, corner, frequency) for frequency in band(spec)]
+def predict(devices, device, spec, corner, route=None):
+    points = [half_circuit(devices, device, spec, corner, frequency, route) for frequency in band(spec)]
     return {
         "s11_max_db": max(db20(point.s11) for point in points),
         "av_min_db": min(db20(point.gain) for point in points),
@@ -301,23 +359,25 @@ def match_width(table, spec, corner, geometry, vgs, frequency):
 
 
 def first_design(table, spec, corner, limits):
-    """The least-current pair, tank and coupling that the equations say keep the margins at tt."""
+    """The least-current pair, tank and coupling that the equations say keep the margins at tt.
+
+    The reference fixes the pair's gate voltage, so the candidates differ in tank and width.
+    """
     frequency = spec.centre
     gain_goal = limits["gain"] + spec.margins["gain"] + GAIN_GUARD_DB
     nf_goal = limits["nf"] - spec.margins["nf"] - NF_GUARD_DB
+    vgs = mirror_vgs(table, corner)
     candidates = []
     for inductance in L_D_CANDIDATES:
         geometry = choose_spiral(inductance, frequency, corner.params["rsh_tm2"])
-        for step in range(16):
-            vgs = round(0.40 + 0.02 * step, 3)
-            width = match_width(table, spec, corner, geometry, vgs, frequency)
-            if width is None:
-                continue
-            device = device_at(table, width, vgs, corner.vdd)
-            c_c, c_t, point = tuned(device, spec, corner, geometry, frequency)
-            if c_t < mim_capacitance(C_T_MIN_SIDE, C_T_MIN_SIDE) or c_c > mim_capacitance(C_C_MAX_SIDE, C_C_MAX_SIDE):
-                continue
-            candidates.append(Candidate(width, vgs, geometry, c_c, c_t, device, point))
+        width = match_width(table, spec, corner, geometry, vgs, frequency)
+        if width is None:
+            continue
+        device = device_at(table, width, vgs, corner.vdd)
+        c_c, c_t, point = tuned(device, spec, corner, geometry, frequency)
+        if c_t < mim_capacitance(C_T_MIN_SIDE, C_T_MIN_SIDE) or c_c > mim_capacitance(C_C_MAX_SIDE, C_C_MAX_SIDE):
+            continue
+        candidates.append(Candidate(width, vgs, geometry, c_c, c_t, device, point))
     if not candidates:
         raise ValueError("no pair width matches the source with any tank candidate")
 
@@ -346,8 +406,9 @@ def devices_of(candidate, table, spec, corner):
         "l_s": spiral_size(source),
         "l_d": spiral_size(candidate.tank),
         **{name: dict(size) for name, size in FIXED.items()},
+        "reference": dict(REFERENCE),
     }
-    return devices, device.current
+    return devices
 
 
 # simulations of a design
@@ -367,18 +428,67 @@ print idd_ma
 .endc"""
 
 
-def netlist(devices, spec):
-    return spice({"block": spec.block, "ports": list(PORTS), "devices": devices})
+# nets whose routes the floorplan draws, each with the pins on its device end
+ROUTED = {"outp": (("XM1", 0),), "outn": (("XM2", 0),), "inp": (("XM1", 2), ("XCc1", 1)),
+          "inn": (("XM2", 2), ("XCc2", 1))}
+PARTNERS = {"outp": "outn", "outn": "outp", "inp": "inn", "inn": "inp"}
+LAYOUT = Path(__file__).resolve().parents[1] / "layout" / "ccc_lna.py"
 
 
-def reference_size(width):
-    """One finger up to 10 um, more fingers of equal width above that."""
-    fingers = max(1, math.ceil(width / kit.NMOS_MAX_W - 1e-9))
-    return {"w": round(width / fingers, 2), "l": LENGTH, "fingers": fingers}
+def netlist(devices, spec, route=None):
+    """The block as xschem netlists it, with each routed net's series inductance (H) when given.
+
+    The inductors are ideal and stand for the drawn routes in the sizing's own runs only; the
+    signed-off netlists take them from the extraction.
+    """
+    text = spice({"block": spec.block, "ports": list(PORTS), "devices": devices})
+    if not route:
+        return text
+    lines = text.splitlines()
+    for net, pins in ROUTED.items():
+        for name, position in pins:
+            index = next(i for i, line in enumerate(lines) if line.split()[0] == name)
+            words = lines[index].split()
+            if words[1 + position] != net:
+                raise ValueError(f"{name} has {words[1 + position]} where the route of {net} should start")
+            words[1 + position] = f"{net}_route"
+            lines[index] = " ".join(words)
+        lines.insert(len(lines) - 1, f"Lroute_{net} {net}_route {net} {route[net]:.6g}")
+    return "\n".join(lines) + "\n"
 
 
-def with_reference(devices, width):
-    return {**devices, "reference": reference_size(width)}
+def floorplan_routes(devices, spec, folder):
+    """Route segments that the floorplan draws for a design, from one klayout run in folder."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    design = folder / "design.json"
+    design.write_text(json.dumps({"block": spec.block, "ports": list(PORTS), "devices": devices}))
+    drawn = folder / "routes.json"
+    env = dict(os.environ, KLAYOUT_PATH=str(kit.klayout_path()), KLAYOUT_PYTHONPATH=str(LAYOUT.parents[2]))
+    # the kit's PCells write fixed file names into the temporary folder
+    with tempfile.TemporaryDirectory() as scratch:
+        env["TMPDIR"] = scratch
+        done = subprocess.run(["klayout", "-zz", "-rd", f"design={design}", "-rd", f"out={folder / 'floorplan.gds'}",
+                               "-rd", f"routes={drawn}", "-r", str(LAYOUT)], capture_output=True, text=True, env=env)
+    if done.returncode != 0 or not drawn.is_file():
+        raise ValueError(f"the floorplan of {design} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return json.loads(drawn.read_text())["routes"]
+
+
+def route_inductance(segments):
+    """Series inductance (H) that each routed net's side of the differential circuit sees."""
+    stack = extract_stack()
+    drawn = [routes.Segment(item["net"], item["layer"], item["x1"], item["y1"], item["x2"], item["y2"], item["width"],
+                            stack.conductors[item["layer"]].thickness) for item in segments]
+    missing = [net for net in ROUTED if not any(segment.net == net for segment in drawn)]
+    if missing:
+        raise ValueError(f"the floorplan draws no route for {', '.join(missing)}")
+    return {net: routes.half_circuit_inductance(drawn, net, PARTNERS[net]) for net in ROUTED}
+
+
+def extract_stack():
+    from ..extract import read_stack
+    return read_stack()
 
 
 class Runner:
@@ -389,12 +499,20 @@ class Runner:
         self.benches = benches
         self.models = models
         self.count = 0
+        self.routes = {}
+
+    def route(self, devices, spec):
+        """Series inductance of the routes for a design, from its floorplan, kept per design."""
+        key = json.dumps(devices, sort_keys=True)
+        if key not in self.routes:
+            self.routes[key] = route_inductance(floorplan_routes(devices, spec, self.folder / f"floorplan{len(self.routes) + 1}"))
+        return self.routes[key]
 
     def cell(self, devices, spec):
         self.count += 1
         path = self.folder / f"cell{self.count}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(netlist(devices, spec))
+        path.write_text(netlist(devices, spec, self.route(devices, spec)))
         return path
 
     def jobs(self, devices, spec, corners, benches):
@@ -412,16 +530,17 @@ class Runner:
         return {corner.name: result.figures["pair_ua"] * 1e-6 for corner, result in zip(corners, results)}
 
     def supply_under_mismatch(self, devices, spec, corners, samples):
-        """Largest supply current in mA of `samples` mismatch samples at each corner."""
+        """Largest supply current, and the mean plus three sample sigma, in mA of `samples`
+        mismatch samples at each corner."""
         drawn = [replace(corner, sample=sample) for corner in corners for sample in range(1, samples + 1)]
         jobs = self.jobs(devices, spec, drawn, ("op",))
         for job, corner in zip(jobs, drawn):
             job["folder"] = job["folder"].with_name(f"op_{corner.name}_sample_{corner.sample}")
         results = ngspice.run_all(jobs)
-        worst = {}
+        values = {}
         for corner, result in zip(drawn, results):
-            worst[corner.name] = max(worst.get(corner.name, -math.inf), result.figures["idd_ma"])
-        return worst
+            values.setdefault(corner.name, []).append(result.figures["idd_ma"])
+        return {name: (max(found), three_sigma(found)) for name, found in values.items()}
 
     def simulate(self, devices, spec, corners, benches):
         jobs = self.jobs(devices, spec, corners, benches)
@@ -436,22 +555,15 @@ class Runner:
                     input_two_port, single_ended, frequency, pins = sp_post.read_run(result.folder)
                     figures[corner.name].update(sp_post.figures(input_two_port, single_ended, frequency, pins))
                     figures[corner.name]["_sp"] = (input_two_port, single_ended)
+                    figures[corner.name]["_folder"] = result.folder
                 else:
                     figures[corner.name].update(result.figures)
+        peaks = [name for name, values in figures.items() if "_folder" in values]
+        with ThreadPoolExecutor(max_workers=ngspice.workers()) as pool:
+            found = list(pool.map(lambda name: gain_peak.run(figures[name]["_folder"]), peaks))
+        for name, (frequency, _) in zip(peaks, found):
+            figures[name]["peak_ghz"] = frequency / 1e9
         return figures
-
-
-def solve_reference(runner, devices, spec, corner, current):
-    """Reference width in um at which the pair carries `current` per side, from .op of the whole block."""
-    def error(log_width):
-        width = math.exp(log_width)
-        return math.log(runner.bias(with_reference(devices, width), spec, [corner])[corner.name] / current)
-
-    low, high = math.log(REFERENCE_MIN_W), math.log(REFERENCE_MAX_W)
-    if error(low) < 0 or error(high) > 0:
-        raise ValueError(f"no reference width from {REFERENCE_MIN_W} to {REFERENCE_MAX_W} um gives "
-                         f"{current * 1e6:.1f} uA per side at {corner.name}")
-    return round(math.exp(brentq(error, low, high, xtol=1e-3)), 2)
 
 
 # correction loop
@@ -465,6 +577,12 @@ FIGURES = ("idd_ma", "s11_max_db", "av_min_db", "nf_max_db", "s12_max_db")
 MISMATCH_SAMPLES = 30
 MISMATCH_CORNERS = ("tt", "ff_hot")
 
+# the gain peak at tt is held this close to the centre
+PEAK_TOLERANCE_MHZ = 20.0
+
+# largest change of the finger count in one correction
+FINGER_STEP = 1.15
+
 
 def targets(spec):
     """Each binding figure with its sense and the limit moved in by the spec file's margin."""
@@ -476,7 +594,17 @@ def targets(spec):
         "nf_max_db": ("max", rows["nf"].max - margins["nf"]),
         "s12_max_db": ("max", rows["s12"].max - margins["s12"]),
         "idd_mc_ma": ("max", spec.idd_max * 1e3),
+        "idd_3sigma_ma": ("max", spec.idd_max * 1e3),
+        "peak_offset_mhz": ("max", PEAK_TOLERANCE_MHZ),
     }
+
+
+def three_sigma(values):
+    """Mean plus three times the sample standard deviation."""
+    if len(values) < 2:
+        raise ValueError("three sigma needs two samples or more")
+    mean = sum(values) / len(values)
+    return mean + 3 * math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
 
 
 def misses(simulated, goals):
@@ -492,9 +620,12 @@ def misses(simulated, goals):
     return found
 
 
+# a tenth of a milliampere, or 10 MHz of the peak, weighs as much as a decibel
+WEIGHTS = {"idd_ma": 10.0, "peak_offset_mhz": 0.1}
+
+
 def score(found):
-    # a tenth of a milliampere weighs as much as a decibel
-    return sum(shortfall * (10 if figure == "idd_ma" else 1) for _, figure, _, _, shortfall in found)
+    return sum(shortfall * WEIGHTS.get(figure, 1.0) for _, figure, _, _, shortfall in found)
 
 
 def centre_index(network, spec):
@@ -517,34 +648,52 @@ def output_susceptance(single_ended, spec):
     return (1 / z_dd).imag
 
 
-def corrected(devices, current, simulated, spec, goals):
-    """The next design and pair current from the simulated misses."""
+def peak_offset(simulated, spec):
+    """How far the gain peak at tt lies from the centre, in MHz."""
+    return abs(simulated[spec.corners[0].name]["peak_ghz"] * 1e9 - spec.centre) / 1e6
+
+
+def resized(devices, fingers):
+    """The design with another finger count, C_c scaled with it to keep the boost."""
+    pair = devices["input_pair"]
+    fingers = max(MIN_FINGERS, min(MAX_FINGERS, fingers))
+    devices["c_c"] = square(mim(devices["c_c"]) * fingers / pair["fingers"])
+    pair["fingers"] = fingers
+
+
+def corrected(devices, simulated, spec, goals, route):
+    """The next design from the simulated misses and the gain peak at tt."""
     omega = 2 * math.pi * spec.centre
     tt = spec.corners[0]
     rsh_tm2 = tt.params["rsh_tm2"]
     devices = {name: dict(size) for name, size in devices.items()}
     found = misses({name: values for name, values in simulated.items()}, goals)
-    input_two_port, single_ended = simulated[tt.name]["_sp"]
+    input_two_port, _ = simulated[tt.name]["_sp"]
 
-    # retune the source spiral and C_t at the centre, at tt
+    # retune the source spiral at the centre, at tt
     source = spiral(devices["l_s"])
     l_source = passives.effective_inductance(source, spec.centre, rsh_tm2=rsh_tm2, temp=tt.temp)
     b_side = side_admittance(input_two_port, spec).imag
     devices["l_s"] = spiral_size(choose_spiral(1 / (omega * (1 / (omega * l_source) + b_side)), spec.centre, rsh_tm2))
-    c_t = mim(devices["c_t"]) - output_susceptance(single_ended, spec) / omega
+
+    # move the gain peak at tt onto the centre: each side's tank capacitance scales with (f_peak / f_centre)^2,
+    # and C_t counts twice on each side
+    tank = spiral(devices["l_d"])
+    l_tank = passives.effective_inductance(tank, spec.centre, rsh_tm2=rsh_tm2, temp=tt.temp) + route["outp"]
+    omega_peak = 2 * math.pi * simulated[tt.name]["peak_ghz"] * 1e9
+    c_t = mim(devices["c_t"]) + (1 / (omega ** 2 * l_tank) - 1 / (omega_peak ** 2 * l_tank)) / 2
 
     # gain: a larger tank inductance, C_t retuned for it
     gain_short = max((shortfall for _, figure, _, _, shortfall in found if figure == "av_min_db"), default=0.0)
     if gain_short > 0:
-        tank = spiral(devices["l_d"])
-        l_old = passives.effective_inductance(tank, spec.centre, rsh_tm2=rsh_tm2, temp=tt.temp)
-        new_tank = choose_spiral(l_old * 10 ** (gain_short / 20) * 1.05, spec.centre, rsh_tm2)
-        l_new = passives.effective_inductance(new_tank, spec.centre, rsh_tm2=rsh_tm2, temp=tt.temp)
+        l_old = l_tank
+        new_tank = choose_spiral((l_old - route["outp"]) * 10 ** (gain_short / 20) * 1.05, spec.centre, rsh_tm2)
+        l_new = passives.effective_inductance(new_tank, spec.centre, rsh_tm2=rsh_tm2, temp=tt.temp) + route["outp"]
         c_t -= (1 / (2 * omega * l_old) - 1 / (2 * omega * l_new)) / omega
         devices["l_d"] = spiral_size(new_tank)
     devices["c_t"] = square(max(c_t, mim_capacitance(C_T_MIN_SIDE, C_T_MIN_SIDE)))
 
-    # current: up for match and noise, down for the supply
+    # current, through the finger count: up for match and noise, down for the supply
     up, down = 1.0, 1.0
     for corner, figure, value, goal, shortfall in found:
         if figure == "s11_max_db":
@@ -555,19 +704,32 @@ def corrected(devices, current, simulated, spec, goals):
                 down = min(down, (1 / conductance) ** 1.25)
         elif figure == "nf_max_db":
             up = max(up, ((10 ** (value / 10) - 1) / (10 ** (goal / 10) - 1)) ** 1.25)
-        elif figure in ("idd_ma", "idd_mc_ma"):
+        elif figure in ("idd_ma", "idd_mc_ma", "idd_3sigma_ma"):
             down = min(down, (goal - spec.ibias * 1e3) / (value - spec.ibias * 1e3))
     scale = down if down < 1 else up
 
-    # isolation: a narrower pair, with C_c scaled to keep the boost
+    # isolation: a narrower pair, once match, noise and gain hold
     isolation_short = max((shortfall for _, figure, _, _, shortfall in found if figure == "s12_max_db"), default=0.0)
-    if isolation_short > 0:
-        pair = devices["input_pair"]
-        fingers = max(MIN_FINGERS, min(pair["fingers"] - 1, round(pair["fingers"] * 10 ** (-isolation_short / 20))))
-        ratio = fingers / pair["fingers"]
-        pair["fingers"] = fingers
-        devices["c_c"] = square(mim(devices["c_c"]) * ratio)
-    return devices, current * scale
+    if isolation_short > 0 and scale == 1 and gain_short == 0:
+        scale = 10 ** (-isolation_short / 20)
+
+    fingers = devices["input_pair"]["fingers"]
+    if scale != 1:
+        resized(devices, next_fingers(fingers, scale))
+    return devices
+
+
+def next_fingers(fingers, scale):
+    """The finger count for a wished current scale: one finger at least, and at most FINGER_STEP, either way.
+
+    The finger count moves gain, match and current together, so large steps overshoot.
+    """
+    scale = min(max(scale, 1 / FINGER_STEP), FINGER_STEP)
+    if scale > 1:
+        return max(fingers + 1, round(fingers * scale))
+    if scale < 1:
+        return min(fingers - 1, round(fingers * scale))
+    return fingers
 
 
 def rounded(value):
@@ -580,35 +742,38 @@ def size(spec, tables, runner, log=print):
     tt = spec.corners[0]
     limits = {"gain": spec.rows["gain"].min, "nf": spec.rows["nf"].max}
     candidate = first_design(tables[tt.name], spec, tt, limits)
-    devices, current = devices_of(candidate, tables[tt.name], spec, tt)
+    devices = devices_of(candidate, tables[tt.name], spec, tt)
     benches = BENCHES
 
     history = []
     for iteration in range(1, MAX_ITERATIONS + 1):
-        devices = with_reference(devices, solve_reference(runner, devices, spec, tt, current))
+        route = runner.route(devices, spec)
         simulated = runner.simulate(devices, spec, spec.corners, benches)
+        simulated[tt.name]["peak_offset_mhz"] = peak_offset(simulated, spec)
         sampled = [corner for corner in spec.corners if corner.name in MISMATCH_CORNERS]
-        for name, value in runner.supply_under_mismatch(devices, spec, sampled, MISMATCH_SAMPLES).items():
-            simulated[name]["idd_mc_ma"] = value
+        for name, (worst, spread) in runner.supply_under_mismatch(devices, spec, sampled, MISMATCH_SAMPLES).items():
+            simulated[name]["idd_mc_ma"] = worst
+            simulated[name]["idd_3sigma_ma"] = spread
         found = misses(simulated, goals)
-        history.append((score(found), iteration, devices, simulated, found))
+        history.append((score(found), iteration, devices, simulated, found, route))
         log(f"iteration {iteration}: {len(found)} misses, score {score(found):.3f}, "
-            f"{devices['input_pair']['fingers']} fingers, {current * 1e6:.1f} uA per side")
+            f"{devices['input_pair']['fingers']} fingers, peak {simulated[tt.name]['peak_ghz']:.4f} GHz at tt")
         for corner, figure, value, goal, _ in found:
             log(f"  {corner} {figure} = {value:.3f} (goal {goal:g})")
         if not found:
             break
-        devices, current = corrected(devices, current, simulated, spec, goals)
+        devices = corrected(devices, simulated, spec, goals, route)
 
     best = min(history, key=lambda entry: (entry[0], entry[1]))
-    _, iteration, devices, simulated, found = best
+    _, iteration, devices, simulated, found, route = best
     bias = runner.bias(devices, spec, spec.corners)
-    width = devices["input_pair"]["w"] * devices["input_pair"]["fingers"]
-    predicted = {}
+    predicted, currents = {}, {}
     for corner in spec.corners:
-        device = operating_point(tables[corner.name], width, bias[corner.name], corner.vdd)
-        figures = predict(devices, device, spec, corner)
-        figures["idd_ma"] = (2 * bias[corner.name] + corner.params["ibias"]) * 1e3
+        table = tables[corner.name]
+        device = pair_device(table, devices, corner)
+        currents[corner.name] = device.current
+        figures = predict(devices, device, spec, corner, {"drain": route["outp"], "source": route["inp"]})
+        figures["idd_ma"] = (2 * device.current + corner.params["ibias"]) * 1e3
         predicted[corner.name] = figures
 
     return {
@@ -617,7 +782,9 @@ def size(spec, tables, runner, log=print):
         "origin": f"generated by violet-match size from {display(spec.path)}, do not edit",
         "ports": list(PORTS),
         "devices": devices,
-        "bias": {"pair_current_ua": {name: rounded(value * 1e6) for name, value in bias.items()}},
+        "bias": {"pair_current_ua": {name: rounded(value * 1e6) for name, value in bias.items()},
+                 "predicted_pair_current_ua": {name: rounded(value * 1e6) for name, value in currents.items()}},
+        "routes_nh": {net: rounded(value * 1e9) for net, value in route.items()},
         "goals": {figure: {sense: goal} for figure, (sense, goal) in goals.items()},
         "predicted": {corner: {name: rounded(value) for name, value in sorted(values.items())}
                       for corner, values in predicted.items()},
