@@ -178,8 +178,9 @@ At c76d663, which still ran ``make figures`` in CI, ``.ci/run`` took 1486 s on 2
 limits caught input_w_halved on S11 alone, signoff ran that fault through every bench at every
 corner, and the faults check alone took 2488 s at e53e843 on 6 cores.
 
-A faster linear solver would take about a fifth off each two-tone run. The tt two-tone deck of
-the 2-core run at c76d663, run again on one core, took 374 s with ngspice's default solver and
-303 s with ``klu``, and both gave the same intercepts to four decimals. We keep the default, because the kit's own
-.spiceinit notes that KLU does not yet work correctly for every simulation, and a change of
-solver would need every bench compared first.
+The two-tone and P1dB benches select ngspice's KLU solver in their control scripts (``option
+... klu``). On an extracted netlist of ccc_lna at tt, one core each, a 200 ns two-tone transient took 58 s
+with KLU and 83 s with the default solver, and the waveforms agreed to 1e-10 V. A whole P1dB
+run took 195 s and 264 s, and read 3.1989 dBm and 3.1987 dBm. KLU is set in the benches and not
+in the signoff configuration, because ngspice 45 refuses .noise with it ("Noise simulation is not
+(yet) supported with 'option KLU'").

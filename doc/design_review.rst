@@ -21,19 +21,22 @@ First review
      - Fix or reason for none
      - Covering test or run
    * - 1\. M_ref sits at V_GS while the pair's drains sit at vdd, so at
-       L = 0.13 um the pair carries 1.58 to 1.78 times the width ratio's
-       current. The worst supply current (ff, 85 C, 1.32 V) was in no corner.
+       L = 0.13 um the pair carries more than the width ratio's current. The
+       review gave 1.58 to 1.78 times. Our .op runs of the design at 95c19ac
+       read 1.81 to 2.07 times at tt over 1.08 to 1.32 V and 1.94 to 2.20
+       times at ff_hot. The worst supply current (ff, 85 C, 1.32 V) was in no
+       corner.
      - high
-     - ff_hot is a locked CI corner. The tables carry V_DS and V_SB, and the
-       sizing takes the bias from an .op of the real bias branch with 0.15 mA
-       of margin. ss at -40 C with 9 uA joins the crossings.
-     - op.idd_ma at all four CI corners: on the schematic in ``make figures``
-       (outside CI) and tests/test_op_corners.py (ff_hot highest), and after
-       extraction in every signoff run. The sizing takes the pair current
-       from an .op of the whole block at every corner, and
-       tests/test_sizing.py holds the design file's pair current within 5% of
-       the op bench at tt and ff_hot. A reference that holds its drain at the
-       pair's V_DS is not built (issue 10).
+     - ff_hot is a locked CI corner. The reference is one finger drawn as the
+       pair's fingers are, between the two halves of the pair with a dummy on
+       each side, so the tables predict the ratio with V_DS and V_SB. The
+       ratio itself stays (1.78 to 2.04 at tt and 1.93 to 2.20 at ff_hot for
+       the design now), because a reference with its drain at vdd needs a
+       device this NMOS block does not have (doc/sizing.rst, Bias).
+     - op.idd_ma at all six CI corners after extraction in every signoff run,
+       and tests/test_op_corners.py (ff_hot highest). tests/test_sizing.py
+       holds the tables' pair current within 5% of the op bench at every
+       corner (1.3% to 2.6% high for the design now).
    * - 2\. ngspice 45 reads ``temp=`` on a resistor as an offset from TNOM, so
        the 50 ohm source is at 317 K at every corner and NF is 0.15 to 0.26 dB
        off at the limit.
@@ -64,8 +67,9 @@ First review
        routing estimate, and corrected for at most eight iterations.
      - tests/test_sizing.py reads designs/ccc_lna.json and holds every binding
        figure inside its margin at every corner, and re-simulates tt to show
-       the figures belong to the devices in the file. No routing estimate is
-       in the loop yet (issue 10). Spec rows after extraction, issue 4.
+       the figures belong to the devices in the file. The routes' series
+       inductance from the floorplan is in the loop. Their capacitance is
+       not, and the spec rows after extraction show it (Extraction, case 4).
    * - 5\. A fixed 11 mohm/sq with no temperature coefficient leaves the spiral's
        R 22% low at 85 C and the gain 0.8 dB high. Schematic and extraction
        share the model, so signoff cannot see it.
@@ -140,15 +144,19 @@ figures each case gives.
        cascode_lna gets the same rows with its configuration (order of work
        step 7).
      - The four rows in every signoff run after extraction, and on the
-       schematic in ``make figures``, which CI does not run.
+       schematic in ``make figures``, which CI does not run. Rows of mean plus
+       or less three sigma over the same samples were added for idd at
+       ff_hot, gain at ss_hot and ss_hot_bcs, and S11 at ss_hot (Corner
+       crossings, case 1).
    * - 2\. The crossings were to run only the shortest bench, op. Passive
        corners and ss at -40 C barely move idd but shift the tanks and the
        cross-coupling, so a miss in S11, gain, NF or S12 there goes unseen.
      - medium
-     - Every crossing runs op, sp, noise and twotone on the extracted netlist
-       and compares every binding row with its limit.
-     - Not built. Order of work step 10. Until then ``crossings:ccc_lna:*``
-       and ``crossings:cascode_lna:*`` stay pending.
+     - ss_hot_bcs and ff_hot_wcs are CI corners of signoff/ccc_lna.toml, so
+       every row runs there on the extracted netlist (Corner crossings,
+       case 1).
+     - Every signoff run. ``crossings:cascode_lna:*`` stays pending until the
+       second block has its configuration.
    * - 3\. Balance from the four-port S-parameters puts 50 ohm on each output
        and hides tank imbalance. 10 fF more on one 900 ohm tank gives 7.9
        degrees with the mixer load alone, 0.4 degrees with the ports on.
@@ -240,9 +248,10 @@ extracted netlist with one group of wiring elements removed.
        Metal4 routes and gate poly) 11.54 dB. gain and
        gain_mc miss their 12 dB.
      - high
-     - Not fixed here. The sizing sees no wiring yet. Centring the loaded tank
-       with the routes in place is issue 10.
-     - The gain and gain_mc rows, pending with their figures.
+     - Not fixed yet. The sizing now centres the tank with the routes' series
+       inductance in place (Corner crossings, case 4), but not with their
+       capacitance, which the extraction alone sees.
+     - The gain, gain_mc and gain_3sigma rows, pending with their figures.
 
 Benches
 -------
@@ -435,3 +444,76 @@ at review found two more cases in the layout generator, which cases 6 and 7 give
 The spiral model's effect on the design was also run. With the series L of L_s or L_d scaled by
 0.9 and 1.1 at tt and ss_hot, no binding row is missed on the schematic, and the least gain is
 12.98 dB with L_d at 0.9 at ss_hot (doc/spiral_sensitivity.rst).
+
+Corner crossings
+----------------
+
+A review of the first cut ran the block at the crossings of the specification's ranges,
+where slow devices meet best-case capacitors or fast devices meet worst-case capacitors and
+resistors, and listed four cases. We first ran them again on the design at 95c19ac with
+``signoff sim`` and our own .op runs. The figures after the fix come from the design now in
+``designs/ccc_lna.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1\. At ss, 85 C and 1.08 V with best-case capacitors the gain and the
+       match are worst, and no CI corner held them. At 95c19ac the schematic
+       read 13.66 dB of gain and -12.63 dB of S11 there, and under mismatch
+       12.50 dB and -10.77 dB at worst (30 samples). After extraction 2 of 30
+       samples fell below 12 dB (11.49 dB at worst).
+     - high
+     - signoff/ccc_lna.toml adds the corners ss_hot_bcs and ff_hot_wcs, which
+       every row holds, and ss_hot_bcs joins gain_mc and s11_mc. Rows of
+       mean plus or less three sigma over the 30 samples hold idd at ff_hot,
+       gain at ss_hot and ss_hot_bcs, and S11 at ss_hot. The sizing reads the
+       crossings from the same file. On the schematic ss_hot_bcs now reads
+       14.68 dB and -13.66 dB, and 13.51 dB and -11.55 dB at worst under
+       mismatch (``signoff sim ... --schematic``).
+     - Every signoff run. After extraction the gain rows at ss_hot miss and
+       stand pending (Extraction, case 4).
+   * - 2\. The pair carries 1.81 to 2.07 times the width ratio's current at tt
+       over 1.08 to 1.32 V and 1.94 to 2.20 times at ff_hot, against the 1.58
+       to 1.78 of the first review's case 1. The supply current's mean under
+       mismatch sat 3.3 sigma below 1.5 mA at ff_hot (1.169 mA, sigma
+       0.100 mA, schematic).
+     - high
+     - The reference is one finger drawn as the pair's, between the two
+       halves with a dummy on each side, and the tables predict the pair
+       current. The ratio stays, for the reason doc/sizing.rst gives under
+       Bias. The sizing holds the supply current's mean plus three sigma
+       under 1.5 mA (1.453 mA at ff_hot on the schematic).
+     - tests/test_sizing.py: the tables' pair current within 5% of .op at
+       every corner. The idd_3sigma row in every signoff run.
+   * - 3\. The differential input resistance at 2.44 GHz was 137 ohm at tt and
+       144 ohm at ss_hot against 100 ohm, so G_m,eff is short of 1/R_s.
+     - low
+     - Not changed in kind. The sizing holds S11 3 dB inside its limit and
+       spends no current beyond that. For the design now the resistance is
+       122 ohm at tt, 129 ohm at ss_hot and 143 ohm at ss_hot_bcs, where S11
+       is -18.3, -16.3 and -13.7 dB on the schematic.
+     - The s11, s11_mc and s11_3sigma rows in every signoff run.
+   * - 4\. Each drain reaches its tank spiral over about 486 um of TopMetal2
+       (4 um wide), whose series inductance an RC extraction cannot see. The
+       review put it at 0.29 nH a side and saw the gain peak move from 2.54
+       to 2.46 GHz.
+     - medium
+     - The extraction writes an inductor in every segment of an RF net longer
+       than 100 um, with Grover's straight-bar self term and the mutuals of
+       parallel segments (doc/extraction.rst). The sizing takes the same
+       formula over the floorplan's routes (0.298 nH a side for the drains)
+       and centres the gain peak at tt within 20 MHz of 2.44 GHz with them
+       and the mixer load in place. Signoff's pex refuses L elements, so the
+       judged netlist has them shorted. In our layout the tank, C_t and the
+       output pins sit at the far end of the route, so the inductance carries
+       only the drain's own capacitance and moves the peak by 1 MHz on the
+       schematic and 6 MHz after extraction.
+     - tests/test_routes.py and tests/test_extract.py (hand checks within 2%,
+       a net of 90 um without inductors), tests/test_sizing.py (the design
+       file's peak at tt between 2.40 and 2.48 GHz), and ``make routed``,
+       which runs the sp rows on the netlist with the inductors in make test.

@@ -147,7 +147,7 @@ Perpendicular segments do not couple. Every mutual is written as a coupling
 ``K<n> L<i> L<j>`` of k = M / sqrt(L1 L2), and a set whose inductance matrix is not positive
 definite is refused.
 
-For ccc_lna the extraction finds 120 inductors with 4440 couplings. The table gives the sums
+For ccc_lna the extraction finds 133 inductors with 5838 couplings. The table gives the sums
 of the self terms and the longest segment of each net.
 
 .. list-table::
@@ -159,58 +159,88 @@ of the self terms and the longest segment of each net.
      - Sum of L (pH)
      - Longest segment
    * - outp
-     - 31
-     - 652
-     - 579
-     - TopMetal2, 408 um, 430 pH
+     - 32
+     - 701
+     - 632
+     - TopMetal2, 433 um, 461 pH
    * - outn
-     - 29
-     - 643
-     - 581
-     - TopMetal2, 413 um, 436 pH
+     - 33
+     - 711
+     - 635
+     - TopMetal2, 433 um, 461 pH
    * - inp
-     - 30
-     - 366
-     - 226
-     - Metal5, 72 um, 48 pH
+     - 34
+     - 410
+     - 256
+     - Metal5, 79 um, 53 pH
    * - inn
-     - 30
-     - 362
-     - 223
-     - Metal5, 77 um, 52 pH
+     - 34
+     - 407
+     - 253
+     - Metal5, 84 um, 58 pH
 
-The two drain risers run side by side 24 um apart, with M = 213 pH (k = 0.49). With the
-currents of the differential mode, the drain routes' two TopMetal2 segments give 273 pH on
-outp and 280 pH on outn, 4.3% and 4.4% of L_d (``routes.half_circuit_inductance`` with each
-segment pointing from the transistor to the spiral). The sizing calls the same function with
-the segments of the floorplan. Each segment then has to point the way its route runs from the
-device to the far end, on both sides.
+The two drain risers run side by side 24 um apart, with M = 229 pH (k = 0.50), so in the
+differential mode each side sees much less than the sum of its self terms. The sizing takes
+the same formula over the floorplan's routes, each pointing from the device to the far end
+(``routes.half_circuit_inductance``), and reads 0.298 nH for each drain route and 0.081 nH
+for each source route (doc/sizing.rst).
 
 Signoff's pex check accepts no L element in a project's extraction ("L1 is no kit device,
 resistor or capacitor"). The netlist that ``make ccc_lna`` writes therefore has every inductor
-shorted and no K line, and it says so in its header. ``violet-match extract --inductors``
-writes them. ngspice 45 reads the K lines inside the subcircuit. We ran signoff's sp deck at
-tt with ngspice on both netlists, and the inductors move the figures little. The gain peak
-comes from ``python -m violet_match.benches.gain_peak`` on each run folder.
+shorted and no K line, and it says so in its header. It also writes
+``build/ccc_lna/ccc_lna.routed.spice`` with them (``violet-match extract --inductors``), and
+``make routed`` runs the sp bench on that netlist at every corner and holds it to the s11,
+gain and s12 rows, with the rows of ``signoff/pending`` printed as pending. make test runs it
+on every layout, and ``signoff/pending`` names the gap as a ``tool:`` row. On the shorted
+netlist the same command reads what signoff reads, to the digits printed (10.76 dB of gain at
+ss_hot, -27.41 dB of S11 at tt). The inductors move the figures little:
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist
-     - S11 max (dB)
+   * - Corner
      - Gain min (dB)
+     - S11 max (dB)
      - K min
-     - Gain peak
-   * - Inductors shorted
-     - -18.90
-     - 14.53
-     - 3.58
-     - 15.85 dB at 2.314 GHz
-   * - With ``--inductors``
-     - -19.05
-     - 14.50
-     - 3.06
-     - 15.90 dB at 2.309 GHz
+     - Gain peak (GHz)
+   * - tt
+     - 13.79 / 13.76
+     - -27.41 / -27.90
+     - 3.44 / 2.90
+     - 2.238 / 2.233
+   * - ss_hot
+     - 10.76 / 10.74
+     - -20.58 / -20.71
+     - 3.86 / 3.32
+     - 2.194 / 2.189
+   * - ff_cold
+     - 16.58 / 16.54
+     - -21.82 / -21.89
+     - 3.07 / 2.54
+     - 2.287 / 2.281
+   * - ff_hot
+     - 15.31 / 15.29
+     - -26.84 / -27.03
+     - 3.70 / 3.15
+     - 2.290 / 2.284
+   * - ss_hot_bcs
+     - 12.36 / 12.35
+     - -18.41 / -18.55
+     - 3.76 / 3.24
+     - 2.290 / 2.285
+   * - ff_hot_wcs
+     - 13.06 / 13.04
+     - -30.15 / -30.14
+     - 4.04 / 3.48
+     - 2.198 / 2.192
+
+Each cell gives the shorted netlist first and the one with inductors second, from
+``python -m violet_match.benches.routed`` on both netlists of the design in
+``designs/ccc_lna.json``. The gain peak moves by 6 MHz at most. The tank spiral, C_t and
+the output pins all sit at the far end of each drain route, so the route's inductance is in
+series with the drain's own capacitance only, and on the schematic 0.3 nH moves the peak by
+1 MHz at tt. The peak lies at 2.24 GHz here against 2.44 GHz on the schematic, a shift that
+doc/design_review.rst (Extraction, case 4) traced to the output wiring's capacitance.
 
 Checks
 ------
@@ -223,8 +253,9 @@ must fail. ``tests/test_extract_spiral.py`` shows that the spiral written with i
 outside the model has the same Y parameters as the model with them inside.
 ``tests/test_extract_magic.py`` extracts a cell of our primitives without spirals with both
 our code and Magic (``signoff extract``) and prints the ratio of the totals.
-``tests/test_extract_block.py`` extracts the built ccc_lna and checks the port order, the
-twenty fingers of each pair transistor at their own gate nodes, the measured spiral sizes
+``tests/test_extract_block.py`` extracts the built ccc_lna and checks the port order, every
+finger of each pair transistor at its own gate node, the reference and its two dummies on
+their nets, the measured spiral sizes
 against the design file, that only the four signal nets carry inductors, and that a schematic
 with one device removed is refused with one ``extract:`` line and no netlist.
 
@@ -240,8 +271,8 @@ agree.
 Limits
 ------
 
-The route inductors stay out of the netlist that signoff judges, so the judged figures still
-miss them. Each segment has one inductor at its middle, which is fine for routes far shorter
+The route inductors stay out of the netlist that signoff judges, so only ``make routed`` sees
+them. Each segment has one inductor at its middle, which is fine for routes far shorter
 than a wavelength. The rule for segments also takes in the slabs of a wide plate, such as
 the MIM bottom plates on inp and inn, which get inductors of about 20 pH that no current
 really sees. Fringe capacitance is not shielded by wires below or beside, which overstates

@@ -42,16 +42,19 @@ summary gives the worst shape and its margin.
 The kit's deck (``rule_decks/feol/7_2_latchup.drc``) grows every p+ tap in PWell by 20 um in 0.5 um
 steps and flags an N+ shape that the grown taps do not touch at all. Two cases therefore differ between the routes:
 
-* The deck takes a tap as a tie whether or not metal joins it to vss. With the metal pad that joins
-  the reference device's tie to vss left out, the layout passes the deck's drc and lvs and the guard
-  check, and only ``rules/latchup.py`` fails it.
+* The deck takes a tap as a tie whether or not metal joins it to vss. With the Metal1 that joins
+  the reference row's ties to the guard ring left out, the deck's drc and the guard check pass the
+  layout, and ``rules/latchup.py`` names the three floating ties. Signoff's lvs fails it, because the
+  reference's source then reaches vss only through the substrate. The pair's own ties stand 1.6 um
+  from the row, so LU.b still holds there.
 * The deck passes an N+ shape of which any part lies within 20 um of a tap. We measure its
   farthest point.
 
-On ccc_lna the worst point lies on the upper edge of the left pair device's N+ Activ (x -15.66 to
--5.08 um, y 170.965 to 175.965 um), halfway between the guard ring's inner left edge at x = -18.86 um
-and the device's own tie strip at x = -4.83 um, so it is (18.86 - 4.83) / 2 = 7.015 um from
-either. The script reads 7.015 um.
+On ccc_lna the worst point lies on the upper edge of the left pair device's N+ Activ (x -18.20 to
+-5.58 um, y 177.425 to 182.425 um). Halfway between the guard ring's inner left edge at
+x = -21.40 um and the device's own tie strip at x = -5.33 um is (21.40 - 5.33) / 2 = 8.035 um,
+more than the 182.425 - 175.075 = 7.35 um from that edge down to the ring's inner lower edge, so
+the farthest points lie on the upper edge, 7.35 um from a tie. The script reads 7.350 um.
 
 Wide-metal spacing
 ------------------
@@ -105,14 +108,14 @@ edges shield the pair, so the deck passes two wide lines or a notch in a wide sh
 first version of the script did the same, and a fault draw at review got through both: a 0.4 um
 Metal2 strip 0.23 um above a drain pad of ccc_lna and joined to it. That draw is kept as
 ``tests/cases/mutations/drain_pad_strip.patch``, which the tests apply to a copy of the layout
-generator. The script now fails it at 0.230 um over a run of 8.380 um.
+generator. The script fails it at 0.230 um over a run of 10.420 um (over 8.380 um before the
+pair grew to 24 fingers).
 
 Results on ccc_lna
 ------------------
 
-From ``make rules BLOCK=ccc_lna`` at a5bbfdc. The layout of 3682b79, whose larger spirals
-move the core up by 5.345 um, gives the same figures. A rule with no judged pair within 5 um of its
-space has a margin above 5 um. Before a5bbfdc the script judged no pair on Metal2 to Metal5,
+From ``make rules BLOCK=ccc_lna`` at ae2004c, whose layout holds the reference row between
+the pair's halves. A rule with no judged pair within 5 um of its space has a margin above 5 um. Before a5bbfdc the script judged no pair on Metal2 to Metal5,
 since both lines of each near pair there are wide.
 
 .. list-table::
@@ -124,23 +127,23 @@ since both lines of each near pair there are wide.
      - Nearest or worst
      - Margin (um)
    * - LU.b
-     - 3 N+ Activ shapes against 4 vss ties
-     - 7.015 um from a tie
-     - 12.985
+     - 5 N+ Activ shapes against 6 vss ties
+     - 7.350 um from a tie
+     - 12.650
    * - M1.e
-     - 53 Metal1 shapes, 9 wide parts
-     - 1.890 um over a run of 10.54 um
-     - 1.670
+     - 60 Metal1 shapes, 10 wide parts
+     - 1.000 um over a run of 6.44 um, a dummy's Metal1 beside the reference's gate
+     - 0.780
    * - M1.f
-     - 53 Metal1 shapes, none wider than 10 um
+     - 60 Metal1 shapes, none wider than 10 um
      - none
      - above 5
    * - M2.e
-     - 11 shapes, each with a wide part
-     - 1.730 um over a run of 1.86 um, ibias bar to the reference device's gate and drain
-     - 1.490
+     - 15 shapes, 11 with a wide part
+     - 1.370 um over a run of 1.35 um, the guard ring's vss stack to the reference's source strip
+     - 1.130
    * - M3.e and M4.e
-     - 10 and 9 shapes, each with a wide part
+     - 9 and 8 shapes, each with a wide part
      - 1.810 um over a run of 2.50 um
      - 1.570
    * - M5.e
@@ -152,14 +155,14 @@ since both lines of each near pair there are wide.
      - none
      - above 5
    * - TM2.bR
-     - 23 TopMetal2 shapes, none wider than 5 um outside IND
+     - 21 TopMetal2 shapes, none wider than 5 um outside IND
      - none
      - above 5
 
-By hand from the layout's coordinates, the ibias bar's upper edge lies at y = 229.775 um, and the
-Metal2 that joins the reference device's gate and drain starts at y = 231.505 um, between the gate
-pad's left edge at x = -1.915 um and the drain wire's left edge at x = -0.055 um. That gives
-1.730 um over a run of 1.860 um, which the script reads.
+By hand from the layout's coordinates, the via stack that joins the guard ring to the vss bar has
+its Metal2 upper edge at y = 175.075 um, from x = -3.0 to 3.0 um. The reference's source strip,
+which runs from its source strap across to its tie, starts at y = 176.445 um between x = -0.465
+and 0.885 um. That gives 1.370 um over a run of 1.350 um, which the script reads.
 
 Tests
 -----
@@ -177,11 +180,13 @@ with wide ones on Metal2, and the summary names the worse one each time.
 ``tests/test_rules_cases.py`` runs both scripts on them and on a missing file, a garbled one and
 layouts without the rule's layers. ``tests/test_rules_ccc_lna.py`` checks the figures above
 against the coordinates of the built layout, and applies three patches to a copy of the layout
-generator (``tests/cases/mutations/``). ``reference_tie_pad_removed.patch`` leaves out the pad
-that joins the reference device's tie to vss, and ``reference_tie_moved.patch`` draws that tie
-25 um farther away. rules/latchup.py fails both layouts, at 49.35 um and 26.14 um. In ``signoff run
-signoff/ccc_lna.toml --only drc,lvs,pex`` on clones of ba63351 with each patch applied, the kit's
-deck failed the second only (LU.b), and drc, lvs and pex passed the first.
+generator (``tests/cases/mutations/``). ``reference_row_ties_floating.patch`` leaves out the
+Metal1 that joins the reference row's ties to the guard ring, and rules/latchup.py names the three
+ties and counts three vss ties where the layout has six. ``reference_row_lifted.patch`` draws the row 60 um higher, above
+the ring, with its ties 25 um aside, and rules/latchup.py fails it at 26.14 um. In ``signoff run
+signoff/ccc_lna.toml --only drc,lvs,pex`` on a copy of the tree with the first patch applied,
+drc passed and lvs failed the reference's source, which reaches vss through the substrate alone.
+The second patch was not run through signoff.
 ``drain_pad_strip.patch`` is the fault draw above, which rules/wide_space.py fails. On a clone of
 a5bbfdc with it applied, ``signoff run signoff/ccc_lna.toml --only drc,lvs,pex`` and ``make
 guard-check`` passed, and ``make rules`` failed M2.e alone.

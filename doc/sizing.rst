@@ -5,12 +5,14 @@ Sizing of ccc_lna
 ``make ccc_lna`` draws the schematic, the netlist and the layout. The spec file holds the
 design conditions (band, 50 ohm per input, supply, current budget, mixer load, pad, ibias
 and the sizing margins) and names the locked limits file, whose rows are the targets. The
-sizing has three steps: equations on our gm/ID tables give a first design at tt, the bias
-is taken from an .op of the whole block, and the design is then simulated at every corner
-and corrected until the simulated figures keep the spec file's margins.
+corners are those of the limits file and the two crossings that signoff/ccc_lna.toml adds
+(ss_hot_bcs and ff_hot_wcs). The sizing has two steps: equations on our gm/ID tables give a
+first design at tt, and the design is then simulated at every corner, with the series
+inductance of its drawn routes, and corrected until the simulated figures keep the spec
+file's margins.
 
-Run ``make size`` (or ``make size ccc_lna`` to also build the views). ``make size`` at commit
-3682b79 took 43 s on 8 cores, most of it in the correction loop.
+Run ``make size`` (or ``make size ccc_lna`` to also build the views). ``make size`` took 57 s
+on 2 cores for the design below, most of it in the correction loop.
 
 gm/ID tables
 ------------
@@ -55,7 +57,9 @@ operating point:
      - (Z_in - R_s) / (Z_in + R_s), one side of the differential pair
 
 Z_L is one side's drain load: the L_d spiral from ``passives.py`` at the corner's sheet
-resistance and temperature, twice C_t, half the mixer load and the device's C_db and C_gd.
+resistance and temperature, twice C_t and half the mixer load at the tank node, reached over
+the drain route's series inductance, with the device's C_db and C_gd at the drain. The gain
+is read at the tank node. The source route's inductance lies between the device and the pad.
 Y_Ls is the L_s spiral, with its substrate branches. Every noise term of the device and the
 spirals is scaled by T/290 against the 290 K source (review finding 3).
 
@@ -80,29 +84,99 @@ with ideal passives against a .noise run at ss_hot, with a noiseless and with a 
 First design
 ------------
 
+The reference fixes the pair's gate voltage (see Bias), so the first design has one V_GS.
 At tt the sizing tries eight L_d values from 2 to 7 nH, each as the best-Q inductor2
-geometry, and V_GS from 0.40 to 0.70 V. For each pair it finds the width at which the
-channel's input conductance is 1/R_s, sizes C_c for A = 0.85 and C_t for resonance at
-2.44 GHz, and keeps the candidate with the least current whose predicted gain and NF lie
-1 dB and 0.5 dB inside the margins. L_s is then the spiral that resonates C_in.
+geometry. For each it finds the width at which the channel's input conductance is 1/R_s,
+sizes C_c for A = 0.85 and C_t for resonance at 2.44 GHz, and keeps the candidate with the
+least current whose predicted gain and NF lie 1 dB and 0.5 dB inside the margins. L_s is
+then the spiral that resonates C_in.
 
-The equations have no term for S12, so the first design is too wide, and the correction
-loop narrows it.
+The equations have no term for S12, and at the first design's width they ask for more current
+than the benches need for the match, so the first design is too wide (32 fingers for the
+design below), and the correction loop narrows it.
 
 Bias
 ----
 
-The pair current is never taken from the width ratio. The reference width is solved by
-bisection on .op runs of the whole block at tt (review finding 1), and the current at each
-corner is read from an .op of the block at that corner. At L = 0.13 um the pair then
-carries 1.94 times the width ratio's current at tt.
+The reference is one finger of 5 um by 0.13 um, drawn as each pair finger is, and placed
+between the two halves of the pair on their centroid, with a dummy finger on either side. It
+is diode-connected, so its drain sits at V_GS while the pair's drains sit at vdd, and at
+L = 0.13 um the pair carries about twice the width ratio's current. The sizing predicts that
+current from the tables. The reference's V_GS carries ibias at V_DS = V_GS, and the pair at
+that gate voltage sees V_DS = vdd less the drops across L_d and L_s, with its source raised
+by its own current through the DC resistance of L_s (2.6 mV at tt). Since the pair and the
+reference are made of the same finger, the tables hold both as drawn, and the prediction lies
+1.3% to 2.6% above the .op of the block at every corner (``predicted_pair_current_ua``
+against ``pair_current_ua`` in the design file). The current is then set by the finger count
+alone, about 19 uA a finger at tt.
+
+A reference whose drain is raised to the pair's drain voltage would bring the ratio near
+one. With only NMOS devices and the current fed into ibias from vdd, a cascode would need its
+gate above vdd, and a source follower from the reference's drain to its gate holds the drain
+at two V_GS, not at vdd. We drew the follower (a unit reference, a unit follower and a unit
+sink, with 40 pair fingers) and ran it on its own with ngspice against the diode reference.
+It brought the ratio at tt from 2.07 to 1.32, but its drain falls by two V_GS with
+temperature and process, so the pair current spread wider over the corners: 446 to 628 uA
+against 437 to 544 uA over 1.08 to 1.32 V and -40 to 85 C. The diode stays. The pair current
+follows vdd through the pair's own output conductance, which no reference of this kind
+removes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vdd (V)
+     - Pair (uA)
+     - Over the width ratio's current
+   * - tt
+     - 1.08
+     - 427.0
+     - 1.78
+   * - tt
+     - 1.20
+     - 458.8
+     - 1.91
+   * - tt
+     - 1.32
+     - 489.7
+     - 2.04
+   * - ff_hot
+     - 1.08
+     - 509.7
+     - 1.93
+   * - ff_hot
+     - 1.20
+     - 545.6
+     - 2.07
+   * - ff_hot
+     - 1.32
+     - 580.2
+     - 2.20
+
+These are .op runs of the schematic of the design below (``BIAS_DECK`` of
+violet_match/topologies/ccc_cg.py with the corner's vdd replaced).
+
+Routing estimate
+----------------
+
+The floorplan records every RF route it draws (``Floor.route`` in
+violet_match/layout/ccc_lna.py), each leg pointing from the device to the far end. For each
+design the sizing runs the floorplan once with klayout and takes each routed net's series
+inductance from ``routes.half_circuit_inductance``, the straight-bar formula that the
+extraction also uses (doc/extraction.rst), with the partner net carrying the opposite
+current. For the design below the drain routes give 0.298 nH and the source routes
+0.081 nH per side (``routes_nh`` in the design file). The sizing's own netlist puts them in
+series between each pair device and its tank or pad, as ideal inductors. They never reach a
+signed-off netlist, whose routes come from the extraction.
 
 Correction loop
 ---------------
 
-Each iteration simulates the design with the op, sp and noise testbenches at all four
-corners, and op in 30 fixed-seed mismatch samples at tt and ff_hot, with the spiral model.
-A figure misses its goal if it lies inside the margin:
+Each iteration simulates the design with the op, sp and noise testbenches at all six
+corners, and op in 30 fixed-seed mismatch samples at tt and ff_hot, with the spiral model and
+the route inductance. It also reruns the sp bench at every corner with a sweep from 1.8 to
+3.2 GHz for the frequency of the gain peak (``benches/gain_peak.py``). A figure misses its
+goal if it lies inside the margin:
 
 .. list-table::
    :header-rows: 1
@@ -112,41 +186,46 @@ A figure misses its goal if it lies inside the margin:
      - Correction on a miss
    * - S11
      - at most -13 dB
-     - pair current scaled by the input conductance's shortfall
+     - fingers scaled by the input conductance's shortfall
    * - gain
      - at least 14 dB
      - larger L_d, C_t retuned
    * - NF
      - at most 4 dB
-     - more pair current
+     - more fingers
    * - S12
-     - at most -30 dB
-     - fewer fingers, C_c scaled with them
+     - at most -28 dB
+     - fewer fingers, once match, noise and gain hold
    * - supply current
      - at most 1.35 mA
-     - less pair current
+     - fewer fingers
    * - supply current, 30 samples
-     - at most 1.5 mA
-     - less pair current
+     - at most 1.5 mA, in every sample and as mean plus three sigma
+     - fewer fingers
+   * - gain peak at tt
+     - within 20 MHz of 2.44 GHz
+     - C_t retuned
 
-Every iteration also retunes L_s and C_t to cancel the input and output susceptance at
-2.44 GHz at tt. A cut in current wins over a rise when both are asked for. The loop stops
-when nothing misses, or after eight iterations, and writes the iteration with the smallest
-total shortfall with its misses. Each change needs a new reference width, so every
-iteration starts with the bias solve.
+C_c follows the finger count, so the boost stays. The count moves by one finger at least and
+by 15% at most in one step, because it moves match, gain and current together and a larger
+step overshot. A cut wins over a rise when both are asked for. Every iteration also retunes
+L_s to cancel the input susceptance at 2.44 GHz at tt, and C_t so that each side's tank
+capacitance scales by (f_peak / 2.44 GHz)^2. The loop stops when nothing misses, or after
+eight iterations, and writes the iteration with the smallest total shortfall with its misses.
 
-No routing estimate is used yet. The drain routes are about 540 um of TopMetal2 per side,
-which issue 10 adds to the extraction and to the sizing.
+The S12 margin is 3 dB. The extraction moved S12 by 0.2 dB or less at every corner (``signoff
+sim`` at 95c19ac), and with 5 dB the loop swung between a finger count that missed S12 and one
+that missed gain and S11 at the crossings.
 
 Result
 ------
 
-The table comes from ``make size`` at commit 3682b79, with the spiral model of
-doc/inductor_model.rst, and is the ``simulated`` and ``predicted`` part of
-``designs/ccc_lna.json``. The loop converged in its sixth iteration, at
-20 fingers of 5 um, C_c 42.895 um square, C_t 10.53 um square,
-L_s 5 turns (w 8.5 um, d 131.48 um), L_d 5 turns (w 8.5 um, d 132.23 um) and a 4.16 um
-reference. Predicted values are in parentheses.
+The table comes from ``make size`` with the spiral model of doc/inductor_model.rst, and is
+the ``simulated`` and ``predicted`` part of ``designs/ccc_lna.json``. The loop converged in
+its fifth iteration, at 24 fingers of 5 um, C_c 47.475 um square, C_t 10.47 um square,
+L_s 4 turns (w 8.5 um, d 166.37 um), L_d 5 turns (w 9.0 um, d 137.03 um) and a reference of
+one 5 um finger. These runs include the route inductance, so they differ a little from
+``signoff sim --schematic``, which README.md gives. Predicted values are in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -159,43 +238,68 @@ reference. Predicted values are in parentheses.
      - Gain (dB)
      - NF (dB)
      - S12 (dB)
-     - K
+     - Peak (GHz)
    * - tt
-     - 467.1
-     - 0.944
-     - 1.180
-     - -15.52 (-16.18)
-     - 16.55 (16.58)
-     - 2.77 (2.75)
-     - -30.13
-     - 1.593
+     - 456.4
+     - 0.923
+     - 1.152
+     - -18.94 (-19.06)
+     - 17.55 (17.35)
+     - 2.65 (2.59)
+     - -29.20
+     - 2.437
    * - ss_hot
-     - 382.9
-     - 0.775
+     - 371.1
+     - 0.751
      -
-     - -14.05 (-13.94)
-     - 14.40 (14.28)
-     - 3.80 (3.69)
-     - -30.01
-     - 1.618
+     - -16.65 (-15.71)
+     - 14.54 (14.31)
+     - 3.69 (3.53)
+     - -28.98
+     - 2.379
    * - ff_cold
-     - 538.6
-     - 1.088
+     - 530.8
+     - 1.073
      -
-     - -16.76 (-18.30)
-     - 17.77 (17.79)
-     - 1.96 (2.00)
-     - -30.34
-     - 1.588
+     - -19.51 (-19.60)
+     - 19.27 (19.26)
+     - 1.85 (1.88)
+     - -29.47
+     - 2.500
    * - ff_hot
-     - 581.7
-     - 1.174
-     - 1.427
-     - -16.78 (-18.78)
-     - 16.46 (16.49)
-     - 2.97 (2.95)
-     - -30.30
-     - 1.623
+     - 576.8
+     - 1.165
+     - 1.411
+     - -19.28 (-21.99)
+     - 17.80 (17.85)
+     - 2.84 (2.79)
+     - -29.47
+     - 2.507
+   * - ss_hot_bcs
+     - 371.1
+     - 0.751
+     -
+     - -13.87 (-15.20)
+     - 14.79 (14.79)
+     - 3.71 (3.57)
+     - -28.92
+     - 2.502
+   * - ff_hot_wcs
+     - 564.4
+     - 1.140
+     -
+     - -29.53 (-25.51)
+     - 16.86 (16.64)
+     - 3.09 (2.97)
+     - -29.70
+     - 2.387
+
+For the final design the prediction lies within 0.3 dB of the simulated gain and 0.16 dB of
+the NF at every corner, and within 4 dB of S11, which is steep near its least value. Mean plus
+three sigma of the 30 supply-current samples is 1.189 mA at tt and 1.453 mA at ff_hot. The gain peak lies 61 MHz below the centre at ss_hot and 53 MHz below it at
+ff_hot_wcs (worst-case capacitors), and 60 to 67 MHz above it at ff_cold, ff_hot and
+ss_hot_bcs (best-case capacitors), so the band edge away from the peak sets each corner's
+least gain.
 
 These are schematic figures. The spec rows are judged on the extracted netlist, whose
 figures README.md gives.

@@ -2,14 +2,14 @@
 
 violet-match sizes, draws and verifies 2.4 GHz low-power LNAs on IHP SG13G2 for radio chips that reuse them from one tape-out to the next. The first block, `ccc_lna`, is a differential common-gate LNA with capacitive cross-coupling: each input drives the source of its own input transistor and, through C_c, the gate of the other one, so the effective transconductance is (1 + A) g_m with A = C_c / (C_c + C_gs). The match to 50 ohm per side then needs about half the current of a plain common-gate stage. The block is built from sg13_lv_nmos, cap_cmim, rppd and the kit's inductor2 spirals at 1.2 V.
 
-The tool sizes the block from its spec file (`specs/ccc_lna.toml`): it builds gm/ID tables of sg13_lv_nmos from ngspice, solves the thesis equations for a first design, takes the bias from an .op of the whole block, and then simulates the design at every corner and corrects it until the simulated figures keep the spec file's margins (doc/sizing.rst). The result is the design file `designs/ccc_lna.json`, from which the tool writes the xschem schematic and symbol, netlists them and the testbenches with xschem, and draws the layout with klayout.db. `signoff` then judges the block.
+The tool sizes the block from its spec file (`specs/ccc_lna.toml`): it builds gm/ID tables of sg13_lv_nmos from ngspice, solves the thesis equations for a first design, predicts the mirror's pair current from the same tables, and then simulates the design at every corner, with the series inductance of the routes that the floorplan draws, and corrects it until the simulated figures keep the spec file's margins and the gain peaks at 2.44 GHz at tt (doc/sizing.rst). The result is the design file `designs/ccc_lna.json`, from which the tool writes the xschem schematic and symbol, netlists them and the testbenches with xschem, and draws the layout with klayout.db. `signoff` then judges the block.
 
 ## Commands
 
 | Command | Does |
 |---|---|
 | `make size ccc_lna` | the main job: creates the virtual environment on first use, sizes every block from its spec file into `designs/`, and builds every view of the block into `build/ccc_lna/` (schematic, netlist, benches, layout, extracted netlist) |
-| `make test` | the tests: builds every view of the block, sizes it again into `build/size/` for signoff's rebuilt check, runs pytest, the guard-ring check and our own LU.b and wide-metal spacing checks (`make rules`) on every layout, then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
+| `make test` | the tests: builds every view of the block, sizes it again into `build/size/` for signoff's rebuilt check, runs pytest, the guard-ring check, our own LU.b and wide-metal spacing checks (`make rules`) and the sp rows on the extracted netlist with its route inductors (`make routed`) on every layout, then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
 
 `make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing, and `make figures` prints every bench's figures on the schematic and those of op, sp and noise on the extracted netlist for the datasheet, then writes the spiral sensitivity study `doc/spiral_sensitivity.rst` (CI does not run it, because signoff simulates every judged figure itself). The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables`, `check-spec` and `extract`.
 
@@ -33,28 +33,32 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 
 ## Status
 
-`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts. After extraction every row is met except gain and gain_mc at ss_hot, which stand in `signoff/pending` with their figures: the layout's wiring costs about 3 dB of gain, and the sizing does not see it yet. The five planted faults are all caught. The table gives the design from `make size` at commit 3682b79: `make figures` on the schematic, and `signoff run` on the extracted netlist in parentheses, both run at 3682b79. IIP3 is the least of the three centres, and P1dB is a stretch row (doc/benches.rst).
+`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts, at the four locked corners and at the two crossings that signoff/ccc_lna.toml adds (ss_hot_bcs: ss, 85 C, 1.08 V, best-case capacitors; ff_hot_wcs: ff, 85 C, 1.32 V, worst-case capacitors and resistors). After extraction every row is met except gain, gain_mc and gain_3sigma at ss_hot, which stand in `signoff/pending` with their figures: the layout's wiring pulls the gain peak from 2.44 GHz to 2.24 GHz at tt, and the sizing sees the routes' inductance but not their capacitance. The five planted faults are all caught. The table gives the design now in `designs/ccc_lna.json` (commit ae2004c): `signoff sim --schematic` on the schematic, and `signoff run` on the extracted netlist in parentheses, both run at ae2004c. IIP3 is the least of the three centres, and P1dB is a stretch row (doc/benches.rst). The schematic's two-tone run at ss_hot_bcs is void, because its lower product rose 2.37 dB per dB between -40 and -30 dBm, outside the bench's 3 +/- 0.3, so the products there are not yet in their 3:1 region.
 
 | Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | NF max (dB) | S12 max (dB) | K min | IIP3 (dBm) | P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.944 (0.926) | -15.51 (-18.90) | 16.55 (14.53) | 2.77 (3.15) | -30.13 (-30.09) | 1.59 (3.57) | 6.27 (7.25) | -0.56 (1.56) |
-| ss_hot | 0.775 (0.761) | -14.05 (-16.66) | 14.40 (11.48) | 3.80 (4.25) | -30.01 (-30.02) | 1.62 (4.01) | 6.54 (8.35) | 0.65 (3.93) |
-| ff_cold | 1.088 (1.067) | -16.76 (-18.21) | 17.77 (17.29) | 1.96 (2.25) | -30.34 (-30.15) | 1.59 (3.19) | 2.78 (6.43) | -0.38 (-0.46) |
-| ff_hot | 1.174 (1.148) | -16.78 (-19.37) | 16.46 (15.83) | 2.97 (3.43) | -30.30 (-30.43) | 1.62 (3.79) | 6.32 (6.07) | 0.88 (0.90) |
+| tt | 0.923 (0.909) | -18.33 (-27.41) | 17.41 (13.79) | 2.67 (3.07) | -29.25 (-29.36) | 1.39 (3.44) | 3.50 (6.44) | -1.19 (3.20) |
+| ss_hot | 0.751 (0.741) | -16.28 (-20.58) | 14.41 (10.76) | 3.72 (4.19) | -29.03 (-29.15) | 1.42 (3.86) | 6.81 (7.10) | 0.84 (5.61) |
+| ff_cold | 1.073 (1.056) | -18.89 (-21.82) | 19.14 (16.58) | 1.87 (2.16) | -29.51 (-29.48) | 1.39 (3.07) | 9.94 (10.91) | -2.11 (1.09) |
+| ff_hot | 1.165 (1.143) | -18.88 (-26.84) | 17.68 (15.31) | 2.86 (3.35) | -29.51 (-29.85) | 1.41 (3.70) | 4.31 (6.20) | -0.64 (2.11) |
+| ss_hot_bcs | 0.751 (0.741) | -13.66 (-18.41) | 14.68 (12.36) | 3.74 (4.20) | -28.98 (-29.08) | 1.43 (3.76) | void (8.59) | 0.68 (3.31) |
+| ff_hot_wcs | 1.140 (1.119) | -28.03 (-30.15) | 16.72 (13.06) | 3.12 (3.62) | -29.75 (-30.15) | 1.41 (4.04) | 5.75 (8.21) | 0.47 (5.00) |
 
-Under 30 mismatch samples the extracted netlist gives at most 1.338 mA at ff_hot (1.427 mA on the schematic, limit 1.5 mA), S11 of -13.30 dB, gain of 10.00 dB and NF of 4.69 dB at ss_hot (limits -10 dB, 12 dB and 5 dB), and a balance of 0.070 dB and 0.97 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 761.4 um by 762.0 um (580,137 um2 in signoff), far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
+Under 30 mismatch samples the extracted netlist gives at most 1.303 mA at ff_hot (limit 1.5 mA, and 1.407 mA as mean plus three sigma), S11 of -15.67 dB at ss_hot_bcs and -13.54 dB at ss_hot as mean plus three sigma (limit -10 dB), gain of 9.79 dB at ss_hot (limit 12 dB, pending), NF of 4.46 dB at ss_hot (limit 5 dB), S12 of -29.10 dB, and a balance of 0.151 dB and 1.96 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 639,720 um2 in signoff, far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
 
-The differential gain peaks at 2.498 GHz at tt on the schematic and at 2.314 GHz on the extracted netlist, where the output wiring loads the drain tank (`python -m violet_match.benches.gain_peak` on the sp run folders of the two runs above). At ss_hot the peaks are 2.438 GHz and 2.267 GHz. After extraction the band's upper edge therefore sets the gain row.
+The reference is one 5 um finger drawn as the pair's, between the two halves of the pair with a dummy finger on each side. Its drain sits at V_GS while the pair's drains sit at vdd, so the pair carries 1.78 to 2.04 times the width ratio's current at tt over 1.08 to 1.32 V and 1.93 to 2.20 times at ff_hot. The sizing predicts that current from the gm/ID tables within 2.6% of .op at every corner (doc/sizing.rst).
 
-Our spiral model has no field solver and no silicon measurement behind it. Its series L is the current-sheet expression with Rosa's corrections to separate tracks, the inner turn's opening for the leads, the leads' loop and four terms fitted to a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst). Against that reference it lies from -1.03% to +0.78% on a grid of 16 geometries that spans tracks of 2 to 20 um, 1 to 10 turns and outer diameters up to 300 um, and its DC resistance is within 1.3% (`python -m violet_match.spiral_reference --grid` at 3682b79). Before 3682b79 the model read 4.5% high for L_d and 24% high for the PCell's default. Sized again with the corrected model, L_s and L_d have five turns of 8.5 um track (6.28 nH and 6.31 nH in series, against 6.30 nH and 6.33 nH in the reference). With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at 3682b79, which `make figures` runs). The tightest point is L_d at 0.9, where the gain at ss_hot falls from 14.40 dB to 12.95 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
+The differential gain peaks at 2.437 GHz at tt in the sizing's own runs, which carry the routes' series inductance, and at 2.238 GHz on the extracted netlist (`python -m violet_match.benches.routed` on the netlist with its route inductors shorted, as signoff judges it). The routes' inductance (about 0.3 nH a side for the drains) moves the peak by 1 MHz on the schematic and 6 MHz after extraction, because the tank, C_t and the output pins sit at the far end of each drain route.
 
-Our own reading of LU.b and of the wide-metal spacing rules (doc/layout_checks.rst) gives these worst margins, from `make rules BLOCK=ccc_lna` at a5bbfdc and again at 3682b79, whose larger spirals leave every figure as it was. The kit's deck in signoff's drc passes the same layout. It also passes two wide lines, or a notch in a wide shape, closer than the wide-metal space, which our script fails, so that case stands in `signoff/pending` as a `tool:` row.
+Our spiral model has no field solver and no silicon measurement behind it. Its series L is the current-sheet expression with Rosa's corrections to separate tracks, the inner turn's opening for the leads, the leads' loop and four terms fitted to a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst). Against that reference it lies from -1.03% to +0.78% on a grid of 16 geometries that spans tracks of 2 to 20 um, 1 to 10 turns and outer diameters up to 300 um, and its DC resistance is within 1.3% (`python -m violet_match.spiral_reference --grid` at 3682b79). Before 3682b79 the model read 4.5% high for L_d and 24% high for the PCell's default. With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at ae2004c, which `make figures` runs). The tightest point is L_d at 1.1, where the gain at ss_hot falls from 14.41 dB to 13.41 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
+
+Our own reading of LU.b and of the wide-metal spacing rules (doc/layout_checks.rst) gives these worst margins, from `make rules BLOCK=ccc_lna` at ae2004c. The kit's deck in signoff's drc passes the same layout. It also passes two wide lines, or a notch in a wide shape, closer than the wide-metal space, which our script fails, so that case stands in `signoff/pending` as a `tool:` row.
 
 | Block | Rule | Shapes measured | Worst | Margin (um) |
 |---|---|---|---|---|
-| ccc_lna | LU.b (at most 20 um) | 3 N+ Activ shapes, 4 vss ties | 7.015 um from a tie | 12.985 |
-| ccc_lna | M1.e (at least 0.22 um) | 53 Metal1 shapes | 1.890 um over a run of 10.54 um | 1.670 |
-| ccc_lna | M2.e (at least 0.24 um) | 11 Metal2 shapes | 1.730 um over a run of 1.86 um | 1.490 |
-| ccc_lna | M3.e and M4.e (at least 0.24 um) | 10 and 9 shapes | 1.810 um over a run of 2.50 um | 1.570 |
+| ccc_lna | LU.b (at most 20 um) | 5 N+ Activ shapes, 6 vss ties | 7.350 um from a tie | 12.650 |
+| ccc_lna | M1.e (at least 0.22 um) | 60 Metal1 shapes | 1.000 um over a run of 6.44 um | 0.780 |
+| ccc_lna | M2.e (at least 0.24 um) | 15 Metal2 shapes | 1.370 um over a run of 1.35 um | 1.130 |
+| ccc_lna | M3.e and M4.e (at least 0.24 um) | 9 and 8 shapes | 1.810 um over a run of 2.50 um | 1.570 |
 | ccc_lna | M5.e (at least 0.24 um) | 9 Metal5 shapes | 1.500 um over a run of 8.00 um | 1.260 |
-| ccc_lna | M1.f, M2.f to M5.f, TM2.bR | 53, 11, 10, 9, 9 and 23 shapes | no judged pair within 5 um of the space | above 5 |
+| ccc_lna | M1.f, M2.f to M5.f, TM2.bR | 60, 15, 9, 8, 9 and 21 shapes | no judged pair within 5 um of the space | above 5 |
