@@ -84,7 +84,7 @@ not the peak gain.
 Run time
 --------
 
-The extracted netlist writes each of the 40 pair fingers as its own transistor, which makes a
+The extracted netlist writes each pair finger (48 in the design now) as its own transistor, which makes a
 transient step about 25 times as long as on the schematic. In ``.ci/run`` at e53e843 on 6 cores
 one two-tone transient took about 6 seconds on the schematic and 2 minutes on the extracted
 netlist, and a whole P1dB run at one corner about 10 seconds and 2.5 minutes. ``make figures``
@@ -94,10 +94,12 @@ therefore runs twotone and p1db on the schematic only, and their extracted figur
 Time in CI
 ----------
 
-The table gives the wall time of each step of ``.ci/run`` at 3755a8a. Both runs started
-together on clean clones with shared/ beside them, an empty HOME and PDK=sky130A, one pinned
-with ``taskset -c 6,7`` and the other with ``taskset -c 0-5``. The make steps are read from
-the time stamps of each run's output, and the signoff checks from signoff's own report.
+The table gives the wall time of each step of ``.ci/run`` at 50d96bc, with the six corners of
+signoff/ccc_lna.toml. Both runs started together on clean clones with shared/ beside them, an
+empty HOME and PDK=sky130A, one pinned with ``taskset -c 6,7`` and the other with ``taskset -c
+0-5``. The make steps are read from the file times of each run's outputs, and the signoff checks
+from signoff's own report. Signoff runs lvs beside the spec simulations, so its lvs time on 6
+cores is mostly waiting for a core.
 
 .. list-table::
    :header-rows: 1
@@ -107,45 +109,41 @@ the time stamps of each run's output, and the signoff checks from signoff's own 
      - 2 cores (s)
      - 6 cores (s)
    * - virtual environment and package
-     - 12
-     - 12
-   * - benches, schematic, layout and extraction (``make ccc_lna``)
-     - 3
-     - 3
-   * - sizing again for the rebuilt check (``make sized``)
-     - 61
-     - 40
+     - 16
+     - 17
+   * - benches, schematic, layout and both extractions (``make ccc_lna``)
+     - 5
+     - 5
+   * - sizing again for the rebuilt check (``make sized``), tables included
+     - 72
+     - 55
    * - pytest
-     - 64
-     - 63
-   * - guard-ring check
-     - 0
-     - 0
-   * - signoff: lock, lef and rebuilt
-     - 0
-     - 0
+     - 177
+     - 188
+   * - guard-ring check, ``make rules`` and ``make routed``
+     - 192
+     - 163
    * - signoff: pex
-     - 4
+     - 8
      - 1
    * - signoff: lvs
-     - 9
-     - 5
+     - 16
+     - 493
    * - signoff: drc
-     - 10
-     - 6
+     - 15
+     - 7
    * - signoff: spec
-     - 1106
-     - 386
+     - 2270
+     - 756
    * - signoff: faults
-     - 30
-     - 20
+     - 43
+     - 31
    * - whole run
-     - 1277
-     - 525
+     - 2775
+     - 1214
 
-The spec check is almost all simulation on the extracted netlist, one ngspice thread per
-run. In the 2-core run its runs took, each on one core (read from the
-run folders' file times, to the second):
+In the 2-core run the spec check's runs took, each on one core (read from the run folders' file
+times, to the second):
 
 .. list-table::
    :header-rows: 1
@@ -155,23 +153,23 @@ run folders' file times, to the second):
      - Runs
      - Time of one run (s)
    * - twotone, one corner (four transients)
-     - 4
-     - 372 to 379
+     - 6
+     - 482 to 547
    * - p1db, one corner (34 steps)
-     - 4
-     - 136 to 145
+     - 6
+     - 173 to 201
    * - sp, corners and mismatch samples
-     - 94
-     - 0 to 5
+     - 126
+     - 1 to 3
    * - op and noise, corners and mismatch samples
-     - 64 each
+     - 66 each
      - 0 to 1
 
-The two-tone corners therefore set the floor. On 2 cores two of them run side by side, so the
-four take about 760 s of the 1106 s, and the P1dB corners about 280 s more. Each further corner
-costs about 260 s on 2 cores, so issue 10's two crossing corners will bring ccc_lna to about
-30 minutes there, and a second block of the same size with the same corners would bring CI
-close to the 60-minute budget.
+The two-tone corners set the floor. On 2 cores two of them run side by side, so the six take
+about 1550 s of the 2270 s, and the P1dB corners about 560 s more. The 24-finger pair of this
+design makes each extracted run longer than the 20-finger one of 3755a8a (372 to 379 s for a
+two-tone corner then, with the default solver). At 46 minutes on 2 cores, a second block of the
+same size with the same corners would not fit the 60-minute budget without sharing runs.
 
 At c76d663, which still ran ``make figures`` in CI, ``.ci/run`` took 1486 s on 2 cores
 (``taskset -c 6,7``), of which ``make figures`` took 179 s. Before the locked

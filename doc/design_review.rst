@@ -224,8 +224,8 @@ extracted netlist with one group of wiring elements removed.
      - high
      - Every finger is written as its own device at its own nodes, with the
        source and drain areas klayout measures.
-     - tests/test_extract_block.py reads the block's netlist for twenty
-       fingers per pair transistor on distinct gate nodes.
+     - tests/test_extract_block.py reads the block's netlist for the design
+       file's finger count per pair transistor on distinct gate nodes.
    * - 2\. On the extracted netlist ngspice's first Newton pass settled on a
        false operating point in the noise bench at ss_hot (gates near 1e13 V,
        56 nA of supply current), and NF read 39.4 dB. The op and sp benches at
