@@ -1,9 +1,4 @@
-"""The sp bench at every corner on the extracted netlist that keeps its route inductors.
-
-Signoff's pex check refuses L and K elements in a project's extraction, so the netlist it
-judges has the route inductors shorted. This runs the same bench on the netlist that keeps
-them and holds its figures to the same rows.
-"""
+"""The sp rows at every corner on the extracted netlist that keeps its route inductors."""
 
 import argparse
 import fnmatch
@@ -20,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[2]
 ROWS = {"s11": "s11_max_db", "gain": "av_min_db", "s12": "s12_max_db"}
 
 
+# Signoff's pex check refuses L and K elements, so the netlist it judges has the route
+# inductors shorted, and this runs the same bench on the one that keeps them.
 def simulate(netlist, spec, benches, folder):
     """Figures of the sp bench and the gain peak (GHz) at every corner of the spec, one run folder each."""
     body = ngspice.bench_body((Path(benches) / "sp.spice").read_text())
