@@ -45,14 +45,11 @@ $(BLOCKS): %: setup benches
 	  status=$$?; rm -rf "$$tmp"; exit $$status
 	# A layout that does not match its schematic leaves no extracted netlist, so signoff's
 	# lvs reports the fault and pex the missing netlist, rather than the build stopping here.
-	rm -f build/$@/$@.extracted.spice
-	$(PY) -m violet_match.extract build/$@/$@.gds build/$@/$@.spice build/$@/$@.extracted.spice || \
-	  echo "$@: no extracted netlist, see the extract: line above"
-	# signoff's pex takes no L or K element, so the netlist above has the route inductors shorted
-	# and this one keeps them, for `make routed`
-	rm -f build/$@/$@.routed.spice
-	$(PY) -m violet_match.extract --inductors build/$@/$@.gds build/$@/$@.spice build/$@/$@.routed.spice || \
-	  echo "$@: no extracted netlist with route inductors"
+	# signoff's pex takes no L or K element, so the extracted netlist has the route inductors
+	# shorted, and the routed one keeps them for `make routed`
+	rm -f build/$@/$@.extracted.spice build/$@/$@.routed.spice
+	$(PY) -m violet_match.extract build/$@/$@.gds build/$@/$@.spice build/$@/$@.extracted.spice \
+	  --routed build/$@/$@.routed.spice || echo "$@: no extracted netlist, see the extract: line above"
 
 # design files from the spec files; `sized` writes them into build/ for signoff's [[rebuilt]]
 size: benches

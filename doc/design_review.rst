@@ -451,8 +451,8 @@ Corner crossings
 A review of the first cut ran the block at the crossings of the specification's ranges,
 where slow devices meet best-case capacitors or fast devices meet worst-case capacitors and
 resistors, and listed four cases. We first ran them again on the design at 95c19ac with
-``signoff sim`` and our own .op runs. The figures after the fix come from the design now in
-``designs/ccc_lna.json``.
+``signoff sim`` and our own .op runs. The figures after the fix come from the design of ae2004c,
+run on that tree.
 
 .. list-table::
    :header-rows: 1

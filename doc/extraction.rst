@@ -188,7 +188,8 @@ for each source route (doc/sizing.rst).
 Signoff's pex check accepts no L element in a project's extraction ("L1 is no kit device,
 resistor or capacitor"). The netlist that ``make ccc_lna`` writes therefore has every inductor
 shorted and no K line, and it says so in its header. It also writes
-``build/ccc_lna/ccc_lna.routed.spice`` with them (``violet-match extract --inductors``), and
+``build/ccc_lna/ccc_lna.routed.spice`` with them from the same extraction (``violet-match extract
+--routed``), and
 ``make routed`` runs the sp bench on that netlist at every corner and holds it to the s11,
 gain and s12 rows, with the rows of ``signoff/pending`` printed as pending. make test runs it
 on every layout, and ``signoff/pending`` names the gap as a ``tool:`` row. On the shorted
@@ -235,8 +236,8 @@ ss_hot, -27.41 dB of S11 at tt). The inductors move the figures little:
      - 2.198 / 2.192
 
 Each cell gives the shorted netlist first and the one with inductors second, from
-``python -m violet_match.benches.routed`` on both netlists of the design in
-``designs/ccc_lna.json``. The gain peak moves by 6 MHz at most. The tank spiral, C_t and
+``python -m violet_match.benches.routed`` on both netlists of the design at ae2004c, run on
+that tree. The gain peak moves by 6 MHz at most. The tank spiral, C_t and
 the output pins all sit at the far end of each drain route, so the route's inductance is in
 series with the drain's own capacitance only, and on the schematic 0.3 nH moves the peak by
 1 MHz at tt. The peak lies at 2.24 GHz here against 2.44 GHz on the schematic, a shift that

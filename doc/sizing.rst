@@ -12,7 +12,8 @@ inductance of its drawn routes, and corrected until the simulated figures keep t
 file's margins.
 
 Run ``make size`` (or ``make size ccc_lna`` to also build the views). ``make size`` took 57 s
-on 2 cores for the design below, most of it in the correction loop.
+on 2 cores (``taskset -c 6,7``, on the tree of ae2004c) for the design below, most of it in the
+correction loop.
 
 gm/ID tables
 ------------
@@ -153,7 +154,7 @@ removes:
      - 580.2
      - 2.20
 
-These are .op runs of the schematic of the design below (``BIAS_DECK`` of
+These are .op runs of the schematic of the design below, at ae2004c (``BIAS_DECK`` of
 violet_match/topologies/ccc_cg.py with the corner's vdd replaced).
 
 Routing estimate

@@ -126,3 +126,18 @@ def test_route_inductors_sit_on_the_signal_nets_only(block, tmp_path):
     lines = full.read_text().splitlines()
     assert sum(line.startswith("L") for line in lines) == len(block.inductors)
     assert sum(line.startswith("K") for line in lines) == len(block.couplings)
+
+
+def test_one_extraction_writes_both_netlists(tmp_path, capsys):
+    # the judged netlist with its inductors shorted, and with --routed the one that keeps them
+    shorted, routed = tmp_path / "ccc_lna.extracted.spice", tmp_path / "ccc_lna.routed.spice"
+    assert extract.main([str(built("ccc_lna.gds")), str(built("ccc_lna.spice")), str(shorted),
+                         "--routed", str(routed)]) == 0
+    assert f"kept in {routed}" in capsys.readouterr().out
+    assert not any(line.startswith(("L", "K")) for line in shorted.read_text().splitlines())
+    assert any(line.startswith("K") for line in routed.read_text().splitlines())
+
+    # without --routed the shorted one alone, the same size
+    alone = tmp_path / "alone.spice"
+    assert extract.main([str(built("ccc_lna.gds")), str(built("ccc_lna.spice")), str(alone)]) == 0
+    assert len(alone.read_text().splitlines()) == len(shorted.read_text().splitlines())

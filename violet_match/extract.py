@@ -1106,7 +1106,7 @@ def write(extraction, path, source="", inductors=True):
              "* thick-metal wires are written at typical sheet resistance and scaled to the corner's rsh_tm1 and rsh_tm2"]
     if shorted:
         lines.append(f"* the {len(extraction.inductors)} route inductors are shorted here, "
-                     "because signoff takes no L element; --inductors writes them")
+                     "because signoff takes no L element; --routed writes them")
     lines.append(f".subckt {extraction.cell} {' '.join(ports)}")
     for name, model, pins, params in extraction.devices:
         nodes = " ".join(names[n] for n in pins)
@@ -1150,21 +1150,23 @@ def main(argv=None):
     parser.add_argument("out")
     parser.add_argument("--cell")
     parser.add_argument("--stack", help="ITF layer stack (default: the kit's typical)")
-    parser.add_argument("--inductors", action="store_true",
-                        help="write the route inductors and their couplings, which signoff does not accept "
-                             "(default: shorted)")
+    parser.add_argument("--routed", metavar="OUT",
+                        help="also write the netlist that keeps the route inductors and their couplings, which "
+                             "signoff does not accept (OUT has them shorted)")
     args = parser.parse_args(argv)
     try:
         extraction = extract(args.gds, args.schematic, cell=args.cell, stack_path=args.stack)
-        write(extraction, args.out, source=args.gds, inductors=args.inductors)
+        write(extraction, args.out, source=args.gds, inductors=False)
+        if args.routed:
+            write(extraction, args.routed, source=args.gds, inductors=True)
     except (ExtractionError, ValueError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
     per_net = ", ".join(f"{net} {henry * 1e9:.3f} nH" for net, henry in sorted(extraction.inductance().items()))
-    state = "" if args.inductors or not extraction.inductors else " shorted"
+    kept = f", kept in {args.routed}" if args.routed else ""
     print(f"extract: {args.out}: {len(extraction.devices)} devices, {len(extraction.resistors)} resistors, "
           f"{len(extraction.capacitors)} capacitors, {extraction.capacitance() * 1e15:.1f} fF, "
-          f"{len(extraction.inductors)} inductors{state}" + (f" ({per_net})" if per_net else ""))
+          f"{len(extraction.inductors)} inductors shorted{kept}" + (f" ({per_net})" if per_net else ""))
     return 0
 
 

@@ -131,8 +131,7 @@ def build(design):
     for name in ("dummy_left", "dummy_right"):
         # every terminal of a dummy on its own substrate tie
         floor.shape("Metal1", row[name][1] * unit)
-    terminals, trans = row["reference"]
-    gate, drain_strap, source_strap, tie = (terminals[key].box for key in ("g", "d", "s", "b"))
+    trans = row["reference"][1]
     own = reference.terminals
 
     # gate to drain beside the drain strap, source strap across to the substrate tie
@@ -321,17 +320,16 @@ def build(design):
 
     floor.label("vdd", vdd_bar)
     floor.label("vss", vss_bar)
-    build.routes = floor.routes
-    return layout, floor.top
+    return layout, floor.top, floor.routes
 
 
 def main(design_path, out_path, routes_path=None):
     design = json.loads(open(design_path).read())
-    layout, top = build(design)
+    layout, top, routes = build(design)
     layout.write(out_path)
     if routes_path:
         with open(routes_path, "w") as stream:
-            json.dump({"generated": "by violet_match/layout/ccc_lna.py from " + design_path, "routes": build.routes},
+            json.dump({"generated": "by violet_match/layout/ccc_lna.py from " + design_path, "routes": routes},
                       stream, indent=1)
     print(f"{out_path}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 

@@ -18,6 +18,7 @@ from scipy.optimize import brentq
 
 from .. import gmid, ngspice, passives, routes
 from ..benches import gain_peak, sp_post
+from ..extract import read_stack
 from ..kits import ihp_sg13g2 as kit
 from ..schematic import spice
 from ..layout.primitives import mim_capacitance, mim_size_for
@@ -148,12 +149,12 @@ def operating_point(table, width, current, vds, length=LENGTH):
     return device_at(table, width, table.vgs_for("id_w", current / (width * UM), length, vds), vds, length)
 
 
-def device_at(table, width, vgs, vds, length=LENGTH):
-    """A pair device of `width` um at `vgs`, its source at vss."""
+def device_at(table, width, vgs, vds, length=LENGTH, vsb=0.0):
+    """A pair device of `width` um at `vgs`, its source `vsb` above vss."""
     w = width * UM
 
     def value(name):
-        return table.lookup(name, length, vgs, vds, 0.0)
+        return table.lookup(name, length, vgs, vds, vsb)
 
     current = value("id_w") * w
     return Device(current, vgs, value("gm_id") * current, value("gmb_id") * current, value("gds_id") * current,
@@ -186,22 +187,14 @@ def pair_device(table, devices, corner):
     rsh_tm2, temp = corner.params["rsh_tm2"], corner.temp
     r_source = passives.series_resistance(spiral(devices["l_s"]), rsh_tm2, temp, frequency=0)
     r_drain = passives.series_resistance(spiral(devices["l_d"]), rsh_tm2, temp, frequency=0)
-    current = 0.0
+    device = device_at(table, width, gate, corner.vdd, pair["l"])
     for _ in range(20):
-        source = current * r_source
-        w = width * UM
-        vgs, vds = gate - source, corner.vdd - current * r_drain - source
-
-        def value(name):
-            return table.lookup(name, pair["l"], vgs, vds, source)
-
-        new = value("id_w") * w
-        if abs(new - current) < 1e-9:
-            break
-        current = new
-    return Device(current, vgs, value("gm_id") * current, value("gmb_id") * current, value("gds_id") * current,
-                  value("cgs_w") * w, value("cgd_w") * w, value("cdb_w") * w, value("csb_w") * w,
-                  table.lookup("gamma", pair["l"], vgs, min(vds, GAMMA_VDS_MAX), 0.0))
+        source = device.current * r_source
+        new = device_at(table, width, gate - source, corner.vdd - device.current * r_drain - source, pair["l"], source)
+        if abs(new.current - device.current) < 1e-9:
+            return new
+        device = new
+    return device
 
 
 # spirals and capacitors of a design
@@ -477,18 +470,13 @@ def floorplan_routes(devices, spec, folder):
 
 def route_inductance(segments):
     """Series inductance (H) that each routed net's side of the differential circuit sees."""
-    stack = extract_stack()
+    stack = read_stack()
     drawn = [routes.Segment(item["net"], item["layer"], item["x1"], item["y1"], item["x2"], item["y2"], item["width"],
                             stack.conductors[item["layer"]].thickness) for item in segments]
     missing = [net for net in ROUTED if not any(segment.net == net for segment in drawn)]
     if missing:
         raise ValueError(f"the floorplan draws no route for {', '.join(missing)}")
     return {net: routes.half_circuit_inductance(drawn, net, PARTNERS[net]) for net in ROUTED}
-
-
-def extract_stack():
-    from ..extract import read_stack
-    return read_stack()
 
 
 class Runner:
