@@ -15,8 +15,7 @@ CCC = ROOT / "specs" / "ccc_lna.toml"
 CASCODE = ROOT / "specs" / "cascode_lna.toml"
 LIMITS = ROOT / "signoff" / "ccc_lna.limits.toml"
 CASES = "tests/cases/spec"
-CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot")
-CROSSINGS = ("ss_hot_bcs", "ff_hot_wcs")
+CORNERS = ("tt", "ss_hot", "ff_cold", "ff_hot", "ss_hot_bcs", "ff_hot_wcs", "ss_cold")
 
 
 def variant(tmp_path, changes=None, top=(), margins=(), text=None):
@@ -75,9 +74,9 @@ def test_ccc_lna_conditions():
 
 def test_ccc_lna_corners():
     spec = load(CCC)
-    assert tuple(corner.name for corner in spec.corners) == CORNERS + CROSSINGS
+    assert tuple(corner.name for corner in spec.corners) == CORNERS
     assert all(isinstance(corner, Corner) for corner in spec.corners)
-    tt, ss_hot, ff_cold, ff_hot, ss_hot_bcs, ff_hot_wcs = spec.corners
+    tt, ss_hot, ff_cold, ff_hot, ss_hot_bcs, ff_hot_wcs, ss_cold = spec.corners
     assert (tt.process, tt.vdd, tt.temp, tt.res, tt.cap) == ("tt", 1.2, 27.0, "typ", "typ")
     assert tt.params == {"ibias": 10e-6, "rsh_tm1": 0.018, "rsh_tm2": 0.011}
     assert (ss_hot.process, ss_hot.vdd, ss_hot.temp, ss_hot.res, ss_hot.cap) == ("ss", 1.08, 85.0, "wcs", "wcs")
@@ -88,6 +87,8 @@ def test_ccc_lna_corners():
     assert (ss_hot_bcs.process, ss_hot_bcs.vdd, ss_hot_bcs.temp, ss_hot_bcs.cap) == ("ss", 1.08, 85.0, "bcs")
     assert ss_hot_bcs.params == {"ibias": 9e-6, "rsh_tm1": 0.021, "rsh_tm2": 0.0145}
     assert (ff_hot_wcs.process, ff_hot_wcs.vdd, ff_hot_wcs.res, ff_hot_wcs.cap) == ("ff", 1.32, "wcs", "wcs")
+    assert (ss_cold.process, ss_cold.vdd, ss_cold.temp, ss_cold.res, ss_cold.cap) == ("ss", 1.08, -40.0, "wcs", "wcs")
+    assert ss_cold.params == {"ibias": 9e-6, "rsh_tm1": 0.021, "rsh_tm2": 0.0145}
 
 
 def crossing_variant(tmp_path, config):
@@ -137,10 +138,11 @@ def test_ccc_lna_rows():
                           "p1db", "k", "area"]
     s11 = rows["s11"]
     assert (s11.figure, s11.min, s11.max, s11.unit) == ("sp.s11_max_db", None, -10.0, "dB")
-    assert (s11.samples, s11.stretch, s11.corners) == (None, False, CORNERS + CROSSINGS)
+    assert (s11.samples, s11.stretch, s11.corners) == (None, False, CORNERS)
     assert (rows["gain"].min, rows["gain"].max) == (12.0, None)
     assert (rows["idd"].figure, rows["idd"].max, rows["idd"].unit) == ("op.idd_ma", 1.5, "mA")
     assert (rows["s12_mc"].samples, rows["balance_phase"].unit) == (30, "deg")
+    assert rows["s12_mc"].corners == rows["balance_amp"].corners == ("tt", "ss_hot", "ss_cold")
     assert rows["p1db"].stretch and rows["area"].stretch and not rows["iip3"].stretch
     assert (rows["k"].min, rows["k"].unit) == (1.0, "")
     assert (rows["area"].figure, rows["area"].max) == ("ccc_lna.area_um2", 200000.0)
@@ -328,7 +330,7 @@ def test_ranges_with_corners_reversed(key, inside, outside, tmp_path):
     corners = [block for block in blocks if block.startswith("corner]]")]
     others = [block for block in blocks if not block.startswith("corner]]")]
     text = "\n[[".join([header, *reversed(corners), *others])
-    assert load(limits_variant(tmp_path, text)).corners[0].name == "ff_hot"
+    assert load(limits_variant(tmp_path, text)).corners[0].name == "ss_cold"
     for value in inside:
         load(limits_variant(tmp_path, text, {key: value}))
     for value in outside:
@@ -353,7 +355,7 @@ LIMITS_CASES = {
     "unknown bench": ('figure = "sp.av_min_db"', 'figure = "ac.av_min_db"', "spec.gain.figure"),
     "no samples": ("samples = 30", "samples = 0", "spec.s12_mc.samples"),
     "stretch as text": ("stretch = true", 'stretch = "yes"', "spec.p1db.stretch"),
-    "row on an unknown corner": ("samples = 30\n", 'samples = 30\ncorners = ["tt", "sf_hot"]\n', "spec.s12_mc.corners"),
+    "row on an unknown corner": ('corners = ["tt", "ss_hot", "ss_cold"]', 'corners = ["tt", "sf_hot"]', "spec.s12_mc.corners"),
     "unknown row key": ('unit = "mA"\n', 'unit = "mA"\nlimit = 1.5\n', "spec.idd.limit"),
     "unknown top key": ('kind = "analog"\n', 'kind = "analog"\ninclude = "other.toml"\n', "include"),
     "kit missing": ('kit = "ihp-sg13g2"\n', "", "kit"),
@@ -397,7 +399,7 @@ def test_check_spec(capsys, monkeypatch):
     assert "c_pad              100 fF" in lines
     assert "idd_max            1.5 mA" in lines
     assert "corner ff_hot      ff, 1.32 V, 85 C, res bcs, cap bcs, ibias=1.1e-05 rsh_tm1=0.015 rsh_tm2=0.0075" in lines
-    assert "row s11            sp.s11_max_db at most -10 dB, corners tt ss_hot ff_cold ff_hot ss_hot_bcs ff_hot_wcs" in lines
+    assert "row s11            sp.s11_max_db at most -10 dB, corners tt ss_hot ff_cold ff_hot ss_hot_bcs ff_hot_wcs ss_cold" in lines
     assert len([line for line in lines if line.startswith("row ")]) == 12
 
 

@@ -563,7 +563,7 @@ FIGURES = ("idd_ma", "s11_max_db", "av_min_db", "nf_max_db", "s12_max_db")
 # The reference's mismatch moves the whole pair current, so the supply budget is also
 # kept in every one of these fixed-seed samples, as the idd_mc row of signoff samples it.
 MISMATCH_SAMPLES = 30
-MISMATCH_CORNERS = ("tt", "ff_hot")
+MISMATCH_CORNERS = ("tt", "ff_cold", "ff_hot", "ff_hot_wcs")
 
 # the gain peak at tt is held this close to the centre
 PEAK_TOLERANCE_MHZ = 20.0
