@@ -94,11 +94,12 @@ guard-check: setup
 routed: setup
 	$(PY) -m violet_match.benches.routed specs/$(BLOCK).toml build/$(BLOCK)/$(BLOCK).routed.spice
 
-# our own reading of LU.b and of the wide-metal spacing rules in a built layout, beside the kit's deck
+# our own reading of LU.b, of the wide-metal spacing rules and of the NWell ties in a built layout, beside the kit's deck
 rules: setup
 	status=0; \
 	$(PY) rules/latchup.py build/$(BLOCK)/$(BLOCK).gds || status=1; \
 	$(PY) rules/wide_space.py build/$(BLOCK)/$(BLOCK).gds || status=1; \
+	$(PY) rules/nwell_tie.py build/$(BLOCK)/$(BLOCK).gds || status=1; \
 	exit $$status
 
 define signoff_run

@@ -188,6 +188,14 @@ def test_ring_off_vss_fails(layout, tmp_path, capsys):
     assert caught(code, message) and "guard ring Metal1 is on an unlabelled net, not on vss" in message
 
 
+def test_ring_without_contacts_fails(layout, tmp_path, capsys):
+    # The Activ would also read as off vss, so the line must name the missing contacts as such.
+    ring_cell(layout).shapes(layer(layout, "Cont")).clear()
+    code, message = check(layout, tmp_path, capsys)
+    assert caught(code, message)
+    assert message.rstrip().endswith(": guard ring has no contacts"), message
+
+
 @pytest.mark.parametrize("inside, outside", [(0, 1), (1, 0)])
 def test_ring_around_one_device_fails(layout, tmp_path, capsys, inside, outside):
     sides = ["inp/outp", "inn/outn"]

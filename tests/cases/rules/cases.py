@@ -1,4 +1,4 @@
-"""Writes the small GDS layouts that tests/test_rules_cases.py gives rules/latchup.py and rules/wide_space.py."""
+"""Writes the small GDS layouts that the tests give rules/latchup.py, rules/wide_space.py and rules/nwell_tie.py."""
 
 import sys
 from pathlib import Path
@@ -196,11 +196,97 @@ def wide_cases():
     return sketches
 
 
+# NWell pieces
+
+# NW.a, the least NWell width, as in the review's floating well under C_dec
+NW_A = 0.62
+
+
+def ntap(sketch, left, bottom, contact=True, metal=True, label="vdd"):
+    """A 1 um square of N+ Activ with one contact in its corner, Metal1 over it and a label, as asked."""
+    sketch.box("Activ", left, bottom, left + 1, bottom + 1)
+    x, y = left + CONT_ENCLOSURE, bottom + CONT_ENCLOSURE
+    if contact:
+        sketch.box("Cont", x, y, x + CONT, y + CONT)
+    if metal:
+        sketch.box("Metal1", left, bottom, left + 1, bottom + 1)
+        if label:
+            sketch.label("Metal1", label, x + CONT / 2, y + CONT / 2)
+
+
+def well(sketch, left, bottom, **tap):
+    """A 3 um NWell square with an ntap in its middle."""
+    sketch.box("NWell", left, bottom, left + 3, bottom + 3)
+    ntap(sketch, left + 1, bottom + 1, **tap)
+
+
+def supply_strip(sketch, name="vdd"):
+    """A labelled Metal1 strip that touches nothing, so the layout has a supply net."""
+    sketch.box("Metal1", -10, 10, -5, 10.5)
+    sketch.label("Metal1", name, -7.5, 10.25)
+
+
+def nwell_cases():
+    sketches = {}
+
+    for name in ("vdd", "vss"):
+        sketch = Sketch()
+        well(sketch, 0, 0, label=name)
+        sketches[f"nw_tied_{name}"] = sketch
+
+    # one well on each supply
+    sketch = Sketch()
+    well(sketch, 0, 0, label="vdd")
+    well(sketch, 10, 0, label="vss")
+    sketches["nw_tied_both"] = sketch
+
+    # the tap's Metal1 goes up through Via1 to a Metal2 line that carries the label 20 um away
+    sketch = Sketch()
+    well(sketch, 0, 0, label=None)
+    sketch.box("Via1", 1.4, 1.4, 1.59, 1.59)
+    sketch.box("Metal2", 1.3, 1.3, 22, 1.7)
+    sketch.label("Metal2", "vdd", 21.5, 1.5)
+    sketches["nw_tied_up"] = sketch
+
+    # a tied well and, 10 um aside, the review's bare NWell square
+    sketch = Sketch()
+    well(sketch, 0, 0)
+    sketch.box("NWell", 10, 0, 10 + NW_A, NW_A)
+    sketches["nw_floating"] = sketch
+
+    # a tap on metal without a label, on ibias, without contact or without Metal1
+    for name, tap in (("nw_unlabelled", {"label": None}), ("nw_signal", {"label": "ibias"}),
+                      ("nw_no_contact", {"contact": False}), ("nw_no_metal", {"metal": False})):
+        sketch = Sketch()
+        well(sketch, 0, 0, **tap)
+        supply_strip(sketch)
+        sketches[name] = sketch
+
+    # only p+ Activ in the well, contacted and on vdd, which makes no tie
+    sketch = Sketch()
+    well(sketch, 0, 0)
+    sketch.box("pSD", 0.9, 0.9, 2.1, 2.1)
+    sketches["nw_pplus_only"] = sketch
+
+    # two taps in one well, one on vdd and one on an unlabelled net
+    sketch = Sketch()
+    sketch.box("NWell", 0, 0, 6, 3)
+    ntap(sketch, 1, 1)
+    ntap(sketch, 4, 1, label=None)
+    sketches["nw_one_loose"] = sketch
+
+    # a tap on ibias with no supply label anywhere
+    sketch = Sketch()
+    well(sketch, 0, 0, label="ibias")
+    sketches["nw_no_supply"] = sketch
+    return sketches
+
+
 def write(folder):
     """Write every case into folder; returns the paths by case name."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sketches = {**latchup_cases(), **wide_cases()}
+    sketches = {**latchup_cases(), **wide_cases(), **nwell_cases()}
 
     sketch = Sketch()
     sketch.box("GatPoly", 0, 0, 1, 1)
