@@ -214,6 +214,7 @@ def test_topmetal2_route_gets_its_self_inductance(tmp_path):
     # 500 um by 4 um, 3 um thick: 2e-7 * 500e-6 * (ln(1000 / 7) + 0.5 + 7 / 1500) = 546.7 pH
     assert len(extraction.inductors) == 1 and extraction.couplings == []
     assert extraction.inductors[0][2] == near(546.7e-12, 0.02)
+    assert extraction.inductance() == {"a": near(extraction.inductors[0][2], 1e-9)}
 
 
 def test_route_without_rf_nets_stays_rc(tmp_path):
@@ -274,6 +275,63 @@ def test_hairpin_sees_the_coupling_of_its_antiparallel_legs(tmp_path):
                       ".endc"])
     result = ngspice.run(body, tmp_path / "loop", includes=[netlist], expect=("henry",))
     assert result.figures["henry"] == near(310.1e-12, 0.02)
+
+    # the printed figure runs from the label to the far end of the upper leg, as ngspice does
+    assert extraction.inductance()["a"] == near(result.figures["henry"], 0.002)
+
+
+def test_a_jog_makes_the_route_print_more(tmp_path):
+    # 500 um straight against a route that jogs up by 32 um at x = 248. The jog is cut
+    # into a 246 um leg, a 32 um riser that takes the lower corner and a 254 um leg:
+    # L(246) = 234.3 pH, L(32) = 17.8 pH and L(254) = 243.5 pH, 495.6 pH of self terms
+    # against L(500) = 546.7 pH. Both legs carry the current toward +x, with
+    # M = 1e-13 (F(500) - F(246) - F(254) + F(0)), F(x) = |x| asinh(|x| / 32) - sqrt(x^2 + 32^2),
+    # = 1e-13 (1220.50 - 425.22 - 447.24 - 32.00) = 31.60 pH, so 495.6 + 2 x 31.60 = 558.9 pH
+    label = [("TopMetal2", "a", 1, 2)]
+    straight = extract.extract(gds(tmp_path, [("TopMetal2", 0, 0, 500, 4)], label), rf_nets={"a"})
+    boxes = [("TopMetal2", 0, 0, 250, 4), ("TopMetal2", 246, 0, 250, 36), ("TopMetal2", 246, 32, 500, 36)]
+    jogged = extract.extract(gds(tmp_path, boxes, label), rf_nets={"a"})
+
+    assert len(jogged.inductors) == 3 and len(jogged.couplings) == 1
+    assert sum(henry for *_, henry in jogged.inductors) == near(495.6e-12, 0.002)
+    assert straight.inductance()["a"] == near(546.7e-12, 0.002)
+    assert jogged.inductance()["a"] == near(558.9e-12, 0.002)
+
+
+# the figure of a net from its network
+
+def network(resistors, inductors, couplings=()):
+    """One net "a" on nodes 1 and up, its labelled node 1, beside the substrate at node 0."""
+    nodes = extract.Nodes()
+    for net in [0] + [1] * max(node for a, b, *_ in resistors + inductors for node in (a, b)):
+        nodes.new(net)
+    extraction = extract.Extraction("top", ["a"], {0: "sub", 1: "a"}, 0, nodes,
+                                    resistors=[(a, b, ohms, "TopMetal2", 1.0) for a, b, ohms in resistors],
+                                    inductors=list(inductors), couplings=list(couplings))
+    extraction.node_names = {node: "sub" if node == 0 else "a" if node == 1 else f"a__{node}"
+                             for node in range(len(nodes.net))}
+    return extraction
+
+
+@pytest.mark.parametrize("second, k", [((3, 5), 0.5), ((5, 3), -0.5)])
+def test_parallel_inductors_share_the_current(second, k):
+    # two 1 ohm, 100 pH branches from node 1 to node 5, then 1 ohm on to node 6, the far
+    # end: 0.5 A in each, so L = 0.25 (100 + 100 + 2 x 50) = 75 pH. The second branch
+    # written the other way round carries -0.5 A and has k of the other sign.
+    extraction = network([(1, 2, 1.0), (1, 3, 1.0), (5, 6, 1.0)], [(2, 5, 1e-10), (*second, 1e-10)],
+                         [(0, 1, k)])
+    assert extraction.inductance() == {"a": near(75e-12, 1e-9)}
+
+
+@pytest.mark.parametrize("resistors, inductors, message", [
+    ([(1, 2, 1.0)], [(3, 4, 1e-10)], "no route inductor"),
+    ([], [(1, 2, 1e-10)], "one end only"),
+    ([(1, 2, float("nan")), (2, 3, 1.0)], [(3, 4, 1e-10)], "resistor of nan"),
+    ([(1, 2, 1.0), (3, 4, 1.0)], [(2, 3, 1e-10), (2, 3, 2e-10)], "loop"),
+])
+def test_degenerate_route_is_refused(resistors, inductors, message):
+    with pytest.raises(ExtractionError, match=message):
+        network(resistors, inductors).inductance()
 
 
 def test_shorted_inductors_leave_an_rc_netlist(tmp_path):

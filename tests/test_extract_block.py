@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from violet_match import extract
+from violet_match import extract, ngspice
+from violet_match.kits import ihp_sg13g2 as kit
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "ccc_lna"
@@ -128,12 +129,39 @@ def test_route_inductors_sit_on_the_signal_nets_only(block, tmp_path):
     assert sum(line.startswith("K") for line in lines) == len(block.couplings)
 
 
-def test_one_extraction_writes_both_netlists(tmp_path, capsys):
+def test_route_figures_match_ngspice_on_the_routed_netlist(block, tmp_path):
+    # each net's resistors, inductors and couplings alone, driven at 10 MHz from its
+    # spiral pin into its transistor pins held at ground
+    full = tmp_path / "full.spice"
+    extract.write(block, full, source="test")
+    lines = full.read_text().splitlines()
+    figures = block.inductance()
+    for net in ("outp", "inp"):
+        members = {name for name in block.node_names.values() if name == net or name.startswith(net + "__")}
+        pins = defaultdict(set)
+        for _, model, nodes, _ in block.devices:
+            pins[model].update(block.node_names[node] for node in nodes if block.node_names[node] in members)
+        (start,) = pins[kit.SPIRAL]
+        wiring = [line for line in lines if line.startswith(("R", "L")) and set(line.split()[1:3]) <= members]
+        names = {line.split()[0] for line in wiring}
+        wiring += [line for line in lines if line.startswith("K") and set(line.split()[1:3]) <= names]
+        body = "\n".join([f".param rsh_tm1={block.sheets['TopMetal1']:g} rsh_tm2={block.sheets['TopMetal2']:g}",
+                          *wiring, f"Iin 0 {start} dc 0 ac 1",
+                          *(f"Vend{index} {node} 0 dc 0" for index, node in enumerate(sorted(pins[kit.NMOS]))),
+                          ".control", "ac lin 1 10meg 10meg", f"let henry = imag(v({start})) / (2 * pi * 10e6)",
+                          "print henry", ".endc"])
+        result = ngspice.run(body, tmp_path / net, expect=("henry",))
+        assert figures[net] == pytest.approx(result.figures["henry"], rel=0.002)
+
+
+def test_one_extraction_writes_both_netlists(block, tmp_path, capsys):
     # the judged netlist with its inductors shorted, and with --routed the one that keeps them
     shorted, routed = tmp_path / "ccc_lna.extracted.spice", tmp_path / "ccc_lna.routed.spice"
     assert extract.main([str(built("ccc_lna.gds")), str(built("ccc_lna.spice")), str(shorted),
                          "--routed", str(routed)]) == 0
-    assert f"kept in {routed}" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert f"kept in {routed}" in printed
+    assert all(f"{net} {henry * 1e9:.3f} nH" in printed for net, henry in block.inductance().items())
     assert not any(line.startswith(("L", "K")) for line in shorted.read_text().splitlines())
     assert any(line.startswith("K") for line in routed.read_text().splitlines())
 

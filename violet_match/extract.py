@@ -10,6 +10,7 @@ capacitances outside the model, which is instantiated with caps=0.
 """
 
 import argparse
+import heapq
 import math
 import sys
 from collections import defaultdict
@@ -385,11 +386,127 @@ class Extraction:
         return sum(c for _, _, c, kind in self.capacitors if kinds is None or kind in kinds)
 
     def inductance(self):
-        """Sum of the inductors' own values on each net, H."""
-        totals = defaultdict(float)
-        for a, _, henry in self.inductors:
-            totals[self.net_names[self.nodes.net[a]]] += henry
-        return dict(totals)
+        """Inductance of each net's route between its two ends at low frequency, H.
+
+        A unit current is driven from one end to the other through the net's
+        resistors, with its inductors as shorts. With I the current through each
+        inductor from its first node to its second, as the netlist writes it, the
+        figure is I' M I, where M holds the self terms and the mutuals of the K
+        lines. For segments in series each I is +1 or -1.
+        """
+        henries = [henry for _, _, henry in self.inductors]
+        matrix = np.diag(henries)
+        for i, j, k in self.couplings:
+            matrix[i, j] = matrix[j, i] = k * math.sqrt(henries[i] * henries[j])
+
+        by_net = defaultdict(list)
+        for index, (a, _, _) in enumerate(self.inductors):
+            by_net[self.nodes.net[a]].append(index)
+
+        figures = {}
+        for net, indices in by_net.items():
+            name = self.net_names[net]
+            resistors = [(a, b, ohms) for a, b, ohms, *_ in self.resistors if self.nodes.net[a] == net]
+            for a, b, ohms in resistors:
+                if not (math.isfinite(ohms) and ohms > 0):
+                    raise ExtractionError(f"net {name}: a resistor of {ohms:g} ohm between nodes {a} and {b}")
+            shorts = [self.inductors[index][:2] for index in indices]
+            start, finish = self._ends(net, name, resistors, shorts)
+            currents = _short_currents(name, resistors, shorts, start, finish)
+            figure = currents @ matrix[np.ix_(indices, indices)] @ currents
+            if not figure > 0:
+                raise ExtractionError(f"net {name}: no route inductor lies between the ends of its route")
+            figures[name] = float(figure)
+        return figures
+
+    def _ends(self, net, name, resistors, shorts):
+        """The route's ends as two sets of nodes.
+
+        The route runs from the net's spiral pins, or from its labelled node where it
+        reaches no spiral, to its transistor pins taken together, or where it has
+        none to the node farthest along its wiring.
+        """
+        pins = defaultdict(set)
+        for _, model, terminals, _ in self.devices:
+            pins[model].update(node for node in terminals if self.nodes.net[node] == net)
+        start = pins[kit.SPIRAL] or {node for node, found in self.node_names.items() if found == name}
+        finish = pins[kit.NMOS]
+        if not start:
+            raise ExtractionError(f"net {name}: its route has no spiral pin and no labelled node to start from")
+        if not finish:
+            distance = _distances(resistors, shorts, start)
+            far = max(distance, key=lambda node: (distance[node], -node))
+            if distance[far] <= 0:
+                raise ExtractionError(f"net {name}: its route has one end only")
+            finish = {far}
+        if start & finish:
+            raise ExtractionError(f"net {name}: the two ends of its route share a node")
+        return start, finish
+
+
+def _distances(resistors, shorts, start):
+    """Least resistance from the start nodes to every node they reach, ohm (Dijkstra)."""
+    adjacent = defaultdict(list)
+    for a, b, ohms in list(resistors) + [(a, b, 0.0) for a, b in shorts]:
+        adjacent[a].append((b, ohms))
+        adjacent[b].append((a, ohms))
+    distance = {node: 0.0 for node in start}
+    queue = [(0.0, node) for node in sorted(start)]
+    while queue:
+        reach, node = heapq.heappop(queue)
+        if reach > distance[node]:
+            continue
+        for other, ohms in adjacent[node]:
+            if reach + ohms < distance.get(other, math.inf):
+                distance[other] = reach + ohms
+                heapq.heappush(queue, (reach + ohms, other))
+    return distance
+
+
+def _short_currents(name, resistors, shorts, start, finish):
+    """Current through each short, from its first node to its second, for 1 A from start to finish.
+
+    Modified nodal analysis, with the current of every short as an unknown. The
+    nodes of each end are tied together by further shorts.
+    """
+    reached = _distances(resistors, shorts, start)
+    if not finish <= set(reached):
+        raise ExtractionError(f"net {name}: the two ends of its route are not joined by its wiring")
+    source, ground = min(start), min(finish)
+    ties = [(source, node) for node in sorted(start - {source})] + [(ground, node) for node in sorted(finish - {ground})]
+    branches = [(a, b) for a, b in shorts if a in reached] + ties
+
+    # a loop of shorts leaves its current undetermined and the system singular
+    joined = Nodes()
+    place = {node: joined.new(0) for node in reached}
+    for a, b in branches:
+        if joined.find(place[a]) == joined.find(place[b]):
+            raise ExtractionError(f"net {name}: its inductors close a loop without resistance")
+        joined.join(place[a], place[b])
+
+    index = {node: order for order, node in enumerate(sorted(reached))}
+    size = len(index) + len(branches)
+    system = np.zeros((size, size))
+    for a, b, ohms in resistors:
+        if a in reached:
+            i, j = index[a], index[b]
+            system[i, i] += 1 / ohms
+            system[j, j] += 1 / ohms
+            system[i, j] -= 1 / ohms
+            system[j, i] -= 1 / ohms
+    for order, (a, b) in enumerate(branches, len(index)):
+        system[index[a], order] += 1
+        system[index[b], order] -= 1
+        system[order, index[a]] += 1
+        system[order, index[b]] -= 1
+    drive = np.zeros(size)
+    drive[index[source]] = 1.0
+    kept = [order for order in range(size) if order != index[ground]]
+    solution = np.zeros(size)
+    solution[kept] = np.linalg.solve(system[np.ix_(kept, kept)], drive[kept])
+
+    currents = iter(solution[len(index):])
+    return np.array([next(currents) if a in reached else 0.0 for a, _ in shorts])
 
 
 class _Extractor:
@@ -1156,13 +1273,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         extraction = extract(args.gds, args.schematic, cell=args.cell, stack_path=args.stack)
+        figures = extraction.inductance()
         write(extraction, args.out, source=args.gds, inductors=False)
         if args.routed:
             write(extraction, args.routed, source=args.gds, inductors=True)
     except (ExtractionError, ValueError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
-    per_net = ", ".join(f"{net} {henry * 1e9:.3f} nH" for net, henry in sorted(extraction.inductance().items()))
+    per_net = ", ".join(f"{net} {henry * 1e9:.3f} nH" for net, henry in sorted(figures.items()))
     kept = f", kept in {args.routed}" if args.routed else ""
     print(f"extract: {args.out}: {len(extraction.devices)} devices, {len(extraction.resistors)} resistors, "
           f"{len(extraction.capacitors)} capacitors, {extraction.capacitance() * 1e15:.1f} fF, "
