@@ -15,7 +15,7 @@ XSCHEM_TCL = set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem;
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz
 
-.PHONY: setup benches $(BLOCKS) size sized views figures guard-check routed rules signoff test clean
+.PHONY: setup benches $(BLOCKS) size sized views figures crossings guard-check routed rules signoff test clean
 
 setup: $(VENV)/.installed
 
@@ -83,6 +83,18 @@ figures: $(BLOCKS)
 	done; done; done
 	for block in $(BLOCKS); do $(PY) -m violet_match.sensitivity $$block; \
 	  status=$$?; if [ $$status -gt 1 ]; then echo "figures: spiral sensitivity of $$block failed"; exit 1; fi; \
+	done
+
+# op, sp and noise on the extracted netlist, with 30 mismatch samples, at the crossings of the
+# specification's ranges that the locked corners leave out; run once outside CI, and a missed
+# row is printed without stopping
+crossings: $(BLOCKS)
+	for block in $(BLOCKS); do \
+	  corners=$$(sed -n 's/^name = "\(.*\)"$$/\1/p' signoff/$$block.crossings.toml | paste -sd,); \
+	  out=build/$$block/crossings.txt; \
+	  signoff sim signoff/$$block.crossings.toml op sp noise --corner $$corners --samples 30 --out build/$$block/crossings > $$out; \
+	  status=$$?; cat $$out; \
+	  if [ $$status -gt 1 ]; then echo "crossings: a run of $$block failed"; exit 1; fi; \
 	done
 
 # the input pair's guard ring in a built layout
