@@ -81,6 +81,95 @@ and the post script interpolates, linearly in dB, the input power where the gain
 1 dB below it. The LNA expands by 0.3 to 1.25 dB before it compresses, so the reference is
 not the peak gain.
 
+Crossings
+---------
+
+Every signoff run judges the seven corners of the limits file. Seven more crossings of the
+specification's ranges are run once, outside CI, with op, sp and noise on the extracted netlist
+and 30 mismatch samples each: ``make crossings`` runs ``signoff sim`` on
+signoff/ccc_lna.crossings.toml, which adds them to the configuration. The thick-metal sheet
+resistances follow the resistors' corner (21 and 14.5 mohm/sq with wcs, 15 and 7.5 with bcs,
+18 and 11 at typical). The table comes from that run on the tree of 50e32f4 with the crossings
+file and the make target added, which change nothing in the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 8 8 8 8 12 10
+
+   * - Corner
+     - Process, vdd, temperature, ibias, res and cap
+     - I_DD (mA)
+     - S11 (dB)
+     - Gain (dB)
+     - NF (dB)
+     - Gain, least of 30 (dB)
+     - Gain, mean less 3 sigma (dB)
+   * - tt_hot_lowbias
+     - tt, 1.08 V, 85 C, 9 uA, wcs, bcs
+     - 0.800
+     - -18.96
+     - 12.54
+     - 4.13
+     - 11.68 (4 below 12)
+     - 11.17
+   * - ff_hot_lowv
+     - ff, 1.08 V, 85 C, 11 uA, bcs, bcs
+     - 1.009
+     - -22.84
+     - 14.33
+     - 3.54
+     - 13.59
+     - 13.15
+   * - ss_cold_bcs
+     - ss, 1.08 V, -40 C, 9 uA, wcs, bcs
+     - 0.683
+     - -19.90
+     - 14.08
+     - 2.68
+     - 13.14
+     - 12.56
+   * - ff_cold_highv_wcs
+     - ff, 1.32 V, -40 C, 11 uA, wcs, wcs
+     - 1.040
+     - -23.60
+     - 14.34
+     - 2.29
+     - 13.59
+     - 13.11
+   * - ss_hot_highv_bcs
+     - ss, 1.32 V, 85 C, 9 uA, wcs, bcs
+     - 0.846
+     - -22.45
+     - 13.40
+     - 3.96
+     - 12.51
+     - 12.01
+   * - sf
+     - sf, 1.2 V, 27 C, 10 uA, typical
+     - 0.875
+     - -27.09
+     - 13.70
+     - 3.10
+     - 12.84
+     - 12.33
+   * - fs
+     - fs, 1.2 V, 27 C, 10 uA, typical
+     - 0.934
+     - -27.94
+     - 13.93
+     - 3.03
+     - 13.11
+     - 12.62
+
+Every binding row holds at every crossing, nominally and under mismatch, except the gain at
+tt_hot_lowbias, where 4 of 30 samples fall below 12 dB. That miss has the cause of the pending
+gain rows (the drain tank sits below the band after extraction), and it stands in
+signoff/pending under ``crossings:ccc_lna:tt_hot_lowbias``. ss_hot_highv_bcs keeps its mean less
+three sigma by 0.01 dB only. Over the 210 samples of the seven crossings the supply current is
+at most 1.204 mA (ff_cold_highv_wcs), S11 at most -16.28 dB and NF at most 4.38 dB
+(tt_hot_lowbias), S12 at most -28.43 dB, and the balance at most 0.201 dB and 2.07 degrees.
+twotone and p1db are not run at the crossings.
+
 Run time
 --------
 

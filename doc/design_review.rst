@@ -414,10 +414,11 @@ at review found two more cases in the layout generator, which cases 6 and 7 give
      - rules/latchup.py measures LU.b against the ties that metal joins to
        vss, and rules/wide_space.py the wide-metal spacing rules, both in
        ``make test`` (doc/layout_checks.rst).
-     - tests/test_rules_ccc_lna.py: reference_tie_pad_removed.patch and
-       reference_tie_moved.patch applied to a copy of the generator, which
-       the script fails at 49.35 um and 26.14 um. tests/test_rules_cases.py
-       holds the planted layouts of both scripts.
+     - tests/test_rules_ccc_lna.py: reference_row_ties_floating.patch,
+       whose three floating ties the script names and leaves out of its
+       count, and reference_row_lifted.patch, which it fails on LU.b, both
+       applied to a copy of the generator. tests/test_rules_cases.py holds
+       the planted layouts of both scripts.
    * - 7\. A 0.4 um Metal2 strip 0.23 um above a drain pad of ccc_lna and
        joined to it passed signoff's drc (the kit's deck), lvs and pex, the
        guard check and rules/wide_space.py, though M2.e asks for 0.24 um.
@@ -437,9 +438,9 @@ at review found two more cases in the layout generator, which cases 6 and 7 give
        for every rule, 0.01 um either side of the space and the run, and
        the review's reduced pair. tests/test_rules_ccc_lna.py:
        drain_pad_strip.patch applied to a copy of the generator, which the
-       script fails at 0.230 um over 8.380 um. On a clone of a5bbfdc with
-       the patch, ``signoff run --only drc,lvs,pex`` and the guard check
-       passed, and ``make rules`` failed M2.e alone.
+       script fails at 0.230 um over 10.420 um (8.380 um before the pair
+       grew to 24 fingers). On a clone of a5bbfdc with the patch,
+       ``signoff run --only drc,lvs,pex`` and the guard check passed, and ``make rules`` failed M2.e alone.
 
 The spiral model's effect on the design was also run. With the series L of L_s or L_d scaled by
 0.9 and 1.1 at tt and ss_hot, no binding row is missed on the schematic, and the least gain is
@@ -517,3 +518,96 @@ run on that tree.
        a net of 90 um without inductors), tests/test_sizing.py (the design
        file's peak at tt between 2.40 and 2.48 GHz), and ``make routed``,
        which runs the sp rows on the netlist with the inductors in make test.
+
+Probes at dab0314
+-----------------
+
+A review ran the design of dab0314 at more crossings of the specification's ranges, drew random
+faults and probed our own checks. The lock then gained ss_cold and took over ss_hot_bcs and
+ff_hot_wcs. The figures after the fix come from ``signoff run --only spec`` on the configuration
+of 698869f, whose design is that of dab0314, and from ``make crossings`` (doc/benches.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1\. At ss, -40 C, 1.08 V and 9 uA the extracted block draws 0.683 mA,
+       the least of any corner, and 10 of 30 mismatch samples fall below
+       12 dB of gain (mean less three sigma 10.61 dB). Balance under
+       mismatch reached 2.67 degrees at ss_hot and 2.52 at ss_cold, while
+       CI judged it at tt alone.
+     - medium
+     - The lock defines ss_cold, ss_hot_bcs and ff_hot_wcs, and judges S12
+       and balance under mismatch at tt, ss_hot and ss_cold. Our gain and
+       S11 rows under mismatch and their three-sigma rows run at all seven
+       corners, the supply current's at tt and the fast corners, and NF's
+       at tt and the slow corners. The sizing reads the seven corners, and
+       samples the supply current at tt and every fast corner.
+     - Every signoff run. The gain rows miss at ss_hot, ss_hot_bcs, ss_cold
+       and (three sigma) ff_hot_wcs, and stand pending with their figures.
+       Balance reads at most 0.248 dB and 2.67 degrees, S12 -28.45 dB.
+   * - 2\. Our first configuration for case 1 gave the mismatch rows no
+       corners, and signoff then sampled them at tt alone, so the pending
+       gain rows read as met and signoff asked for their removal.
+     - medium
+     - Every row with samples lists its corners.
+     - Every signoff run: gain_mc counts 210 samples, 47 of them below
+       12 dB.
+   * - 3\. The comment on the crossings in signoff/ccc_lna.toml said that
+       slow devices with best-case capacitors pull the gain down. After
+       extraction the tank sits below the band, so worst-case capacitors
+       do (10.76 dB at ss_hot against 12.36 dB at ss_hot_bcs). Five more
+       crossings had not been run.
+     - low
+     - The corners and their comment moved to the lock, and our comment on
+       the mismatch rows gives the direction. ``make crossings`` runs op, sp
+       and noise with 30 samples at seven crossings outside the lock, sf
+       and fs among them. Every binding row holds there but the gain under
+       mismatch at tt_hot_lowbias (4 of 30 below 12 dB).
+     - ``make crossings``, outside CI. The miss stands pending as
+       ``crossings:ccc_lna:tt_hot_lowbias``.
+   * - 4\. In a fault draw at review, a bare NWell square of 0.62 um (the
+       NW.a minimum) under C_dec with no ntap in it passed signoff's drc
+       (the kit's deck), lvs and pex, the guard check and our own rules,
+       because none of them asks whether a well is tied to a supply.
+     - low
+     - rules/nwell_tie.py asks every NWell for an ntap whose contact and
+       Metal1 reach a net labelled vdd or vss, and ``make rules`` runs it
+       (doc/layout_checks.rst). ccc_lna draws no NWell, so its generator
+       was not changed.
+     - tests/test_nwell_tie.py: the planted wells of
+       tests/cases/rules/cases.py (tied, bare, an ntap on an unlabelled net
+       or on ibias, without contact or Metal1, a missing and a garbled
+       file), and c_dec_nwell_floating.patch applied to a copy of the
+       generator, which the script fails at (-0.310, 322.925)-(0.310,
+       323.545) um. On that layout the guard check, rules/latchup.py and
+       rules/wide_space.py pass (at 50e32f4).
+   * - 5\. The extraction printed each RF net's route inductance as the sum
+       of its self terms, so a 32 um jog in the outp drain route lowered
+       the printed figure from 0.632 to 0.586 nH though the route got
+       longer. The netlist keeps the mutuals.
+     - low
+     - The printed figure is the inductance of the routed netlist at low
+       frequency between the net's spiral pin and its transistor pins,
+       mutuals included (doc/extraction.rst). A plain series sum with the
+       mutuals would read 1.22 nH for outp, because the finger straps and
+       plates of a net lie in parallel. outp now prints 0.519 nH.
+     - tests/test_extract.py: a straight bar against the same bar with a
+       32 um jog (546.7 against 558.9 pH, the hand sum of the self terms
+       and twice the legs' mutual), and the hairpin against ngspice.
+       tests/test_extract_block.py: outp and inp against ngspice on the
+       routed netlist within 0.2%.
+   * - 6\. Deleting the branch of rules/guard_check.py that asks for the
+       ring's contacts passed every test, because a ring without contacts
+       still failed, on the Activ's tie to vss.
+     - low
+     - A test removes the ring's contacts and asks for the line that names
+       them. The check still asks only whether the ring has any contact, so
+       a ring with most of its contacts removed passes. That is not
+       changed.
+     - tests/test_guard_check.py: test_ring_without_contacts_fails, which
+       fails on a copy of guard_check.py with the branch deleted.

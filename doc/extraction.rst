@@ -147,8 +147,22 @@ Perpendicular segments do not couple. Every mutual is written as a coupling
 ``K<n> L<i> L<j>`` of k = M / sqrt(L1 L2), and a set whose inductance matrix is not positive
 definite is refused.
 
+The extraction prints one figure for each net, the inductance of its route as the routed
+netlist gives it at low frequency. We drive 1 A from the net's spiral pin (or from its label,
+where it reaches no spiral) into its transistor pins taken together (or into the node farthest
+along its wiring), through the net's resistors with every inductor as a short. With I_i the
+current through inductor i from its first node to its second, as the netlist writes it, the
+figure is the sum over i and j of I_i I_j M_ij, where M_ii is the self term and M_ij the mutual
+of the K line. Where the segments are in series, every I_i is +1 or -1, so the figure is the
+sum of the self terms plus twice each mutual with the sign of I_i I_j. The self terms alone
+would not do, because a self term grows faster than its length, so a jog that splits a segment
+into two would lower their sum although the route gets longer. Segments in parallel share the
+current, so the fingers of the pair transistors and the slabs of the MIM bottom plates count
+far less than their self terms. The figure is single-ended, since the partner net carries no
+current, and it is not the half-circuit value that the sizing takes.
+
 For ccc_lna the extraction finds 133 inductors with 5838 couplings. The table gives the sums
-of the self terms and the longest segment of each net.
+of the self terms, the longest segment and the printed figure of each net.
 
 .. list-table::
    :header-rows: 1
@@ -158,26 +172,36 @@ of the self terms and the longest segment of each net.
      - Length (um)
      - Sum of L (pH)
      - Longest segment
+     - Printed (pH)
    * - outp
      - 32
      - 701
      - 632
      - TopMetal2, 433 um, 461 pH
+     - 519
    * - outn
      - 33
      - 711
      - 635
      - TopMetal2, 433 um, 461 pH
+     - 519
    * - inp
      - 34
      - 410
      - 256
      - Metal5, 79 um, 53 pH
+     - 37
    * - inn
      - 34
      - 407
      - 253
      - Metal5, 84 um, 58 pH
+     - 30
+
+The figures come from ``python -m violet_match.extract build/ccc_lna/ccc_lna.gds
+build/ccc_lna/ccc_lna.spice OUT --routed ROUTED`` with the extraction of 06c9753, and
+``make ccc_lna`` at 698869f printed the same. Before 06c9753 the command printed the sums of the
+self terms (0.632 nH for outp).
 
 The two drain risers run side by side 24 um apart, with M = 229 pH (k = 0.50), so in the
 differential mode each side sees much less than the sum of its self terms. The sizing takes
@@ -267,14 +291,23 @@ and the refusal of a diagonal, zero-length or zero-width segment. In ``tests/tes
 the same 500 um bar is extracted with one inductor of that value, a net of 90 um stays RC while
 one of 110 um gets its inductors, and a hairpin of two 304 um legs simulated in ngspice must
 show L1 + L2 + L3 - 2M (310 pH), which holds only if the coupling's sign and the node order
-agree.
+agree. The printed figure of the hairpin must equal what ngspice gives. A route with a 32 um
+jog must print the hand sum of its self terms and twice the mutual of its legs (558.9 pH),
+more than the 546.7 pH of the straight route. Two coupled inductors in parallel must print a
+quarter of L1 + L2 + 2M, and a net whose inductors lie off its route, whose route has one end
+only, whose inductors close a loop or whose resistor is not a number is refused.
+``tests/test_extract_block.py`` drives the wiring of outp and inp from the routed netlist in
+ngspice at 10 MHz and holds the printed figures to 0.2% of the result.
 
 Limits
 ------
 
 The route inductors stay out of the netlist that signoff judges, so only ``make routed`` sees
 them. Each segment has one inductor at its middle, which is fine for routes far shorter
-than a wavelength. The rule for segments also takes in the slabs of a wide plate, such as
+than a wavelength. The printed figure is taken at low frequency, where the current of parallel
+paths divides by their resistance. At 2.44 GHz it divides by their reactance as well, so for a
+net with parallel paths, such as the plates on inp and inn, the figure is only an
+approximation there. The rule for segments also takes in the slabs of a wide plate, such as
 the MIM bottom plates on inp and inn, which get inductors of about 20 pH that no current
 really sees. Fringe capacitance is not shielded by wires below or beside, which overstates
 it for dense wiring. A gate finger fed from both ends gets R/12, the distributed value, but

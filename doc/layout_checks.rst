@@ -1,9 +1,9 @@
 Own layout checks
 =================
 
-Signoff runs the kit's KLayout deck on every layout. Beside it we measure three things ourselves,
-so that a change in a layout generator that moves a substrate tie, widens a line or opens the guard
-ring is read by a second route as well:
+Signoff runs the kit's KLayout deck on every layout. Beside it we measure four things ourselves,
+so that a change in a layout generator that moves a substrate tie, widens a line, opens the guard
+ring or leaves a well floating is read by a second route as well:
 
 .. list-table::
    :header-rows: 1
@@ -17,11 +17,13 @@ ring is read by a second route as well:
      - LU.b, the distance from every part of N+ Activ in PWell to a tie on vss
    * - ``rules/wide_space.py``
      - M1.e, M1.f, M2.e to M5.e, M2.f to M5.f and TM2.bR, the space beside wide lines
+   * - ``rules/nwell_tie.py``
+     - every NWell holds an ntap that metal joins to vdd or vss
 
 Each reads the GDS with klayout.db and takes its layer numbers and rule values from
 ``violet_match/kits/ihp_sg13g2.py``. It exits 0 when the layout holds, 1 on a violation and 2 when it
 could not check the layout: a missing or unreadable file, a missing layer, no shapes that the rule
-covers, or no net labelled vss. ``make guard-check BLOCK=ccc_lna`` and ``make rules BLOCK=ccc_lna``
+covers, or no net labelled with the supply that the check looks for. ``make guard-check BLOCK=ccc_lna`` and ``make rules BLOCK=ccc_lna``
 run them on a built layout, and ``make test`` runs them on every block before signoff.
 
 LU.b
@@ -110,6 +112,110 @@ Metal2 strip 0.23 um above a drain pad of ccc_lna and joined to it. That draw is
 ``tests/cases/mutations/drain_pad_strip.patch``, which the tests apply to a copy of the layout
 generator. The script fails it at 0.230 um over a run of 10.420 um (over 8.380 um before the
 pair grew to 24 fingers).
+
+NWell ties
+----------
+
+An NWell that no ntap joins to a supply floats, and its potential then follows whatever couples
+into it. A fault draw at review put a bare NWell square of 0.62 um (the NW.a minimum) under C_dec,
+and the review found that the layout passed signoff's drc, lvs and pex, the guard check and our
+other two scripts, because none of them asks whether a well is tied. We ran the guard check,
+``rules/latchup.py`` and ``rules/wide_space.py`` again on the layout built with that draw, and all
+three passed it.
+
+``rules/nwell_tie.py`` merges the NWell shapes and takes each merged shape as one well. Inside a
+well, an ntap is Activ without pSD and off GatPoly, as the kit's LVS deck derives it. An ntap ties
+its well when a contact lies inside it, Metal1 covers that contact, and the net of that Metal1
+carries the label of a supply. The supplies are vdd and vss, and ``--supply NET`` (given once for
+each net) replaces them. The nets come from the same extraction as the guard check, from Cont up to
+TopMetal2, with the texts on each metal's label datatype (25) as net names.
+
+Every ntap that ties nothing is named with its reason: no contact, no Metal1 on its contacts, an
+unlabelled net, or a net whose labels are no supply. A well without a tie fails with a line that
+gives its bounding box, for example on the review's draw::
+
+    nwell_tie: NWell at (-0.310, 322.925)-(0.310, 323.545) um floats, it holds no ntap
+    nwell_tie: 1 NWell shape measured, 0 ntaps on 0 nets, 1 floating well
+
+A well with one tie passes even if it also holds a loose ntap, which is still named. A layout
+without NWell passes and says that it measured 0 NWell shapes. When there are wells but no net
+carries a supply label, no tie can be told, so the script exits 2, as ``rules/latchup.py`` does
+without vss.
+
+``tests/test_nwell_tie.py`` runs the script on these layouts from ``tests/cases/rules/cases.py``.
+Each well is 3 um square with a 1 um ntap in its middle unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 56 24
+
+   * - Case
+     - Layout
+     - Result
+   * - ``nw_tied_vdd``, ``nw_tied_vss``
+     - the ntap contacted, under Metal1 labelled vdd or vss
+     - pass
+   * - ``nw_tied_both``
+     - one well on each supply
+     - pass, 2 nets
+   * - ``nw_tied_up``
+     - the ntap's Metal1 reaches the vdd label through Via1 and 20 um of Metal2
+     - pass
+   * - ``nw_one_loose``
+     - a 6 um by 3 um well with two ntaps, one on vdd and one on an unlabelled net
+     - pass, loose ntap named
+   * - ``gatpoly_only``
+     - no NWell
+     - pass, 0 wells
+   * - ``nw_floating``
+     - a tied well and the review's bare 0.62 um square 10 um to its right
+     - fail, names the square alone
+   * - ``nw_unlabelled``
+     - the ntap's Metal1 carries no label, and vdd is on a strip that touches nothing
+     - fail
+   * - ``nw_signal``
+     - the ntap's Metal1 is labelled ibias, vdd as above
+     - fail, and pass with ``--supply ibias``
+   * - ``nw_no_contact``, ``nw_no_metal``
+     - the ntap without its contact, or with it and without Metal1
+     - fail
+   * - ``nw_pplus_only``
+     - the well's Activ under pSD, contacted and on vdd
+     - fail, no ntap
+   * - ``nw_no_supply``
+     - the ntap on ibias and no supply label anywhere
+     - not checked
+   * - missing and garbled file
+     - no file, and a text file given as GDS
+     - not checked
+
+The review's draw is kept as ``tests/cases/mutations/c_dec_nwell_floating.patch``, which the test
+applies to a copy of the layout generator. The script fails the layout built from it and passes the
+one built from the generator as it is. ``tests/test_nwell_tie.py`` also reads ``make -n rules`` to
+see that the script is run there.
+
+ccc_lna draws no NWell, since its devices are the NMOS pair and reference, MIM capacitors, an rppd
+resistor and the kit's spirals. ``make ccc_lna rules BLOCK=ccc_lna`` at 698869f gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Layout
+     - NWell shapes
+     - ntaps and nets
+     - Floating wells
+   * - ``build/ccc_lna/ccc_lna.gds``
+     - 0
+     - 0 and 0
+     - 0, pass
+   * - built with ``c_dec_nwell_floating.patch``
+     - 1
+     - 0 and 0
+     - 1, fail at (-0.310, 322.925)-(0.310, 323.545) um
+
+The patched row comes from ``rules/nwell_tie.py`` on a layout built from a copy of the generator
+of 50e32f4 with the patch applied.
 
 Results on ccc_lna
 ------------------
@@ -239,8 +345,13 @@ test`` on every layout.
 Limits
 ------
 
-Neither script reads the nSD block or DigiSub layers, which our generators never draw. A tie
-counts only if it is joined to vss in the cell that is checked, so a block whose ties are joined
-one level up must be checked from that level. The parallel run comes from whole edges, so a pair
+None of the scripts reads the nSD block or DigiSub layers, which our generators never draw. A tie
+counts only if it is joined to its supply in the cell that is checked, so a block whose ties are
+joined one level up must be checked from that level. The parallel run comes from whole edges, so a pair
 whose facing edges are partly hidden by a third line between them keeps its full run along the
 wide part.
+
+``rules/nwell_tie.py`` takes a supply label from any cell of the hierarchy, as the guard check
+does, and does not ask whether the label is a pin of the top cell. It accepts a well on vss as
+tied. It does not read the kit's ntap1 marker (a "well" text over the NWell, which makes LVS
+extract the tap as an ntap1 device), so such a tap still counts as a tie.

@@ -5,8 +5,8 @@ Sizing of ccc_lna
 ``make ccc_lna`` draws the schematic, the netlist and the layout. The spec file holds the
 design conditions (band, 50 ohm per input, supply, current budget, mixer load, pad, ibias
 and the sizing margins) and names the locked limits file, whose rows are the targets. The
-corners are those of the limits file and the two crossings that signoff/ccc_lna.toml adds
-(ss_hot_bcs and ff_hot_wcs). The sizing has two steps: equations on our gm/ID tables give a
+corners are the seven of the limits file, the crossings ss_hot_bcs, ff_hot_wcs and ss_cold
+among them. The sizing has two steps: equations on our gm/ID tables give a
 first design at tt, and the design is then simulated at every corner, with the series
 inductance of its drawn routes, and corrected until the simulated figures keep the spec
 file's margins.
@@ -173,8 +173,8 @@ signed-off netlist, whose routes come from the extraction.
 Correction loop
 ---------------
 
-Each iteration simulates the design with the op, sp and noise testbenches at all six
-corners, and op in 30 fixed-seed mismatch samples at tt and ff_hot, with the spiral model and
+Each iteration simulates the design with the op, sp and noise testbenches at all seven
+corners, and op in 30 fixed-seed mismatch samples at tt, ff_cold, ff_hot and ff_hot_wcs, with the spiral model and
 the route inductance. It also reruns the sp bench at every corner with a sweep from 1.8 to
 3.2 GHz for the frequency of the gain peak (``benches/gain_peak.py``). A figure misses its
 goal if it lies inside the margin:
@@ -221,7 +221,7 @@ that missed gain and S11 at the crossings.
 Result
 ------
 
-The table comes from ``make size`` with the spiral model of doc/inductor_model.rst, and is
+The table comes from ``make size`` at 50e32f4 with the spiral model of doc/inductor_model.rst, and is
 the ``simulated`` and ``predicted`` part of ``designs/ccc_lna.json``. The loop converged in
 its fifth iteration, at 24 fingers of 5 um, C_c 47.475 um square, C_t 10.47 um square,
 L_s 4 turns (w 8.5 um, d 166.37 um), L_d 5 turns (w 9.0 um, d 137.03 um) and a reference of
@@ -261,7 +261,7 @@ one 5 um finger. These runs include the route inductance, so they differ a littl
    * - ff_cold
      - 530.8
      - 1.073
-     -
+     - 1.343
      - -19.51 (-19.60)
      - 19.27 (19.26)
      - 1.85 (1.88)
@@ -288,17 +288,27 @@ one 5 um finger. These runs include the route inductance, so they differ a littl
    * - ff_hot_wcs
      - 564.4
      - 1.140
-     -
+     - 1.377
      - -29.53 (-25.51)
      - 16.86 (16.64)
      - 3.09 (2.97)
      - -29.70
      - 2.387
+   * - ss_cold
+     - 341.0
+     - 0.691
+     -
+     - -18.62 (-16.40)
+     - 16.45 (16.13)
+     - 2.34 (2.30)
+     - -28.92
+     - 2.371
 
-For the final design the prediction lies within 0.3 dB of the simulated gain and 0.16 dB of
+For the final design the prediction lies within 0.33 dB of the simulated gain and 0.16 dB of
 the NF at every corner, and within 4 dB of S11, which is steep near its least value. Mean plus
-three sigma of the 30 supply-current samples is 1.189 mA at tt and 1.453 mA at ff_hot. The gain peak lies 61 MHz below the centre at ss_hot and 53 MHz below it at
-ff_hot_wcs (worst-case capacitors), and 60 to 67 MHz above it at ff_cold, ff_hot and
+three sigma of the 30 supply-current samples is 1.189 mA at tt, 1.385 mA at ff_cold, 1.453 mA
+at ff_hot and 1.418 mA at ff_hot_wcs. The gain peak lies 61 MHz below the centre at ss_hot,
+69 MHz below it at ss_cold and 53 MHz below it at ff_hot_wcs (worst-case capacitors), and 60 to 67 MHz above it at ff_cold, ff_hot and
 ss_hot_bcs (best-case capacitors), so the band edge away from the peak sets each corner's
 least gain.
 

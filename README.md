@@ -9,9 +9,9 @@ The tool sizes the block from its spec file (`specs/ccc_lna.toml`): it builds gm
 | Command | Does |
 |---|---|
 | `make size ccc_lna` | the main job: creates the virtual environment on first use, sizes every block from its spec file into `designs/`, and builds every view of the block into `build/ccc_lna/` (schematic, netlist, benches, layout, extracted netlist) |
-| `make test` | the tests: builds every view of the block, sizes it again into `build/size/` for signoff's rebuilt check, runs pytest, the guard-ring check, our own LU.b and wide-metal spacing checks (`make rules`) and the sp rows on the extracted netlist with its route inductors (`make routed`) on every layout, then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
+| `make test` | the tests: builds every view of the block, sizes it again into `build/size/` for signoff's rebuilt check, runs pytest, the guard-ring check, our own LU.b, wide-metal spacing and NWell tie checks (`make rules`) and the sp rows on the extracted netlist with its route inductors (`make routed`) on every layout, then `signoff run signoff/ccc_lna.toml` on what was just built, then prints `signoff/pending` |
 
-`make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing, and `make figures` prints every bench's figures on the schematic and those of op, sp and noise on the extracted netlist for the datasheet, then writes the spiral sensitivity study `doc/spiral_sensitivity.rst` (CI does not run it, because signoff simulates every judged figure itself). The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables`, `check-spec` and `extract`.
+`make ccc_lna` alone builds the views from the committed design file without sizing, which is how the planted faults are rebuilt. Both commands set `PDK=ihp-sg13g2` themselves and expect the kit under `$PDK_ROOT` (default `/opt/pdk`). `make views` copies the generated schematic and symbol into `xschem/` for committing, and `make figures` prints every bench's figures on the schematic and those of op, sp and noise on the extracted netlist for the datasheet, then writes the spiral sensitivity study `doc/spiral_sensitivity.rst` (CI does not run it, because signoff simulates every judged figure itself). `make crossings` runs op, sp and noise with 30 mismatch samples on the extracted netlist at seven crossings of the specification's ranges that the lock leaves out (doc/benches.rst), also outside CI. The command `violet-match` (in the virtual environment) has the subcommands `size`, `tables`, `check-spec` and `extract`.
 
 ## Tools
 
@@ -33,7 +33,7 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 
 ## Status
 
-`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts, at the four locked corners and at the two crossings that signoff/ccc_lna.toml adds (ss_hot_bcs: ss, 85 C, 1.08 V, best-case capacitors; ff_hot_wcs: ff, 85 C, 1.32 V, worst-case capacitors and resistors). After extraction every row is met except gain, gain_mc and gain_3sigma at ss_hot, which stand in `signoff/pending` with their figures: the layout's wiring pulls the gain peak from 2.44 GHz to 2.24 GHz at tt, and the sizing sees the routes' inductance but not their capacitance. The five planted faults are all caught. The table gives the design now in `designs/ccc_lna.json` (commit ae2004c): `signoff sim --schematic` on the schematic, and `signoff run` on the extracted netlist in parentheses, both run at ae2004c. IIP3 is the least of the three centres, and P1dB is a stretch row (doc/benches.rst). The schematic's two-tone run at ss_hot_bcs is void, because its lower product rose 2.37 dB per dB between -40 and -30 dBm, outside the bench's 3 +/- 0.3, so the products there are not yet in their 3:1 region.
+`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts, at the seven corners of the limits file, which include three crossings (ss_hot_bcs: ss, 85 C, 1.08 V, best-case capacitors; ff_hot_wcs: ff, 85 C, 1.32 V, worst-case capacitors and resistors; ss_cold: ss, -40 C, 1.08 V, 9 uA). After extraction every row is met except gain at ss_hot, gain_mc at ss_hot, ss_hot_bcs and ss_cold, and gain_3sigma at those three and at ff_hot_wcs, which stand in `signoff/pending` with their figures: the layout's wiring pulls the gain peak from 2.44 GHz to 2.24 GHz at tt, and the sizing sees the routes' inductance but not their capacitance. The five planted faults are all caught. The table gives the design now in `designs/ccc_lna.json` (commit ae2004c): `signoff sim --schematic` on the schematic, and `signoff run` on the extracted netlist in parentheses, both run at ae2004c. The ss_cold row comes from the same two commands on the configuration of 698869f, whose design is the same. IIP3 is the least of the three centres, and P1dB is a stretch row (doc/benches.rst). The schematic's two-tone run at ss_hot_bcs is void, because its lower product rose 2.37 dB per dB between -40 and -30 dBm, outside the bench's 3 +/- 0.3, so the products there are not yet in their 3:1 region.
 
 | Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | NF max (dB) | S12 max (dB) | K min | IIP3 (dBm) | P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|
@@ -43,8 +43,9 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 | ff_hot | 1.165 (1.143) | -18.88 (-26.84) | 17.68 (15.31) | 2.86 (3.35) | -29.51 (-29.85) | 1.41 (3.70) | 4.31 (6.20) | -0.64 (2.11) |
 | ss_hot_bcs | 0.751 (0.741) | -13.66 (-18.41) | 14.68 (12.36) | 3.74 (4.20) | -28.98 (-29.08) | 1.43 (3.76) | void (8.59) | 0.68 (3.31) |
 | ff_hot_wcs | 1.140 (1.119) | -28.03 (-30.15) | 16.72 (13.06) | 3.12 (3.62) | -29.75 (-30.15) | 1.41 (4.04) | 5.75 (8.21) | 0.47 (5.00) |
+| ss_cold | 0.691 (0.683) | -17.93 (-24.26) | 16.32 (12.20) | 2.37 (2.66) | -28.98 (-28.80) | 1.37 (3.16) | 4.04 (4.39) | -1.17 (4.42) |
 
-Under 30 mismatch samples the extracted netlist gives at most 1.303 mA at ff_hot (limit 1.5 mA, and 1.407 mA as mean plus three sigma), S11 of -15.67 dB at ss_hot_bcs and -13.54 dB at ss_hot as mean plus three sigma (limit -10 dB), gain of 9.79 dB at ss_hot (limit 12 dB, pending), NF of 4.46 dB at ss_hot (limit 5 dB), S12 of -29.10 dB, and a balance of 0.151 dB and 1.96 degrees at tt (limits 0.5 dB and 3 degrees). The layout is 639,720 um2 in signoff, far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
+Under 30 mismatch samples per corner the extracted netlist gives at most 1.303 mA at ff_hot (limit 1.5 mA, and 1.407 mA as mean plus three sigma), S11 of -15.67 dB at ss_hot_bcs and -13.54 dB at ss_hot as mean plus three sigma (limit -10 dB), gain of 9.79 dB at ss_hot (limit 12 dB, pending), NF of 4.48 dB at ss_hot_bcs (limit 5 dB), S12 of -28.45 dB at ss_cold, and a balance of 0.248 dB at ss_cold and 2.67 degrees at ss_hot (limits 0.5 dB and 3 degrees), in `signoff run --only spec` on the configuration of 698869f. At the seven crossings of `make crossings` every binding row holds except the gain under mismatch at tt, 85 C, 1.08 V and 9 uA (4 of 30 samples below 12 dB), which stands pending. The layout is 639,720 um2 in signoff, far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
 
 The reference is one 5 um finger drawn as the pair's, between the two halves of the pair with a dummy finger on each side. Its drain sits at V_GS while the pair's drains sit at vdd, so the pair carries 1.78 to 2.04 times the width ratio's current at tt over 1.08 to 1.32 V and 1.93 to 2.20 times at ff_hot. The sizing predicts that current from the gm/ID tables within 2.6% of .op at every corner (doc/sizing.rst).
 
@@ -52,7 +53,7 @@ The differential gain peaks at 2.437 GHz at tt in the sizing's own runs, which c
 
 Our spiral model has no field solver and no silicon measurement behind it. Its series L is the current-sheet expression with Rosa's corrections to separate tracks, the inner turn's opening for the leads, the leads' loop and four terms fitted to a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst). Against that reference it lies from -1.03% to +0.78% on a grid of 16 geometries that spans tracks of 2 to 20 um, 1 to 10 turns and outer diameters up to 300 um, and its DC resistance is within 1.3% (`python -m violet_match.spiral_reference --grid` at 3682b79). Before 3682b79 the model read 4.5% high for L_d and 24% high for the PCell's default. With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at ae2004c, which `make figures` runs). The tightest point is L_d at 1.1, where the gain at ss_hot falls from 14.41 dB to 13.41 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
 
-Our own reading of LU.b and of the wide-metal spacing rules (doc/layout_checks.rst) gives these worst margins, from `make rules BLOCK=ccc_lna` at ae2004c. The kit's deck in signoff's drc passes the same layout. It also passes two wide lines, or a notch in a wide shape, closer than the wide-metal space, which our script fails, so that case stands in `signoff/pending` as a `tool:` row.
+Our own reading of LU.b, of the wide-metal spacing rules and of the NWell ties (doc/layout_checks.rst) gives these worst margins, from `make rules BLOCK=ccc_lna` at 698869f, which reads the same figures as at ae2004c. ccc_lna draws no NWell, so the tie check measures nothing on it. The kit's deck in signoff's drc passes the same layout. It also passes two wide lines, or a notch in a wide shape, closer than the wide-metal space, which our script fails, so that case stands in `signoff/pending` as a `tool:` row.
 
 | Block | Rule | Shapes measured | Worst | Margin (um) |
 |---|---|---|---|---|
@@ -62,3 +63,4 @@ Our own reading of LU.b and of the wide-metal spacing rules (doc/layout_checks.r
 | ccc_lna | M3.e and M4.e (at least 0.24 um) | 9 and 8 shapes | 1.810 um over a run of 2.50 um | 1.570 |
 | ccc_lna | M5.e (at least 0.24 um) | 9 Metal5 shapes | 1.500 um over a run of 8.00 um | 1.260 |
 | ccc_lna | M1.f, M2.f to M5.f, TM2.bR | 60, 15, 9, 8, 9 and 21 shapes | no judged pair within 5 um of the space | above 5 |
+| ccc_lna | NWell ties | 0 NWell shapes | no well drawn | none |
