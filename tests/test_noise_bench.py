@@ -220,7 +220,7 @@ def built_lna():
     return LNA
 
 
-def test_lna_noise_figure_peaks_at_ss_hot(deck, tmp_path):
+def test_lna_noise_figure_peaks_slow_and_hot(deck, tmp_path):
     lna = built_lna()
     figures = {name: run_bench(deck, tmp_path / name, lna, corner, includes=[SPIRAL])
                for name, corner in corners().items()}
@@ -228,8 +228,9 @@ def test_lna_noise_figure_peaks_at_ss_hot(deck, tmp_path):
                    for name, values in figures.items()))
     for values in figures.values():
         assert 0 < values["nf_db"] <= values["nf_max_db"]
+    # ss_hot and ss_hot_bcs share the devices, the bias and the temperature, and differ in the capacitors alone
     worst = {name: values["nf_max_db"] for name, values in figures.items()}
-    assert max(worst, key=worst.get) == "ss_hot"
+    assert set(sorted(worst, key=worst.get, reverse=True)[:2]) == {"ss_hot", "ss_hot_bcs"}
 
 
 # the built LNA by a second route
