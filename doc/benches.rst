@@ -183,12 +183,13 @@ therefore runs twotone and p1db on the schematic only, and their extracted figur
 Time in CI
 ----------
 
-The table gives the wall time of each step of ``.ci/run`` at 50d96bc, with the six corners of
-signoff/ccc_lna.toml. Both runs started together on clean clones with shared/ beside them, an
-empty HOME and PDK=sky130A, one pinned with ``taskset -c 6,7`` and the other with ``taskset -c
-0-5``. The make steps are read from the file times of each run's outputs, and the signoff checks
-from signoff's own report. Signoff runs lvs beside the spec simulations, so its lvs time on 6
-cores is mostly waiting for a core.
+The table gives the wall time of each step of ``.ci/run`` at 02f1e81, with the seven corners of
+the limits file. Both runs started together on clean clones with shared/ beside them, an empty
+HOME and PDK=sky130A, one pinned with ``taskset -c 6,7`` and the other with ``taskset -c 0-5``.
+The make steps are read from the file times of each run's outputs, the guard-ring check, ``make
+rules`` and ``make routed`` are what remains, and the signoff checks come from signoff's own
+report. Signoff runs lvs beside the spec simulations, so its lvs time on 6 cores is mostly
+waiting for a core.
 
 .. list-table::
    :header-rows: 1
@@ -198,38 +199,38 @@ cores is mostly waiting for a core.
      - 2 cores (s)
      - 6 cores (s)
    * - virtual environment and package
-     - 16
-     - 17
+     - 13
+     - 14
    * - benches, schematic, layout and both extractions (``make ccc_lna``)
-     - 5
-     - 5
+     - 4
+     - 4
    * - sizing again for the rebuilt check (``make sized``), tables included
-     - 72
-     - 55
+     - 85
+     - 57
    * - pytest
-     - 177
-     - 188
+     - 154
+     - 154
    * - guard-ring check, ``make rules`` and ``make routed``
-     - 192
+     - 186
      - 163
    * - signoff: pex
-     - 8
+     - 5
      - 1
    * - signoff: lvs
-     - 16
-     - 493
+     - 13
+     - 413
    * - signoff: drc
-     - 15
-     - 7
+     - 10
+     - 5
    * - signoff: spec
-     - 2270
-     - 756
+     - 2147
+     - 830
    * - signoff: faults
-     - 43
-     - 31
+     - 32
+     - 27
    * - whole run
-     - 2775
-     - 1214
+     - 2637
+     - 1256
 
 In the 2-core run the spec check's runs took, each on one core (read from the run folders' file
 times, to the second):
@@ -242,23 +243,24 @@ times, to the second):
      - Runs
      - Time of one run (s)
    * - twotone, one corner (four transients)
-     - 6
-     - 482 to 547
+     - 7
+     - 394 to 429
    * - p1db, one corner (34 steps)
-     - 6
-     - 173 to 201
+     - 7
+     - 142 to 155
    * - sp, corners and mismatch samples
-     - 126
-     - 1 to 3
+     - 217
+     - 1 to 5
    * - op and noise, corners and mismatch samples
-     - 66 each
+     - 127 each
      - 0 to 1
 
-The two-tone corners set the floor. On 2 cores two of them run side by side, so the six take
-about 1550 s of the 2270 s, and the P1dB corners about 560 s more. The 24-finger pair of this
-design makes each extracted run longer than the 20-finger one of 3755a8a (372 to 379 s for a
-two-tone corner then, with the default solver). At 46 minutes on 2 cores, a second block of the
-same size with the same corners would not fit the 60-minute budget without sharing runs.
+The two-tone corners set the floor. On 2 cores two of them run side by side, so the seven take
+about 1440 s of the 2147 s, and the P1dB corners about 520 s more. The 210 sp samples of the
+mismatch rows at every corner add about 130 s. At 44 minutes on 2 cores, a second block of the
+same size with the same corners would not fit the 60-minute budget without cheaper transient
+runs. The 6-core run of 50d96bc with six corners took 1214 s, and the 2-core one 2775 s, when
+one two-tone corner took 482 to 547 s.
 
 At c76d663, which still ran ``make figures`` in CI, ``.ci/run`` took 1486 s on 2 cores
 (``taskset -c 6,7``), of which ``make figures`` took 179 s. Before the locked
