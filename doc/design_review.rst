@@ -524,8 +524,8 @@ Probes at dab0314
 
 A review ran the design of dab0314 at more crossings of the specification's ranges, drew random
 faults and probed our own checks. The lock then gained ss_cold and took over ss_hot_bcs and
-ff_hot_wcs. The figures after the fix come from ``signoff run --only spec`` on the configuration
-of 698869f, whose design is that of dab0314, and from ``make crossings`` (doc/benches.rst).
+ff_hot_wcs. The figures after the fix come from the signoff run of ``.ci/run`` at 34b556a, whose
+design is that of dab0314, and from ``make crossings`` (doc/benches.rst).
 
 .. list-table::
    :header-rows: 1

@@ -45,7 +45,7 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 | ff_hot_wcs | 1.140 (1.119) | -28.03 (-30.15) | 16.72 (13.06) | 3.12 (3.62) | -29.75 (-30.15) | 1.41 (4.04) | 5.75 (8.21) | 0.47 (5.00) |
 | ss_cold | 0.691 (0.683) | -17.93 (-24.26) | 16.32 (12.20) | 2.37 (2.66) | -28.98 (-28.80) | 1.37 (3.16) | 4.04 (4.39) | -1.17 (4.42) |
 
-Under 30 mismatch samples per corner the extracted netlist gives at most 1.303 mA at ff_hot (limit 1.5 mA, and 1.407 mA as mean plus three sigma), S11 of -15.67 dB at ss_hot_bcs and -13.54 dB at ss_hot as mean plus three sigma (limit -10 dB), gain of 9.79 dB at ss_hot (limit 12 dB, pending), NF of 4.48 dB at ss_hot_bcs (limit 5 dB), S12 of -28.45 dB at ss_cold, and a balance of 0.248 dB at ss_cold and 2.67 degrees at ss_hot (limits 0.5 dB and 3 degrees), in `signoff run --only spec` on the configuration of 698869f. At the seven crossings of `make crossings` every binding row holds except the gain under mismatch at tt, 85 C, 1.08 V and 9 uA (4 of 30 samples below 12 dB), which stands pending. The layout is 639,720 um2 in signoff, far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
+Under 30 mismatch samples per corner the extracted netlist gives at most 1.303 mA at ff_hot (limit 1.5 mA, and 1.407 mA as mean plus three sigma), S11 of -15.67 dB at ss_hot_bcs and -13.54 dB at ss_hot as mean plus three sigma (limit -10 dB), gain of 9.79 dB at ss_hot (limit 12 dB, pending), NF of 4.48 dB at ss_hot_bcs (limit 5 dB), S12 of -28.45 dB at ss_cold, and a balance of 0.248 dB at ss_cold and 2.67 degrees at ss_hot (limits 0.5 dB and 3 degrees), in the signoff run of .ci/run at 34b556a. At the seven crossings of `make crossings` every binding row holds except the gain under mismatch at tt, 85 C, 1.08 V and 9 uA (4 of 30 samples below 12 dB), which stands pending. The layout is 639,720 um2 in signoff, far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
 
 The reference is one 5 um finger drawn as the pair's, between the two halves of the pair with a dummy finger on each side. Its drain sits at V_GS while the pair's drains sit at vdd, so the pair carries 1.78 to 2.04 times the width ratio's current at tt over 1.08 to 1.32 V and 1.93 to 2.20 times at ff_hot. The sizing predicts that current from the gm/ID tables within 2.6% of .op at every corner (doc/sizing.rst).
 
