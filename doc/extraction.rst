@@ -30,10 +30,83 @@ schematic name, so ``g1`` and ``g2`` keep their names although they carry no lab
 that does not match writes no netlist, and ``make ccc_lna`` goes on so that signoff's lvs and
 pex report the fault.
 
-A multi-finger transistor is written finger by finger (``xm1_1`` to ``xm1_20``, each w=5u
-ng=1) with the source and drain areas and perimeters that klayout measures, where shared
-diffusion is split between its two fingers. Each finger then sits at its own nodes of the
-wiring. The kit's model takes as, ad, ps and pd as given when they are nonzero.
+A multi-finger transistor is written finger by finger (``xm1_1`` to ``xm1_24``), so each finger
+sits at its own nodes of the wiring. Every finger is written as its share of the whole
+transistor: w and ng are those of all the fingers on its diffusion, m is 1/ng, and as, ad, ps
+and pd are ng times what klayout measures for the finger, where shared diffusion is split
+between its two fingers. Connected in parallel without wiring, the shares are exactly the
+schematic's ``w=120u ng=24`` device. The next section gives the reason.
+
+The schematic must give every transistor w, l and a whole ng, and the fingers that the layout
+draws on one diffusion must be those ng (a device of 24 fingers drawn as two rows of 12 is
+refused). A line that lacks one of them or gives one that is not a number fails with one
+``extract:`` line, and no finger count is ever taken by default.
+
+Device form
+-----------
+
+The kit's model sees a many-finger transistor differently from the same fingers drawn as lone
+transistors, so the extraction must write the form that the schematic and the gm/ID tables
+use. The kit's wrapper, subcircuit ``sg13_lv_nmos`` in ``sg13g2_moslv_mod.lib``, passes ng to
+the PSP model as nf. PSP computes every local parameter for one finger of w/nf and multiplies
+the result by nf. The model card (``sg13g2_moslv_parm.lib``) sets the outer fringe as
+``cfrw = '2e-16 / ng'``, so a transistor carries 0.2 fF per um of finger width of outer fringe
+on each side once, however many fingers it has. The wrapper also computes as, ad, ps and pd
+from ng when they are zero and takes them as given otherwise, with a note that an extractor
+which gives them must make the ng adjustment itself.
+
+We write the pair as 24 fingers of one ng=24 transistor everywhere, because that is how the
+layout draws it (24 gates on one diffusion, as the kit's PCell with ng=24) and how the card
+describes such a device. Before issue 32 the extraction wrote each finger as a lone w=5u ng=1
+transistor, which gives every finger the full fringe, and the pair lost 0.63 dB of gain and
+40 MHz of peak at tt against the schematic with no wiring at all.
+
+The gate capacitance of one 5 um finger at the pair's bias at tt (V_GS 0.4245 V, V_DS 1.1941 V,
+19.1 uA) follows from the card by hand. The oxide gives C'ox = 3.9 eps0 / 2.2404 nm =
+15.41 fF/um2, and the finger's channel is 5.01 um by 0.0574 um for capacitance (w - 2 wot +
+dwq, l - 2 lap + dlq), so C_ox = 4.435 fF. The source overlap is accumulated and takes the plain
+oxide over lov = 29.4 nm. The drain overlap sits 0.77 V below its diffusion and is depleted,
+with gamma = 2.23 V^0.5 from novo, which leaves 0.786 of it. The channel is in moderate
+inversion. The specific current 2 n mu C'ox U_T^2 W/L is 70.7 uA (n = 1.066 from nsubo, mu =
+uo), so the inversion coefficient is 0.27, and the charge-sheet model gives the channel
+(n - 1 + c) C_ox / n with c = 0.170.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Term (one finger)
+     - ng=24 form (fF)
+     - lone finger (fF)
+   * - channel
+     - 0.983
+     - 0.983
+   * - source overlap
+     - 2.272
+     - 2.272
+   * - drain overlap
+     - 1.787
+     - 1.787
+   * - outer fringe, both sides (2 cfrw W / ng)
+     - 0.083
+     - 1.996
+   * - total by hand
+     - 5.125
+     - 7.038
+   * - ngspice (cgg + cgsol + cgdol)
+     - 4.829
+     - 6.742
+
+The hand figure lands 6% above ngspice for the form we use, and 24% below ngspice's lone
+finger. The two forms differ by 1.913 fF a finger in ngspice, which is the fringe of the other
+23 fingers' share by hand to 0.1%. ``tests/test_device_form.py`` makes this calculation from
+the card's own text and holds it to 10%.
+
+Other tools write the same pair without a form that can be simulated. Signoff's lvs runs the
+kit's KLayout deck on this cell (Magic cannot extract inductor2), which writes 24 devices of
+W=5u with their areas and perimeters and no ng. Its reader drops ng from the schematic, so
+the comparison sees W and L only and would pass either form. ``signoff extract`` takes our
+netlist as the cell's extraction and writes it back unchanged.
 
 Resistance
 ----------
@@ -279,10 +352,16 @@ outside the model has the same Y parameters as the model with them inside.
 ``tests/test_extract_magic.py`` extracts a cell of our primitives without spirals with both
 our code and Magic (``signoff extract``) and prints the ratio of the totals.
 ``tests/test_extract_block.py`` extracts the built ccc_lna and checks the port order, every
-finger of each pair transistor at its own gate node, the reference and its two dummies on
-their nets, the measured spiral sizes
-against the design file, that only the four signal nets carry inductors, and that a schematic
-with one device removed is refused with one ``extract:`` line and no netlist.
+finger of each pair transistor at its own gate node as a 1/24 share of the ng=24 device, the
+reference and its two dummies on their nets, the measured spiral sizes against the design
+file, that only the four signal nets carry inductors, and that a schematic with one device
+removed, a pair line without ng or w, with ng not a number or not whole, or with ng=12 or
+two devices of 12 against the 24 drawn fingers is refused with one ``extract:`` line and no
+netlist. It also writes the extraction with every wire removed (``extract.without_wiring``,
+which keeps the spirals' own capacitances and substrate resistors) and runs the sp bench on it
+and on the schematic at tt and ss_hot: gain must agree within 0.1 dB and the peak within
+5 MHz. The same netlist with the pair written as lone fingers must miss by more than 0.3 dB
+and 20 MHz, so the test would have caught the old form.
 
 ``tests/test_routes.py`` checks the self term of a 500 um TopMetal2 bar (546.7 pH) by hand, the
 mutual of two antiparallel 300 um bars 20 um apart (-148.0 pH) by hand and against the Neumann

@@ -30,7 +30,7 @@ def test_ports_keep_the_schematic_order(block):
     assert set(block.ports) <= set(block.node_names.values())
 
 
-def test_every_finger_of_the_pair_sits_at_its_own_gate_node(block):
+def test_every_finger_of_the_pair_is_its_share_of_the_drawn_device(block):
     fingers = defaultdict(list)
     for name, model, pins, params in block.devices:
         if model == "sg13_lv_nmos":
@@ -40,11 +40,17 @@ def test_every_finger_of_the_pair_sits_at_its_own_gate_node(block):
     count = json.loads((ROOT / "designs" / "ccc_lna.json").read_text())["devices"]["input_pair"]["fingers"]
     for pair in ("xm1", "xm2"):
         assert len(fingers[pair]) == count
-        assert all(params["ng"] == 1 and abs(params["w"] - 5.0) < 1e-6 for _, params in fingers[pair])
+        # the model sees the drawn finger count, and each finger carries 1/count of the device
+        assert all(params["ng"] == count and params["m"] == pytest.approx(1 / count) and
+                   params["w"] == pytest.approx(5.0 * count) for _, params in fingers[pair])
+        # count + 1 diffusions of 5 um by 0.38 um, each written once in all
+        area = sum((params["as"] + params["ad"]) * params["m"] for _, params in fingers[pair])
+        assert area == pytest.approx(1.9 * (count + 1), rel=1e-6)
         assert len({pins[1] for pins, _ in fingers[pair]}) == count
         gates = {block.node_names[pins[1]].split("__")[0] for pins, _ in fingers[pair]}
         assert gates == {"g1" if pair == "xm1" else "g2"}
     assert len(fingers["xmdum1"]) == 2
+    assert all(params["ng"] == 1 and params["w"] == pytest.approx(5.0) for _, params in fingers["xmdum1"] + fingers["xmref"])
     assert all({block.node_names[pin].split("__")[0] for pin in pins} == {"vss"} for pins, _ in fingers["xmdum1"])
     reference = fingers["xmref"][0]
     assert [block.node_names[pin].split("__")[0] for pin in reference[0]] == ["ibias", "ibias", "vss", "vss"]
@@ -76,7 +82,7 @@ def test_written_netlist_has_no_unnamed_node(block, tmp_path):
     out = tmp_path / "ccc_lna.extracted.spice"
     extract.write(block, out, source="test")
     text = out.read_text()
-    assert text.splitlines()[2] == ".subckt ccc_lna inp inn outp outn ibias vdd vss"
+    assert text.splitlines()[3] == ".subckt ccc_lna inp inn outp outn ibias vdd vss"
     assert "scale={rsh_tm2/0.011} tc1=0.0038" in text and "scale={rsh_tm1/0.018} tc1=0.0037" in text
     assert " caps=0" in text and "None" not in text
 
@@ -169,3 +175,110 @@ def test_one_extraction_writes_both_netlists(block, tmp_path, capsys):
     alone = tmp_path / "alone.spice"
     assert extract.main([str(built("ccc_lna.gds")), str(built("ccc_lna.spice")), str(alone)]) == 0
     assert len(alone.read_text().splitlines()) == len(shorted.read_text().splitlines())
+
+
+# the pair's device form
+
+def edited_schematic(tmp_path, old, new):
+    text = built("ccc_lna.spice").read_text()
+    assert old in text
+    schematic = tmp_path / "ccc_lna.spice"
+    schematic.write_text(text.replace(old, new, 1))
+    return schematic
+
+
+def one_line_failure(tmp_path, schematic):
+    out = tmp_path / "out.spice"
+    run = subprocess.run([sys.executable, "-m", "violet_match.extract", str(built("ccc_lna.gds")), str(schematic), str(out)],
+                         cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 1 and not out.exists()
+    lines = run.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("extract: ")
+    return lines[0]
+
+
+PAIR = "XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u ng=24 m=1"
+
+
+@pytest.mark.parametrize("new, words", [
+    ("XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u m=1", "gives no ng"),
+    ("XM1 outp g1 inp vss sg13_lv_nmos l=0.13u ng=24 m=1", "gives no w"),
+    ("XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u ng=abc m=1", "ng=ABC is not a number"),
+    ("XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u ng=2.5 m=1", "ng=2.5 is not a whole number"),
+    ("XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u ng= m=1", "line 4: a parameter has no value"),
+], ids=["no ng", "no w", "ng not a number", "half a finger", "ng empty"])
+def test_garbled_pair_line_fails_in_one_line(tmp_path, new, words):
+    line = one_line_failure(tmp_path, edited_schematic(tmp_path, PAIR, new))
+    assert words in line
+
+
+@pytest.mark.parametrize("new, words", [
+    ("XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u ng=12 m=1", "gives ng=12 and the layout draws 24"),
+    ("XM1 outp g1 inp vss sg13_lv_nmos w=60u l=0.13u ng=12 m=1\n"
+     "XM1b outp g1 inp vss sg13_lv_nmos w=60u l=0.13u ng=12 m=1", "gives ng=12+12 and the layout draws 24"),
+], ids=["fewer fingers", "two devices"])
+def test_schematic_form_must_be_the_drawn_one(tmp_path, new, words):
+    assert words in one_line_failure(tmp_path, edited_schematic(tmp_path, PAIR, new))
+
+
+def test_without_wiring_keeps_devices_and_spiral_parasitics(block):
+    bare = extract.without_wiring(block)
+    assert bare.devices and [d[:2] for d in bare.devices] == [d[:2] for d in block.devices]
+    assert {kind for *_, kind in bare.capacitors} == {"spiral"}
+    assert {layer for _, _, _, layer, _ in bare.resistors} == {"substrate"} and not bare.inductors
+    assert len(bare.capacitors) == sum(kind == "spiral" for *_, kind in block.capacitors)
+    # one node a net, and a node of its own under each spiral end
+    names = list(bare.node_names.values())
+    assert len(set(names)) == len(names)
+    assert sum("__" not in name for name in names) == len(block.ports) + 2
+    assert sum("__" in name for name in names) == 2 * sum(model == kit.SPIRAL for _, model, _, _ in block.devices)
+
+
+def one_finger_form(text):
+    """The netlist with every share of a many-finger transistor written as a lone finger, the form before issue 32."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == kit.NMOS and any(word.startswith("m=") for word in words):
+            params = dict(word.split("=", 1) for word in words[6:])
+            count = int(params["ng"])
+            share = {key: float(params[key][:-1]) / count for key in ("w", "as", "ad", "ps", "pd")}
+            line = (f"{' '.join(words[:6])} w={share['w']:g}u l={params['l']} ng=1 as={share['as']:g}p "
+                    f"ad={share['ad']:g}p ps={share['ps']:g}u pd={share['pd']:g}u")
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def wiring_gap(block, tmp_path_factory):
+    """Gain and peak at tt and ss_hot of the schematic, the netlist without wiring, and that netlist
+    with the pair in the one-finger form."""
+    from types import SimpleNamespace
+    from violet_match import spec as spec_reader
+    from violet_match.benches import routed
+    folder = tmp_path_factory.mktemp("wiring")
+    bare = folder / "bare.spice"
+    extract.write(extract.without_wiring(block), bare, source="test", inductors=False)
+    lone = folder / "lone.spice"
+    lone.write_text(one_finger_form(bare.read_text()))
+    spec = spec_reader.load(ROOT / "specs" / "ccc_lna.toml")
+    view = SimpleNamespace(block=spec.block, corners=[c for c in spec.corners if c.name in ("tt", "ss_hot")])
+    return {name: routed.simulate(netlist, view, BUILT / "benches", folder / name)
+            for name, netlist in (("schematic", built("ccc_lna.spice")), ("bare", bare), ("lone", lone))}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_without_wiring_the_extraction_is_the_schematic(wiring_gap, corner):
+    schematic, bare = wiring_gap["schematic"][corner], wiring_gap["bare"][corner]
+    print(f"{corner}: gain {schematic['av_min_db']:.3f} / {bare['av_min_db']:.3f} dB, "
+          f"peak {schematic['peak_ghz']:.4f} / {bare['peak_ghz']:.4f} GHz")
+    assert bare["av_min_db"] == pytest.approx(schematic["av_min_db"], abs=0.1)
+    assert bare["peak_ghz"] == pytest.approx(schematic["peak_ghz"], abs=0.005)
+
+
+def test_one_finger_form_shows_past_the_bounds(wiring_gap):
+    schematic, lone = wiring_gap["schematic"]["tt"], wiring_gap["lone"]["tt"]
+    print(f"one-finger form at tt: gain {lone['av_min_db'] - schematic['av_min_db']:+.3f} dB, "
+          f"peak {1000 * (lone['peak_ghz'] - schematic['peak_ghz']):+.1f} MHz")
+    assert abs(lone["av_min_db"] - schematic["av_min_db"]) > 0.3
+    assert abs(lone["peak_ghz"] - schematic["peak_ghz"]) > 0.02

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TT = ngspice.Corner("tt", "tt", 1.2, 27)
 LENGTHS = (0.13, 0.5)
 WIDTH = 20e-6
+PAIR_WIDTH = 120.0
 KELVIN = 300.15
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -21,6 +22,9 @@ CHARGE = 1.602176634e-19
 # off-grid bias of the direct runs
 L, VGS, VDS, VSB = 0.13, 0.4625, 0.6125, 0.05
 NOISE_VDS = 0.7
+
+# each capacitance as the sum of PSP variables it stands for
+TOTALS = {"cgs": ("cgs", "cgsol"), "cgd": ("cgd", "cgdol"), "cdb": ("cdb", "cjd"), "csb": ("csb", "cjs")}
 
 
 @pytest.fixture(scope="module")
@@ -35,10 +39,10 @@ def table(built):
     return built[1]
 
 
-def device_deck(l, vgs, vds, vsb, analysis, names):
-    # the device as the sizing draws it, four fingers of 5 um
+def device_deck(l, vgs, vds, vsb, analysis, names, fingers=4):
+    # the device as the sizing draws it, in fingers of 5 um
     lines = [f"vd d 0 dc {vds:g}", f"vg g 0 dc {vgs:g} ac 1", f"vb b 0 dc {-vsb:g}",
-             "vm d m dc 0", f"x1 m g 0 b sg13_lv_nmos w=20u l={l:g}u ng=4", "h1 o 0 vm 1",
+             "vm d m dc 0", f"x1 m g 0 b sg13_lv_nmos w={5 * fingers}u l={l:g}u ng={fingers}", "h1 o 0 vm 1",
              ".control", analysis]
     lines += [f"let {name} = {value}" for name, value in names.items()]
     lines += [f"print {name}" for name in names]
@@ -46,12 +50,20 @@ def device_deck(l, vgs, vds, vsb, analysis, names):
     return "\n".join(lines)
 
 
-@pytest.fixture(scope="module")
-def direct_op(tmp_path_factory):
+def operating_point(folder, fingers):
     names = {name: f"@n.x1.nsg13_lv_nmos[{name}]"
              for name in ("ids", "gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cdb", "cjd", "csb", "cjs", "cgg")}
-    folder = tmp_path_factory.mktemp("op")
-    return ngspice.run(device_deck(L, VGS, VDS, VSB, "op", names), folder, TT, expect=names).figures
+    return ngspice.run(device_deck(L, VGS, VDS, VSB, "op", names, fingers), folder, TT, expect=names).figures
+
+
+@pytest.fixture(scope="module")
+def direct_op(tmp_path_factory):
+    return operating_point(tmp_path_factory.mktemp("op"), 4)
+
+
+@pytest.fixture(scope="module")
+def pair_op(tmp_path_factory):
+    return operating_point(tmp_path_factory.mktemp("pair_op"), 24)
 
 
 def direct_gamma(folder, l, vgs, vds):
@@ -80,18 +92,45 @@ def test_transconductance(table, direct_op):
     assert abs(error) < 0.01
 
 
-def test_gate_source_capacitance(table, direct_op):
-    error = relative(table.lookup("cgs_w", L, VGS, VDS, VSB) * WIDTH, direct_op["cgs"] + direct_op["cgsol"])
-    print(f"C_gs error {100 * error:+.3f}%")
+@pytest.mark.parametrize("name", TOTALS)
+def test_capacitance_of_four_fingers(table, direct_op, name):
+    error = relative(table.capacitance(name, 20, L, VGS, VDS, VSB), sum(direct_op[part] for part in TOTALS[name]))
+    print(f"{name} error {100 * error:+.3f}%")
     assert abs(error) < 0.01
+
+
+def test_capacitance_of_the_pair(table, pair_op):
+    # 24 fingers, as the pair is drawn
+    errors = {name: relative(table.capacitance(name, PAIR_WIDTH, L, VGS, VDS, VSB),
+                             sum(pair_op[part] for part in parts))
+              for name, parts in TOTALS.items()}
+    print(" ".join(f"{name} {100 * error:+.3f}%" for name, error in errors.items()))
+    assert max(abs(error) for error in errors.values()) < 0.01
+
+
+@pytest.mark.parametrize("name", ["cgs", "csb"])
+def test_capacitance_is_not_proportional_to_width(table, name):
+    # The kit's model gives the outer fringe and the end diffusion once per device,
+    # so six times the 20 um device overstates the 120 um one.
+    single = table.capacitance(name, 20, L, VGS, VDS, VSB)
+    pair = table.capacitance(name, PAIR_WIDTH, L, VGS, VDS, VSB)
+    gap = relative(6 * single, pair)
+    print(f"{name}: six times 20 um is {100 * gap:+.2f}% off 120 um")
+    assert abs(gap) > 0.03
+
+
+@pytest.mark.parametrize("name, width, match", [
+    ("cgg", 20, "not 'cgg'"), ("cgs_w", 20, "not 'cgs_w'"), ("cgs", 0, "width must be positive"),
+    ("cgs", float("inf"), "width must be finite"),
+])
+def test_capacitance_refuses_bad_arguments(table, name, width, match):
+    with pytest.raises(gmid.TableError, match=match):
+        table.capacitance(name, width, L, VGS, VDS, VSB)
 
 
 @pytest.mark.parametrize("name, expected", [
     ("gmb_id", lambda op: op["gmb"] / op["ids"]),
     ("gds_id", lambda op: op["gds"] / op["ids"]),
-    ("cgd_w", lambda op: (op["cgd"] + op["cgdol"]) / WIDTH),
-    ("cdb_w", lambda op: (op["cdb"] + op["cjd"]) / WIDTH),
-    ("csb_w", lambda op: (op["csb"] + op["cjs"]) / WIDTH),
     ("ft", lambda op: op["gm"] / (2 * math.pi * (op["cgg"] + op["cgsol"] + op["cgdol"]))),
 ])
 def test_other_quantities(table, direct_op, name, expected):
@@ -114,7 +153,7 @@ def test_offset_grid_within_one_percent(table, tmp_path):
     for vds, vgs, ids, gm, cgs, cgsol in rows:
         current = table.lookup("id_w", L, vgs, vds, VSB) * WIDTH
         found = {"I_D": (current, ids), "g_m": (table.lookup("gm_id", L, vgs, vds, VSB) * current, gm),
-                 "C_gs": (table.lookup("cgs_w", L, vgs, vds, VSB) * WIDTH, cgs + cgsol)}
+                 "C_gs": (table.capacitance("cgs", 20, L, vgs, vds, VSB), cgs + cgsol)}
         for name, (value, expected) in found.items():
             worst[name] = max(worst[name], abs(relative(value, expected)))
     print(" ".join(f"{name} {100 * value:.3f}%" for name, value in worst.items()))
@@ -259,9 +298,10 @@ def test_text_file_raises(tmp_path):
         gmid.Table.load(tmp_path / "tt.npz")
 
 
-def test_missing_array_raises(built, tmp_path):
-    path = rewrite(built[0], tmp_path / "tt.npz", lambda arrays: arrays.pop("cgs_w"))
-    with pytest.raises(gmid.TableError, match="no array cgs_w"):
+@pytest.mark.parametrize("name", ["cgs_w", "cgs_fixed"])
+def test_missing_array_raises(built, tmp_path, name):
+    path = rewrite(built[0], tmp_path / "tt.npz", lambda arrays: arrays.pop(name))
+    with pytest.raises(gmid.TableError, match=f"no array {name}$"):
         gmid.Table.load(path)
 
 
@@ -296,6 +336,23 @@ def test_table_rebuilds_for_another_temperature(built, tmp_path):
     hot = gmid.table(ngspice.Corner("tt", "tt", 1.2, 85), tmp_path, lengths=(0.5,))
     assert hot.temperature == 85
     assert hot.axes["l"].tolist() == [0.5]
+
+
+def test_table_rebuilds_one_without_the_fixed_parts(built, tmp_path):
+    # the table of 0.5 um alone as it was written before the fixed parts were stored
+    def strip(arrays):
+        for name in gmid.CAPACITANCES:
+            arrays.pop(f"{name}_fixed")
+        for name in ("l",) + gmid.QUANTITIES + gmid.NOISE_QUANTITIES:
+            if name in arrays:
+                arrays[name] = arrays[name][1:]
+
+    rewrite(built[0], tmp_path / "tt.npz", strip)
+    with pytest.raises(gmid.TableError, match="no array cgs_fixed"):
+        gmid.Table.load(tmp_path / "tt.npz")
+    found = gmid.table(TT, tmp_path, lengths=(0.5,))
+    assert "cgs_fixed" in found.data
+    assert gmid.Table.load(tmp_path / "tt.npz").axes["l"].tolist() == [0.5]
 
 
 # two runs in one folder

@@ -95,10 +95,10 @@ def test_wide_space_passes(built):
 
 
 # By hand from coordinates read from the built layout (um): the left pair device's N+ Activ is
-# x -18.20 to -5.58, y 177.425 to 182.425. Its ties are the guard ring, whose inner edges are at
-# x -21.40 and y 175.075, and the device's own tie strip starting at x -5.33.
-N_PLUS = (-18.20, 177.425, -5.58, 182.425)
-RING_INNER_LEFT, RING_INNER_BOTTOM, DEVICE_TIE_LEFT = -21.40, 175.075, -5.33
+# x -18.20 to -5.58, y 177.705 to 182.705. Its ties are the guard ring, whose inner edges are at
+# x -21.40 and y 175.355, and the device's own tie strip starting at x -5.33.
+N_PLUS = (-18.20, 177.705, -5.58, 182.705)
+RING_INNER_LEFT, RING_INNER_BOTTOM, DEVICE_TIE_LEFT = -21.40, 175.355, -5.33
 
 
 def shape_box(layout, coordinates):
@@ -171,11 +171,11 @@ def test_lifted_reference_row_is_caught(tmp_path):
 
 
 # By hand from coordinates read from the built layout (um): the via stack that joins the guard
-# ring to the vss bar has its Metal2 upper edge at y 175.075, from x -3.0 to 3.0. Above it the
-# reference's source strip, from its source strap across to its tie, starts at y 176.445 between
+# ring to the vss bar has its Metal2 upper edge at y 175.355, from x -3.0 to 3.0. Above it the
+# reference's source strip, from its source strap across to its tie, starts at y 176.725 between
 # x -0.465 and 0.885. Both are wider than 0.39 um, so M2.e judges them: 1.370 um apart over a
 # run of 1.350 um.
-STACK_TOP, STRIP_BOTTOM, STRIP_LEFT, STRIP_RIGHT = 175.075, 176.445, -0.465, 0.885
+STACK_TOP, STRIP_BOTTOM, STRIP_LEFT, STRIP_RIGHT = 175.355, 176.725, -0.465, 0.885
 
 
 def test_wide_space_nearest_by_hand(built):

@@ -12,8 +12,9 @@ capacitances outside the model, which is instantiated with caps=0.
 import argparse
 import heapq
 import math
+import re
 import sys
-from collections import defaultdict
+from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -186,8 +187,21 @@ def _device_class(netlist, model):
     return cls
 
 
+# the parameters a device line must give, so that no size or finger count is taken by default
+REQUIRED = {kit.NMOS: ("W", "L", "NG"), kit.MIM: ("W", "L"), kit.RPPD: ("W", "L"),
+            kit.SPIRAL: tuple(name.upper() for name in SPIRAL_PARAMETERS)}
+
+
 class _SchematicDevices(db.NetlistSpiceReaderDelegate):
-    """Reads the kit's devices, which the schematic calls as subcircuits, as devices."""
+    """Reads the kit's devices, which the schematic calls as subcircuits, as devices.
+
+    `forms` keeps each transistor's finger count and nets by circuit, because combining
+    parallel devices sums their widths and loses how they were drawn.
+    """
+
+    def __init__(self):
+        super().__init__()
+        self.forms = defaultdict(list)
 
     def wants_subcircuit(self, name):
         return name.lower() in DEVICE_PINS
@@ -202,6 +216,12 @@ class _SchematicDevices(db.NetlistSpiceReaderDelegate):
         count = params.get("M", 1.0)
         if count != 1.0:
             self.error(f"{name}: m={count:g} is not read, draw the devices")
+        missing = [key.lower() for key in REQUIRED[model] if key not in params]
+        if missing:
+            self.error(f"{name}: {model} gives no {', '.join(missing)}")
+        for key in REQUIRED[model]:
+            if not isinstance(params[key], (int, float)) or not math.isfinite(params[key]):
+                self.error(f"{name}: {key.lower()}={params[key]} is not a number")
         cls = _device_class(circuit.netlist(), model)
         device = circuit.create_device(cls, name)
         for pin, net in zip(pins, nets):
@@ -209,8 +229,13 @@ class _SchematicDevices(db.NetlistSpiceReaderDelegate):
                 device.connect_terminal(cls.terminal_id(pin), net)
         w, l = params.get("W", 0.0) / UM, params.get("L", 0.0) / UM
         if model == kit.NMOS:
+            fingers = params["NG"]
+            if fingers < 1 or fingers != int(fingers):
+                self.error(f"{name}: ng={fingers:g} is not a whole number of fingers")
             device.set_parameter("W", w)
             device.set_parameter("L", l)
+            drain, gate, source, bulk = (net.name.lower() for net in nets)
+            self.forms[circuit.name.lower()].append(((gate, frozenset((drain, source)), bulk), int(fingers)))
         elif model == kit.MIM:
             device.set_parameter("C", kit.CMIM_AREA_CAP * w * l)
         elif model == kit.RPPD:
@@ -222,19 +247,27 @@ class _SchematicDevices(db.NetlistSpiceReaderDelegate):
 
 
 def read_schematic(path):
+    """The schematic's netlist, and the finger counts of its top circuit's transistors by their nets."""
     path = Path(path)
     if not path.is_file():
         raise ExtractionError(f"no schematic netlist {path}")
-    netlist = db.Netlist()
+    # KLayout's reader runs out of memory on a parameter with no value, so such a line is refused first
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.lstrip().startswith("*") and re.search(r"\w=(\s|$)", line):
+            raise ExtractionError(f"{path}, line {number}: a parameter has no value")
+    netlist, reader = db.Netlist(), _SchematicDevices()
     try:
-        netlist.read(str(path), db.NetlistSpiceReader(_SchematicDevices()))
+        netlist.read(str(path), db.NetlistSpiceReader(reader))
     except RuntimeError as error:
         raise ExtractionError(f"{path}: {str(error).splitlines()[0]}") from None
     if netlist.top_circuit_count() == 0:
         raise ExtractionError(f"{path}: no subcircuit")
+    forms = defaultdict(list)
+    for nets, fingers in reader.forms[netlist.top_circuit().name.lower()]:
+        forms[nets].append(fingers)
     # dummies drawn as separate devices on one net are one device to the comparer, as in the layout
     netlist.combine_devices()
-    return netlist
+    return netlist, dict(forms)
 
 
 # pieces and nodes
@@ -245,6 +278,7 @@ class Finger:
     terminals: dict   # name: (net, layer, point inside, bbox)
     params: dict
     position: db.Point
+    diffusion: int = -1   # the diffusion a transistor's finger sits on, by index
 
 
 @dataclass
@@ -530,7 +564,7 @@ class _Extractor:
             raise ExtractionError(f"{gds} has {len(tops)} top cells, name one")
         self.top.flatten(True)
         self.dbu = self.layout.dbu
-        self.schematic = read_schematic(schematic) if schematic is not None else None
+        self.schematic, self.forms = read_schematic(schematic) if schematic is not None else (None, None)
         self.substrate_name = substrate
         self.lvs = db.LayoutVsSchematic(db.RecursiveShapeIterator(self.layout, self.top, []))
         self.spiral_points = {}
@@ -563,6 +597,8 @@ class _Extractor:
         nactiv = r["Activ"] - r["pSD"]
         pactiv = r["Activ"] & r["pSD"]
         self.sd = (nactiv - r["GatPoly"]) - r["NWell"]
+        # fingers on one diffusion are one transistor of that many fingers, as the kit's PCell draws it
+        self.diffusions = list((nactiv - r["NWell"]).merged().each())
         self.ptap = (pactiv & pwell) - r["GatPoly"]
         self.gate = nactiv & gate
         self.channel = gate
@@ -738,8 +774,16 @@ class _Extractor:
                 raise ExtractionError(f"{cls.name} at {device.trans.disp} has terminal {', '.join(missing)} open")
             params = {p.name: device.parameter(p.name) for p in cls.parameter_definitions()}
             finger = Finger(found, params, device.trans.disp)
+            if cls.name == kit.NMOS.upper():
+                finger.diffusion = self._diffusion(found["D"][2])
             fingers[(cls.name, frozenset(net for net, *_ in found.values()))].append(finger)
         return fingers
+
+    def _diffusion(self, point):
+        for index, polygon in enumerate(self.diffusions):
+            if polygon.inside(point):
+                return index
+        raise ExtractionError(f"a transistor's drain at {point} lies on no diffusion")
 
     def _compare(self):
         comparer = db.NetlistComparer()
@@ -981,12 +1025,19 @@ class _Extractor:
                 name = "x" + name
             if model != kit.NMOS and len(group) != 1:
                 raise ExtractionError(f"{len(group)} {model} in parallel at {device.trans.disp}: draw one")
+            forms = Counter(finger.diffusion for finger in group)
+            if model == kit.NMOS and self.forms is not None:
+                self._check_form(name, group[0], sorted(forms.values()), extraction.net_names)
             for index, finger in enumerate(group, 1):
                 nodes = {terminal: self._attach(value, grids, extraction) for terminal, value in finger.terminals.items()}
                 params = finger.params
                 if model == kit.NMOS:
-                    values = {"w": params["W"], "l": params["L"], "ng": 1, "as": params["AS"], "ad": params["AD"],
-                              "ps": params["PS"], "pd": params["PD"]}
+                    # Each finger is written as its share of the whole transistor, so the model
+                    # sees the drawn finger count in ng and the finger at its own nodes.
+                    ng = forms[finger.diffusion]
+                    values = {"w": params["W"] * ng, "l": params["L"], "ng": ng, "m": 1 / ng,
+                              "as": params["AS"] * ng, "ad": params["AD"] * ng,
+                              "ps": params["PS"] * ng, "pd": params["PD"] * ng}
                     pins = [nodes["D"], nodes["G"], nodes["S"], nodes["B"]]
                 elif model == kit.MIM:
                     box = finger.terminals["A"][3]
@@ -1001,6 +1052,15 @@ class _Extractor:
                     self._spiral_caps(extraction, nodes["A"], nodes["B"], values)
                 label = f"{name}_{index}" if len(group) > 1 else name
                 extraction.devices.append((label, model, pins, values))
+
+    def _check_form(self, name, finger, drawn, net_names):
+        """The finger counts drawn on each diffusion must be those the schematic gives the device."""
+        net = {terminal: net_names.get(value[0]) for terminal, value in finger.terminals.items()}
+        key = (net["G"], frozenset((net["D"], net["S"])), net["B"])
+        written = sorted(self.forms.get(key, []))
+        if written != drawn:
+            raise ExtractionError(f"{name}: the schematic gives ng={'+'.join(map(str, written)) or 'none'} "
+                                  f"and the layout draws {'+'.join(map(str, drawn))} fingers on a diffusion")
 
     def _attach(self, terminal, grids, extraction):
         """The node of a device terminal: the piece under a point inside it."""
@@ -1211,6 +1271,32 @@ def _shorted_names(extraction):
     return {node: names[find(node)] for node in names}
 
 
+def without_wiring(extraction):
+    """A copy with every wire removed: each net is one node, and the spirals keep the capacitances
+    and substrate resistors that stand beside them, as the schematic's spiral model holds them."""
+    inner = {node for a, b, _, layer, _ in extraction.resistors if layer == "substrate" for node in (a, b)}
+    inner.discard(extraction.substrate)
+    single, names = {}, {}
+
+    def node(old):
+        if old in inner:
+            names[old] = extraction.node_names[old]
+            return old
+        net = extraction.nodes.net[old]
+        kept = single.setdefault(net, old)
+        names[kept] = extraction.net_names[net]
+        return kept
+
+    copy = Extraction(extraction.cell, list(extraction.ports), extraction.net_names, node(extraction.substrate),
+                      extraction.nodes, sheets=dict(extraction.sheets))
+    copy.devices = [(name, model, [node(n) for n in pins], params) for name, model, pins, params in extraction.devices]
+    copy.resistors = [(node(a), node(b), ohms, layer, squares)
+                      for a, b, ohms, layer, squares in extraction.resistors if layer == "substrate"]
+    copy.capacitors = [(node(a), node(b), farad, kind) for a, b, farad, kind in extraction.capacitors if kind == "spiral"]
+    copy.node_names = names
+    return copy
+
+
 def write(extraction, path, source="", inductors=True):
     """The extraction as one subcircuit. Without `inductors` every inductor is a short and no K line is written."""
     shorted = not inductors and bool(extraction.inductors)
@@ -1220,7 +1306,8 @@ def write(extraction, path, source="", inductors=True):
     if missing:
         raise ExtractionError(f"ports {', '.join(missing)} have no node in the layout")
     lines = [f"* {extraction.cell}, extracted from {source} by violet_match.extract (generated)",
-             "* thick-metal wires are written at typical sheet resistance and scaled to the corner's rsh_tm1 and rsh_tm2"]
+             "* thick-metal wires are written at typical sheet resistance and scaled to the corner's rsh_tm1 and rsh_tm2",
+             "* a transistor of ng fingers on one diffusion is written finger by finger, each as m=1/ng of the whole"]
     if shorted:
         lines.append(f"* the {len(extraction.inductors)} route inductors are shorted here, "
                      "because signoff takes no L element; --routed writes them")
@@ -1228,7 +1315,8 @@ def write(extraction, path, source="", inductors=True):
     for name, model, pins, params in extraction.devices:
         nodes = " ".join(names[n] for n in pins)
         if model == kit.NMOS:
-            values = (f"w={_si(params['w'], 'u')} l={_si(params['l'], 'u')} ng={params['ng']} "
+            share = f" m={params['m']:.10g}" if params["ng"] > 1 else ""
+            values = (f"w={_si(params['w'], 'u')} l={_si(params['l'], 'u')} ng={params['ng']}{share} "
                       f"as={_si(params['as'], 'p')} ad={_si(params['ad'], 'p')} "
                       f"ps={_si(params['ps'], 'u')} pd={_si(params['pd'], 'u')}")
         elif model == kit.MIM:

@@ -45,7 +45,14 @@ MAX_RUNS = 3
 # PSP operating-point variables read in the sweeps
 PSP_VARIABLES = ("ids", "gm", "gmb", "gds", "cgs", "cgsol", "cgd", "cgdol", "cdb", "cjd", "csb", "cjs", "cgg")
 
-QUANTITIES = ("id_w", "gm_id", "gmb_id", "gds_id", "cgs_w", "cgd_w", "cdb_w", "csb_w", "ft")
+# Every capacitance is affine in the finger count, because the kit's model gives the
+# outer fringe and the end diffusion once per device. Each is kept as a slope per metre
+# of width (<name>_w) and a part per device (<name>_fixed), read from a device of
+# FINGERS fingers and one of twice as many.
+CAPACITANCES = ("cgs", "cgd", "cdb", "csb")
+
+QUANTITIES = ("id_w", "gm_id", "gmb_id", "gds_id", "cgs_w", "cgd_w", "cdb_w", "csb_w",
+              "cgs_fixed", "cgd_fixed", "cdb_fixed", "csb_fixed", "ft")
 NOISE_QUANTITIES = ("gamma", "gamma_check")
 LOGARITHMIC = ("id_w", "gds_id", "ft")
 MONOTONIC = ("gm_id", "id_w")
@@ -70,9 +77,9 @@ def width():
     return FINGERS * FINGER_WIDTH * 1e-6
 
 
-def device(instance, drain, gate, source, body, length):
+def device(instance, drain, gate, source, body, length, fingers=FINGERS):
     return (f"{instance} {drain} {gate} {source} {body} {kit.NMOS} "
-            f"w={FINGERS * FINGER_WIDTH:g}u l={length:g}u ng={FINGERS}")
+            f"w={fingers * FINGER_WIDTH:g}u l={length:g}u ng={fingers}")
 
 
 def sweep(axis):
@@ -80,9 +87,13 @@ def sweep(axis):
 
 
 def dc_deck(lengths):
-    vectors = ["v(g)"] + [probe(f"x{index}", name) for index in range(len(lengths)) for name in PSP_VARIABLES]
+    # every length has x<n> at FINGERS fingers and xd<n> at twice as many
+    instances = [f"{kind}{index}" for index in range(len(lengths)) for kind in ("x", "xd")]
+    vectors = ["v(g)"] + [probe(instance, name) for instance in instances for name in PSP_VARIABLES]
     lines = ["vd d 0 dc 0", "vg g 0 dc 0", "vb b 0 dc 0"]
-    lines += [device(f"x{index}", "d", "g", "0", "b", length) for index, length in enumerate(lengths)]
+    for index, length in enumerate(lengths):
+        lines += [device(f"x{index}", "d", "g", "0", "b", length),
+                  device(f"xd{index}", "d", "g", "0", "b", length, 2 * FINGERS)]
     lines += [".control", f"save {' '.join(vectors)}", "set wr_singlescale", "set wr_vecnames"]
     for step, vsb in enumerate(VSB):
         lines += [f"alter vb dc = {-vsb:g}",
@@ -131,32 +142,39 @@ def dc_quantities(folder, lengths):
     count = len(PSP_VARIABLES)
     shape = (len(lengths), len(VGS), len(VDS), len(VSB))
     raw = {name: np.empty(shape) for name in PSP_VARIABLES}
+    double = {name: np.empty(shape) for name in PSP_VARIABLES}
     for step in range(len(VSB)):
-        data = read_rows(folder / f"sweep{step}.txt", len(VGS) * len(VDS), 2 + count * len(lengths), header=True)
+        data = read_rows(folder / f"sweep{step}.txt", len(VGS) * len(VDS), 2 + 2 * count * len(lengths), header=True)
         vds = data[:, 0].reshape(len(VGS), len(VDS))
         vgs = data[:, 1].reshape(len(VGS), len(VDS))
         if np.abs(vds - VDS[None, :]).max() > 1e-6 or np.abs(vgs - VGS[:, None]).max() > 1e-6:
             raise TableError(f"{folder}: the sweep does not follow the V_GS and V_DS grid")
         for index in range(len(lengths)):
-            for position, name in enumerate(PSP_VARIABLES):
-                column = 2 + index * count + position
-                raw[name][index, :, :, step] = data[:, column].reshape(len(VGS), len(VDS))
+            for part, values in enumerate((raw, double)):
+                for position, name in enumerate(PSP_VARIABLES):
+                    column = 2 + (2 * index + part) * count + position
+                    values[name][index, :, :, step] = data[:, column].reshape(len(VGS), len(VDS))
 
     area = width()
     ids = raw["ids"]
     if np.any(ids <= 0):
         raise TableError(f"{folder}: drain current not positive somewhere on the grid")
-    return {
+    arrays = {
         "id_w": ids / area,
         "gm_id": raw["gm"] / ids,
         "gmb_id": raw["gmb"] / ids,
         "gds_id": raw["gds"] / ids,
-        "cgs_w": (raw["cgs"] + raw["cgsol"]) / area,
-        "cgd_w": (raw["cgd"] + raw["cgdol"]) / area,
-        "cdb_w": (raw["cdb"] + raw["cjd"]) / area,
-        "csb_w": (raw["csb"] + raw["cjs"]) / area,
         "ft": raw["gm"] / (2 * math.pi * (raw["cgg"] + raw["cgsol"] + raw["cgdol"])),
     }
+
+    # intrinsic part plus overlap or junction
+    extras = {"cgs": "cgsol", "cgd": "cgdol", "cdb": "cjd", "csb": "cjs"}
+    for name, extra in extras.items():
+        single = raw[name] + raw[extra]
+        twice = double[name] + double[extra]
+        arrays[f"{name}_w"] = (twice - single) / area
+        arrays[f"{name}_fixed"] = 2 * single - twice
+    return arrays
 
 
 def noise_quantities(folder, lengths, kelvin):
@@ -204,7 +222,7 @@ def build(corner, folder, lengths=LENGTHS, reuse=False):
     # check is made under the corner's lock and a finished table used.
     with locked(folder, corner.name):
         path = folder / f"{corner.name}.npz"
-        if reuse and path.exists() and Table.load(path).matches(corner, lengths):
+        if reuse and path.exists() and up_to_date(path, corner, lengths):
             return path
         return _build(corner, folder, lengths)
 
@@ -258,7 +276,10 @@ def finite(value, what):
 
 
 class Table:
-    """gm/ID table of one corner; l in um and on the table's lengths, voltages in V, SI units per metre of width."""
+    """gm/ID table of one corner; l in um and on the table's lengths, voltages in V, SI units per metre of width.
+
+    The capacitances hold a slope per metre of width and a part per device in F, which capacitance() adds up.
+    """
 
     def __init__(self, arrays, source):
         self.source = source
@@ -365,6 +386,16 @@ class Table:
     def lookup(self, name, l, vgs, vds, vsb=0.0):
         return float(self.evaluate(name, l, finite(vgs, "vgs"), vds, vsb)[0])
 
+    def capacitance(self, name, width, l, vgs, vds, vsb=0.0):
+        """C_gs, C_gd, C_db or C_sb in F of a device of `width` um, drawn in fingers of the table's finger width."""
+        if name not in CAPACITANCES:
+            raise TableError(f"{self.source}: capacitance works on {', '.join(CAPACITANCES)}, not '{name}'")
+        width = finite(width, "width")
+        if width <= 0:
+            raise TableError(f"width must be positive, not {width:g}")
+        slope = self.lookup(f"{name}_w", l, vgs, vds, vsb)
+        return slope * width * 1e-6 + self.lookup(f"{name}_fixed", l, vgs, vds, vsb)
+
     def vgs_for(self, name, value, l, vds, vsb=0.0):
         """V_GS at which gm_id or id_w equals value."""
         if name not in MONOTONIC:
@@ -393,13 +424,22 @@ class Table:
                 and self.finger_width == FINGER_WIDTH and self.fingers == FINGERS)
 
 
+def up_to_date(path, corner, lengths):
+    # A table written before a change of the stored quantities does not load, and is
+    # swept again like one of another corner or grid.
+    try:
+        return Table.load(path).matches(corner, lengths)
+    except TableError:
+        return False
+
+
 def table(corner, folder, lengths=LENGTHS):
-    """The corner's table from folder, built when it is missing or was swept for another corner or grid."""
+    """The corner's table from folder, built when it is missing, unreadable or was swept for another corner or grid."""
     path = Path(folder) / f"{corner.name}.npz"
     key = path.resolve()
     if key in _CACHE and _CACHE[key].matches(corner, lengths):
         return _CACHE[key]
-    if not path.exists() or not Table.load(path).matches(corner, lengths):
+    if not path.exists() or not up_to_date(path, corner, lengths):
         build(corner, folder, lengths, reuse=True)
     _CACHE[key] = Table.load(path)
     return _CACHE[key]

@@ -156,9 +156,12 @@ def device_at(table, width, vgs, vds, length=LENGTH, vsb=0.0):
     def value(name):
         return table.lookup(name, length, vgs, vds, vsb)
 
+    def capacitance(name):
+        return table.capacitance(name, width, length, vgs, vds, vsb)
+
     current = value("id_w") * w
     return Device(current, vgs, value("gm_id") * current, value("gmb_id") * current, value("gds_id") * current,
-                  value("cgs_w") * w, value("cgd_w") * w, value("cdb_w") * w, value("csb_w") * w,
+                  capacitance("cgs"), capacitance("cgd"), capacitance("cdb"), capacitance("csb"),
                   table.lookup("gamma", length, vgs, min(vds, GAMMA_VDS_MAX), 0.0))
 
 
