@@ -18,13 +18,21 @@ correction loop.
 gm/ID tables
 ------------
 
-``violet-match tables`` (or the sizing itself, when a table is missing) sweeps one
-sg13_lv_nmos of four 5 um fingers at each corner's process and temperature and writes
-``build/gmid/CORNER.npz``. The axes are L (0.13, 0.18, 0.26 and 0.5 um), V_GS (0.20 to
-1.00 V), V_DS (0.05 to 1.35 V) and V_SB (0 to 0.3 V). The tables hold I_D/W, g_m/I_D,
-g_mb/I_D, g_ds/I_D, C_gs/W, C_gd/W, C_db/W, C_sb/W (overlap and junction parts included) and
-f_T from the PSP operating-point variables of a dc sweep, and gamma/alpha = S_id / (4 k T g_m)
-from a .noise run at 2.44 GHz. Lookups between grid points are cubic splines (I_D, g_ds
+``violet-match tables`` (or the sizing itself, when a table is missing) sweeps an
+sg13_lv_nmos of four 5 um fingers (w=20u ng=4) and one of eight at each corner's process and
+temperature and writes ``build/gmid/CORNER.npz``. The axes are L (0.13, 0.18, 0.26 and 0.5 um),
+V_GS (0.20 to 1.00 V), V_DS (0.05 to 1.35 V) and V_SB (0 to 0.3 V). The tables hold I_D/W,
+g_m/I_D, g_mb/I_D, g_ds/I_D and f_T of the four-finger device from the PSP operating-point
+variables of a dc sweep, and gamma/alpha = S_id / (4 k T g_m) from a .noise run at 2.44 GHz.
+
+C_gs, C_gd, C_db and C_sb (overlap and junction parts included) are not proportional to the
+width of an ng-finger device, because the kit's card gives the outer fringe once per device
+(cfrw / ng, doc/extraction.rst) and its wrapper draws the end diffusions once. Each is stored as
+a slope per metre of width, from the difference of the two devices, and a part per device, so a
+pair of 24 fingers gets 24 fingers' slope and one fixed part. At the pair's bias at tt this
+gives C_gs = 65.3 fF, C_gd = 43.4 fF and C_sb = 29.5 fF, where six times the four-finger
+device gave 70.3, 48.4 and 38.3 fF. ``tests/test_gmid.py`` holds the 24-finger values to 1% of
+a direct .op of w=120u ng=24. Lookups between grid points are cubic splines (I_D, g_ds
 and f_T in log). A point outside the grid, or a length that is not on the L axis, is an
 error rather than an extrapolation.
 
@@ -221,10 +229,10 @@ that missed gain and S11 at the crossings.
 Result
 ------
 
-The table comes from ``make size`` at 50e32f4 with the spiral model of doc/inductor_model.rst, and is
+The table comes from ``make size`` at efd8b8b with the spiral model of doc/inductor_model.rst, and is
 the ``simulated`` and ``predicted`` part of ``designs/ccc_lna.json``. The loop converged in
-its fifth iteration, at 24 fingers of 5 um, C_c 47.475 um square, C_t 10.47 um square,
-L_s 4 turns (w 8.5 um, d 166.37 um), L_d 5 turns (w 9.0 um, d 137.03 um) and a reference of
+its fifth iteration, at 24 fingers of 5 um, C_c 45.05 um square, C_t 10.405 um square,
+L_s 4 turns (w 8.5 um, d 166.93 um), L_d 5 turns (w 9.0 um, d 137.85 um) and a reference of
 one 5 um finger. These runs include the route inductance, so they differ a little from
 ``signoff sim --schematic``, which README.md gives. Predicted values are in parentheses.
 
@@ -241,76 +249,77 @@ one 5 um finger. These runs include the route inductance, so they differ a littl
      - S12 (dB)
      - Peak (GHz)
    * - tt
-     - 456.4
+     - 456.3
      - 0.923
      - 1.152
-     - -18.94 (-19.06)
-     - 17.55 (17.35)
+     - -18.66 (-19.09)
+     - 17.50 (17.43)
      - 2.65 (2.59)
-     - -29.20
+     - -29.16
      - 2.437
    * - ss_hot
-     - 371.1
+     - 371.0
      - 0.751
      -
-     - -16.65 (-15.71)
-     - 14.54 (14.31)
-     - 3.69 (3.53)
-     - -28.98
+     - -16.49 (-15.30)
+     - 14.52 (14.44)
+     - 3.69 (3.52)
+     - -28.95
      - 2.379
    * - ff_cold
-     - 530.8
+     - 530.7
      - 1.073
-     - 1.343
-     - -19.51 (-19.60)
-     - 19.27 (19.26)
+     - 1.342
+     - -19.18 (-21.64)
+     - 19.21 (19.18)
      - 1.85 (1.88)
-     - -29.47
+     - -29.41
      - 2.500
    * - ff_hot
-     - 576.8
-     - 1.165
+     - 576.7
+     - 1.164
      - 1.411
-     - -19.28 (-21.99)
-     - 17.80 (17.85)
-     - 2.84 (2.79)
-     - -29.47
-     - 2.507
+     - -19.00 (-22.59)
+     - 17.75 (17.80)
+     - 2.85 (2.78)
+     - -29.40
+     - 2.506
    * - ss_hot_bcs
-     - 371.1
+     - 371.0
      - 0.751
      -
-     - -13.87 (-15.20)
-     - 14.79 (14.79)
+     - -13.76 (-14.74)
+     - 14.76 (14.77)
      - 3.71 (3.57)
-     - -28.92
-     - 2.502
+     - -28.89
+     - 2.501
    * - ff_hot_wcs
-     - 564.4
-     - 1.140
+     - 564.2
+     - 1.139
      - 1.377
-     - -29.53 (-25.51)
-     - 16.86 (16.64)
+     - -28.76 (-25.52)
+     - 16.83 (16.75)
      - 3.09 (2.97)
-     - -29.70
-     - 2.387
+     - -29.65
+     - 2.388
    * - ss_cold
      - 341.0
      - 0.691
      -
-     - -18.62 (-16.40)
-     - 16.45 (16.13)
-     - 2.34 (2.30)
-     - -28.92
+     - -18.35 (-16.32)
+     - 16.43 (16.28)
+     - 2.35 (2.30)
+     - -28.90
      - 2.371
 
-For the final design the prediction lies within 0.33 dB of the simulated gain and 0.16 dB of
-the NF at every corner, and within 4 dB of S11, which is steep near its least value. Mean plus
-three sigma of the 30 supply-current samples is 1.189 mA at tt, 1.385 mA at ff_cold, 1.453 mA
-at ff_hot and 1.418 mA at ff_hot_wcs. The gain peak lies 61 MHz below the centre at ss_hot,
-69 MHz below it at ss_cold and 53 MHz below it at ff_hot_wcs (worst-case capacitors), and 60 to 67 MHz above it at ff_cold, ff_hot and
-ss_hot_bcs (best-case capacitors), so the band edge away from the peak sets each corner's
-least gain.
+For the final design the prediction lies within 0.15 dB of the simulated gain and 0.17 dB of
+the NF at every corner, and within 3.6 dB of S11, which is steep near its least value. Before
+the tables held a part per device (issue 32) the gain was within 0.33 dB. Mean plus three sigma
+of the 30 supply-current samples is 1.189 mA at tt, 1.385 mA at ff_cold, 1.453 mA at ff_hot
+and 1.418 mA at ff_hot_wcs. The gain peak lies 61 MHz below the centre at ss_hot, 69 MHz below
+it at ss_cold and 52 MHz below it at ff_hot_wcs (worst-case capacitors), and 60 to 66 MHz above
+it at ff_cold, ff_hot and ss_hot_bcs (best-case capacitors), so the band edge away from the
+peak sets each corner's least gain.
 
 These are schematic figures. The spec rows are judged on the extracted netlist, whose
 figures README.md gives.

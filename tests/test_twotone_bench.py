@@ -82,7 +82,8 @@ def test_fifth_order_stage_fails_the_slope(deck, tmp_path):
 WINDOW = 200e-9
 SETTLE = 50e-9
 SAMPLES = 8000
-LEVELS = (-40.0, -30.0)
+LEVELS = (-45.0, -35.0)
+EDGE_LEVEL = -30.0
 
 
 def amplitude(dbm):
@@ -117,10 +118,10 @@ def write_record(path, centre, level, iip3_dbm, slope=3.0, gain=4.0, samples=SAM
 
 
 def write_run(folder, intercepts=None, **options):
-    """Both levels at the slope centre and the upper one at the band edges, as the bench runs them."""
+    """Both levels at the slope centre and one level at the band edges, as the bench runs them."""
     intercepts = intercepts or {}
     for centre in twotone_post.CENTRES_MHZ:
-        levels = LEVELS if centre == twotone_post.SLOPE_CENTRE_MHZ else LEVELS[1:]
+        levels = LEVELS if centre == twotone_post.SLOPE_CENTRE_MHZ else (EDGE_LEVEL,)
         for level in levels:
             write_record(folder / f"twotone_{centre}_{level:g}.txt", centre, level, intercepts.get(centre, 5.0), **options)
     return folder
@@ -167,7 +168,7 @@ def test_slope_band(tmp_path, slope, accepted):
 @pytest.mark.parametrize("margin, accepted", [(15.1, True), (14.9, False)])
 def test_numerical_floor_between_the_products(tmp_path, margin, accepted):
     write_run(tmp_path)
-    write_record(tmp_path / "twotone_2440_-40.txt", 2440, -40, 5.0, floor_db=margin)
+    write_record(tmp_path / "twotone_2440_-45.txt", 2440, -45, 5.0, floor_db=margin)
     if accepted:
         twotone_post.figures(tmp_path)
     else:
@@ -176,7 +177,7 @@ def test_numerical_floor_between_the_products(tmp_path, margin, accepted):
 
 
 def drop_last_line(folder):
-    path = folder / "twotone_2440_-30.txt"
+    path = folder / "twotone_2440_-35.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
 
 
@@ -192,11 +193,11 @@ def one_tone(folder):
 
 
 def lose_record(folder):
-    (folder / "twotone_2440_-40.txt").unlink()
+    (folder / "twotone_2440_-45.txt").unlink()
 
 
 def foreign_centre(folder):
-    write_record(folder / "twotone_2420_-40.txt", 2420, -40, 5.0)
+    write_record(folder / "twotone_2420_-45.txt", 2420, -45, 5.0)
 
 
 def no_output_column(folder):
@@ -205,7 +206,7 @@ def no_output_column(folder):
 
 
 def same_levels(folder):
-    write_record(folder / "twotone_2440_-30.txt", 2440, -40, 5.0)
+    write_record(folder / "twotone_2440_-35.txt", 2440, -45, 5.0)
 
 
 DAMAGES = {
@@ -213,14 +214,14 @@ DAMAGES = {
     "garbled line": (garble, "cannot read"),
     "missing tone": (one_tone, "no tone at 2485 MHz in v(drive)"),
     "missing record": (lose_record, "1 records at 2440 MHz, expected 2"),
-    "second record at an edge": (lambda folder: write_record(folder / "twotone_2400_-40.txt", 2400, -40, 5.0),
+    "second record at an edge": (lambda folder: write_record(folder / "twotone_2400_-45.txt", 2400, -45, 5.0),
                                  "2 records at 2400 MHz, expected 1"),
     "unknown centre": (foreign_centre, "a record at 2420 MHz"),
     "missing vector": (no_output_column, "no vector v(outn)"),
     "extra sample": (lambda folder: write_record(folder / "twotone_2400_-30.txt", 2400, -30, 5.0, extra=1),
                      "is not a whole number of periods"),
     "levels too close": (same_levels, "the two levels differ by 0.00 dB"),
-    "slope outside the band": (lambda folder: write_record(folder / "twotone_2440_-30.txt", 2440, -30, 5.0, slope=3.5),
+    "slope outside the band": (lambda folder: write_record(folder / "twotone_2440_-35.txt", 2440, -35, 5.0, slope=3.5),
                                "rises 3.50 dB per dB of its tone, outside 3 +/- 0.3"),
 }
 

@@ -78,7 +78,7 @@ set wr_vecnames
 * the time column needs 10 digits to read as evenly spaced
 set numdgt=10
 
-* The products at the lower level are about a microvolt on outputs that sit at vdd, so Newton
+* The products at the lowest level are 0.1 uV or less on outputs that sit at vdd, so Newton
 * must converge far below the default reltol and vntol. The large trtol keeps the truncation-error
 * control from shortening steps, so that every step is 4 ps, because one uneven step puts
 * numerical intermodulation close to the products. 4 ps reads the intercept within 0.1 dB of
@@ -90,10 +90,12 @@ set numdgt=10
 option reltol=1e-7 vntol=1e-9 trtol=700 klu
 save v(drive) v(outp) v(outn)
 
-* Both levels at the centre, where the slope is checked, and the upper level alone at the band edges
+* The slope is checked at the centre between -45 and -35 dBm, below the level where fifth-order
+* terms show at the slow hot corners. The band edges run at -30 dBm alone, because at -35 dBm their
+* products came within 15 dB of the numerical floor of the extracted netlist.
 foreach centre 2400 2440 2480
-  foreach level -40 -30
-    if ($centre = 2440) | ($level = -30)
+  foreach level -45 -35 -30
+    if (($centre = 2440) & ($level < -32)) | (($centre <> 2440) & ($level = -30))
       let amplitude = sqrt(8 * r_differential * 10^(($level - 30) / 10))
       let f_low = $centre * 1e6 - 5e6
       let f_high = $centre * 1e6 + 5e6

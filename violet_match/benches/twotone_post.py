@@ -9,7 +9,7 @@ import numpy as np
 from . import BenchDataError, run_post, tones
 
 CENTRES_MHZ = (2400, 2440, 2480)
-# the centre that is run at two levels for the slope; the band edges are run at the upper one
+# the centre that is run at two levels for the slope; the band edges are run at one level
 SLOPE_CENTRE_MHZ = 2440
 OFFSET = 5e6
 R_SOURCE = 100.0
