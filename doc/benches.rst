@@ -59,10 +59,13 @@ with A1 and A2 the source amplitudes read from the drive, and likewise for the u
 product. For a cubic stage this equals 4 a1 / (3 a3) for any two tone amplitudes, so a test
 drives the tones unequal in both orders.
 
-At 2.44 GHz the bench runs -40 and -30 dBm per tone, and checks that each product rises
+At 2.44 GHz the bench runs -45 and -35 dBm per tone, and checks that each product rises
 3 +/- 0.3 dB per dB of its tone between them. The band edges are run at -30 dBm only, because
-a run on the extracted netlist takes minutes. Each centre reports the least intercept of its
-products and levels, and ``iip3_min_dbm`` is the least of the three centres. A run is void,
+a run on the extracted netlist takes minutes. At -30 dBm the centre's products already rise
+faster than 3:1 at the slow hot corners, where fifth-order terms show, and at -35 dBm the band
+edges' products came too close to the numerical floor (doc/design_review.rst, Device form of
+the input pair, case 4). Each centre reports the least intercept of its products and levels,
+and ``iip3_min_dbm`` is the least of the three centres. A run is void,
 and prints no figure, when the slope is outside its band or when a product stands less than
 15 dB above the bins 10 and 20 MHz from its centre, where only numerical error and a
 still-settling bias can fall.
@@ -89,8 +92,7 @@ specification's ranges are run once, outside CI, with op, sp and noise on the ex
 and 30 mismatch samples each: ``make crossings`` runs ``signoff sim`` on
 signoff/ccc_lna.crossings.toml, which adds them to the configuration. The thick-metal sheet
 resistances follow the resistors' corner (21 and 14.5 mohm/sq with wcs, 15 and 7.5 with bcs,
-18 and 11 at typical). The table comes from that run on the tree of 50e32f4 with the crossings
-file and the make target added, which change nothing in the block.
+18 and 11 at typical). The table comes from that run on the tree of 68d92c4, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -107,73 +109,74 @@ file and the make target added, which change nothing in the block.
    * - tt_hot_lowbias
      - tt, 1.08 V, 85 C, 9 uA, wcs, bcs
      - 0.800
-     - -18.96
-     - 12.54
-     - 4.13
-     - 11.68 (4 below 12)
-     - 11.17
+     - -16.15
+     - 13.32
+     - 4.08
+     - 12.45
+     - 11.95
    * - ff_hot_lowv
      - ff, 1.08 V, 85 C, 11 uA, bcs, bcs
-     - 1.009
-     - -22.84
-     - 14.33
-     - 3.54
-     - 13.59
-     - 13.15
+     - 1.008
+     - -19.48
+     - 15.17
+     - 3.50
+     - 14.44
+     - 14.00
    * - ss_cold_bcs
      - ss, 1.08 V, -40 C, 9 uA, wcs, bcs
      - 0.683
-     - -19.90
-     - 14.08
-     - 2.68
-     - 13.14
-     - 12.56
+     - -17.38
+     - 14.96
+     - 2.65
+     - 14.03
+     - 13.45
    * - ff_cold_highv_wcs
      - ff, 1.32 V, -40 C, 11 uA, wcs, wcs
      - 1.040
-     - -23.60
-     - 14.34
-     - 2.29
-     - 13.59
-     - 13.11
+     - -32.91
+     - 15.22
+     - 2.26
+     - 14.47
+     - 13.99
    * - ss_hot_highv_bcs
      - ss, 1.32 V, 85 C, 9 uA, wcs, bcs
-     - 0.846
-     - -22.45
-     - 13.40
-     - 3.96
-     - 12.51
-     - 12.01
+     - 0.845
+     - -18.34
+     - 14.20
+     - 3.91
+     - 13.31
+     - 12.81
    * - sf
      - sf, 1.2 V, 27 C, 10 uA, typical
      - 0.875
-     - -27.09
-     - 13.70
-     - 3.10
-     - 12.84
-     - 12.33
+     - -21.67
+     - 14.58
+     - 3.07
+     - 13.72
+     - 13.21
    * - fs
      - fs, 1.2 V, 27 C, 10 uA, typical
-     - 0.934
-     - -27.94
-     - 13.93
-     - 3.03
-     - 13.11
-     - 12.62
+     - 0.933
+     - -23.04
+     - 14.80
+     - 3.00
+     - 13.99
+     - 13.50
 
-Every binding row holds at every crossing, nominally and under mismatch, except the gain at
-tt_hot_lowbias, where 4 of 30 samples fall below 12 dB. That miss has the cause of the pending
-gain rows (the drain tank sits below the band after extraction), and it stands in
-signoff/pending under ``crossings:ccc_lna:tt_hot_lowbias``. ss_hot_highv_bcs keeps its mean less
-three sigma by 0.01 dB only. Over the 210 samples of the seven crossings the supply current is
-at most 1.204 mA (ff_cold_highv_wcs), S11 at most -16.28 dB and NF at most 4.38 dB
-(tt_hot_lowbias), S12 at most -28.43 dB, and the balance at most 0.201 dB and 2.07 degrees.
-twotone and p1db are not run at the crossings.
+Every binding row holds at every crossing, nominally and under mismatch, except the gain's mean
+less three sigma at tt_hot_lowbias, 11.95 dB against 12 dB, while all 30 of its samples stay
+above 12 dB (least 12.45 dB). That miss has the cause of the pending gain rows (the drain tank
+sits below the band after extraction), and it stands in signoff/pending under
+``crossings:ccc_lna:tt_hot_lowbias``. Over the 210 samples of the seven crossings the supply
+current is at most 1.204 mA (ff_cold_highv_wcs), S11 at most -14.08 dB and NF at most 4.33 dB
+(tt_hot_lowbias), S12 at most -31.77 dB, and the balance at most 0.161 dB and 1.85 degrees.
+twotone and p1db are not run at the crossings. At 50e32f4, before the device form of issue 32
+and the re-sizing, 4 of 30 samples at tt_hot_lowbias fell below 12 dB (least 11.68 dB).
 
 Run time
 --------
 
-The extracted netlist writes each pair finger (48 in the design now) as its own transistor, which makes a
+The extracted netlist writes each pair finger (48 in the design now) at its own nodes, which makes a
 transient step about 25 times as long as on the schematic. In ``.ci/run`` at e53e843 on 6 cores
 one two-tone transient took about 6 seconds on the schematic and 2 minutes on the extracted
 netlist, and a whole P1dB run at one corner about 10 seconds and 2.5 minutes. ``make figures``

@@ -611,3 +611,87 @@ design is that of dab0314, and from ``make crossings`` (doc/benches.rst).
        changed.
      - tests/test_guard_check.py: test_ring_without_contacts_fails, which
        fails on a copy of guard_check.py with the branch deleted.
+
+Device form of the input pair
+-----------------------------
+
+A review study at dab0314 stripped the wiring from copies of the extracted netlist and found
+that the pair still lost gain against the schematic, because the extraction wrote its fingers
+in another form than the schematic (issue 32). Fixing it also moved the sizing's tables, the
+design and the two-tone bench. The figures after the fix come from ``make size`` and a signoff
+run at efd8b8b, from the two-tone runs named in case 4, and from the tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1\. The extraction wrote each finger of the pair as a lone w=5u ng=1
+       transistor, while the schematic and the tables use one ng=24 device.
+       The kit's card gives the outer fringe as cfrw / ng, so a lone finger
+       carries 40% more gate capacitance at the pair's bias (6.742 against
+       4.829 fF in ngspice). Without any wiring the extracted netlist read
+       0.63 dB less gain and a peak 40 MHz lower than the schematic at tt.
+     - high
+     - Each finger is written as 1/ng of the transistor drawn on its
+       diffusion (w=120u ng=24 m=1/24, areas and perimeters times 24), so
+       the wiring is kept finger by finger and the model sees ng=24. The
+       fingers drawn on each diffusion must equal the schematic's ng
+       (doc/extraction.rst, Device form). With this and the re-sizing of
+       case 2, gain after extraction at ss_hot rose from 10.76 to 11.55 dB.
+     - tests/test_extract_block.py: without wiring the netlist matches the
+       schematic within 0.001 dB and 0.1 MHz at tt and ss_hot (bounds
+       0.1 dB and 5 MHz), and the same netlist in the old form misses by
+       0.63 dB and 40 MHz. tests/test_device_form.py: the gate capacitance
+       by hand from the card, 5.125 fF, 6% above ngspice's 4.829 fF and
+       24% below the lone finger's 6.742 fF.
+   * - 2\. The gm/ID tables swept a four-finger device and scaled its
+       capacitances by width. Because the card gives the outer fringe and
+       the wrapper the end diffusions once per device, the 24-finger pair
+       read C_gs 7%, C_gd 11% and C_sb 30% too high at tt (70.3, 48.4 and
+       38.3 fF against 65.3, 43.4 and 29.5 fF).
+     - medium
+     - The tables also sweep an eight-finger device and hold each
+       capacitance as a slope per width and a part per device
+       (doc/sizing.rst). The sizing ran again: C_c 47.475 to 45.05 um
+       square, C_t 10.47 to 10.405 um, L_s d 166.37 to 166.93 um, L_d d
+       137.03 to 137.85 um, still 24 fingers. The predicted gain now lies
+       within 0.15 dB of the simulated one at every corner (0.33 dB before).
+     - tests/test_gmid.py: the four capacitances of a 120 um ng=24 device
+       from the table within 1% of a direct .op (errors 0.004% at most),
+       and apart by more than 3% from six times the 20 um device for C_gs
+       and C_sb.
+   * - 3\. The extraction took a missing w of a transistor as 0 and never
+       read ng. A schematic line with ``ng=`` and no value made klayout's
+       SPICE reader fail with std::bad_alloc, and once give no answer
+       within two minutes.
+     - low
+     - Every device line must give its sizes, and a transistor a whole ng,
+       as numbers. A parameter with no value is refused before klayout
+       reads the file. Each fails with one ``extract:`` line and no
+       netlist.
+     - tests/test_extract_block.py: the pair's line without ng, without w,
+       with ng=abc, ng=2.5 or ``ng=``, with ng=12 and with two devices of
+       12 fingers.
+   * - 4\. After the re-sizing, the two-tone runs at ss_hot and ss_hot_bcs on
+       the extracted netlist were void, because between -40 and -30 dBm the
+       lower product rose 3.34 and 2.57 dB per dB, outside 3 +/- 0.3. The
+       iip3 row then had no value at two corners. At ss_hot, from -50 to
+       -25 dBm in 5 dB steps with the bench's uniform 4 ps steps, the lower
+       product's intercept reads 11.5, 10.7, 10.4, 10.1, 8.7 and 6.2 dBm,
+       so fifth-order terms show above -35 dBm, where Benches, case 4 had
+       placed the end of the 3:1 region on the schematic. Steps of 2 ps read within
+       0.13 dB. reltol=1e-8 cut 10% of the steps short, and the uneven steps
+       moved the -30 dBm intercept by 2.5 dB, so the bench keeps 1e-7.
+     - medium
+     - The slope is checked at 2.44 GHz between -45 and -35 dBm, where every
+       corner rises 2.82 to 3.13 dB per dB on the schematic and after
+       extraction. The band edges stay at -30 dBm alone, because at -35 dBm
+       two of them stood only 11.8 and 9.8 dB above the empty bins after
+       extraction. At ss_hot the -30 dBm intercept lies 1.7 dB below the
+       -40 dBm one, so the edges err low.
+     - The iip3 row in every signoff run. tests/test_twotone_bench.py: the
+       cubic stage within 0.5 dB, and the fifth-order stage void.

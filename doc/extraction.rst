@@ -98,9 +98,9 @@ uo), so the inversion coefficient is 0.27, and the charge-sheet model gives the 
      - 6.742
 
 The hand figure lands 6% above ngspice for the form we use, and 24% below ngspice's lone
-finger. The two forms differ by 1.913 fF a finger in ngspice, which is the fringe of the other
-23 fingers' share by hand to 0.1%. ``tests/test_device_form.py`` makes this calculation from
-the card's own text and holds it to 10%.
+finger. The two forms differ by 1.913 fF a finger in ngspice, and the card's fringe gives
+2 cfrw W (1 - 1/24) = 1.913 fF by hand. ``tests/test_device_form.py`` makes this calculation
+from the card's own text and holds the total to 10% and the difference to 2%.
 
 Other tools write the same pair without a form that can be simulated. Signoff's lvs runs the
 kit's KLayout deck on this cell (Magic cannot extract inductor2), which writes 24 devices of

@@ -53,9 +53,9 @@ steps and flags an N+ shape that the grown taps do not touch at all. Two cases t
   farthest point.
 
 On ccc_lna the worst point lies on the upper edge of the left pair device's N+ Activ (x -18.20 to
--5.58 um, y 177.425 to 182.425 um). Halfway between the guard ring's inner left edge at
+-5.58 um, y 177.705 to 182.705 um, in the build of efd8b8b). Halfway between the guard ring's inner left edge at
 x = -21.40 um and the device's own tie strip at x = -5.33 um is (21.40 - 5.33) / 2 = 8.035 um,
-more than the 182.425 - 175.075 = 7.35 um from that edge down to the ring's inner lower edge, so
+more than the 182.705 - 175.355 = 7.35 um from that edge down to the ring's inner lower edge, so
 the farthest points lie on the upper edge, 7.35 um from a tie. The script reads 7.350 um.
 
 Wide-metal spacing
@@ -266,8 +266,8 @@ since both lines of each near pair there are wide.
      - above 5
 
 By hand from the layout's coordinates, the via stack that joins the guard ring to the vss bar has
-its Metal2 upper edge at y = 175.075 um, from x = -3.0 to 3.0 um. The reference's source strip,
-which runs from its source strap across to its tie, starts at y = 176.445 um between x = -0.465
+its Metal2 upper edge at y = 175.355 um, from x = -3.0 to 3.0 um. The reference's source strip,
+which runs from its source strap across to its tie, starts at y = 176.725 um between x = -0.465
 and 0.885 um. That gives 1.370 um over a run of 1.350 um, which the script reads.
 
 Tests

@@ -33,23 +33,23 @@ The project needs ngspice 45, xschem, KLayout with its Python module, Magic, Net
 
 ## Status
 
-`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts, at the seven corners of the limits file, which include three crossings (ss_hot_bcs: ss, 85 C, 1.08 V, best-case capacitors; ff_hot_wcs: ff, 85 C, 1.32 V, worst-case capacitors and resistors; ss_cold: ss, -40 C, 1.08 V, 9 uA). After extraction every row is met except gain at ss_hot, gain_mc at ss_hot, ss_hot_bcs and ss_cold, and gain_3sigma at those three and at ff_hot_wcs, which stand in `signoff/pending` with their figures: the layout's wiring pulls the gain peak from 2.44 GHz to 2.24 GHz at tt, and the sizing sees the routes' inductance but not their capacitance. The five planted faults are all caught. The table gives the design now in `designs/ccc_lna.json` (commit ae2004c): `signoff sim --schematic` on the schematic, and `signoff run` on the extracted netlist in parentheses, both run at ae2004c. The ss_cold row comes from the same two commands on the configuration of 698869f, whose design is the same. IIP3 is the least of the three centres, and P1dB is a stretch row (doc/benches.rst). The schematic's two-tone run at ss_hot_bcs is void, because its lower product rose 2.37 dB per dB between -40 and -30 dBm, outside the bench's 3 +/- 0.3, so the products there are not yet in their 3:1 region.
+`designs/ccc_lna.json` is sized by the tool. It passes drc and lvs in `signoff run`, and the sized design file is rebuilt in CI and compared with the committed one. The spec rows are judged on our own extracted netlist (doc/extraction.rst), which signoff's pex check accepts, at the seven corners of the limits file, which include three crossings (ss_hot_bcs: ss, 85 C, 1.08 V, best-case capacitors; ff_hot_wcs: ff, 85 C, 1.32 V, worst-case capacitors and resistors; ss_cold: ss, -40 C, 1.08 V, 9 uA). The extraction writes each input transistor as the schematic does, one device of 24 fingers, so with its wiring removed it reads the schematic's gain and peak (doc/extraction.rst, Device form). After extraction every row is met except gain at ss_hot, gain_mc at ss_hot, and gain_3sigma at ss_hot, ss_cold and ss_hot_bcs, which stand in `signoff/pending` with their figures: the layout's wiring pulls the gain peak from 2.44 GHz to 2.27 GHz at tt, and the sizing sees the routes' inductance but not their capacitance. The five planted faults are all caught. The table gives the design now in `designs/ccc_lna.json` (commit efd8b8b): `signoff sim --schematic` on the schematic at efd8b8b, with the two-tone column at 68d92c4, and in parentheses the signoff run of `.ci/run` at 68d92c4 on the extracted netlist. IIP3 is the least of the three centres, and P1dB is a stretch row (doc/benches.rst).
 
 | Corner | I_DD (mA) | S11 max (dB) | Gain min (dB) | NF max (dB) | S12 max (dB) | K min | IIP3 (dBm) | P1dB (dBm) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.923 (0.909) | -18.33 (-27.41) | 17.41 (13.79) | 2.67 (3.07) | -29.25 (-29.36) | 1.39 (3.44) | 3.50 (6.44) | -1.19 (3.20) |
-| ss_hot | 0.751 (0.741) | -16.28 (-20.58) | 14.41 (10.76) | 3.72 (4.19) | -29.03 (-29.15) | 1.42 (3.86) | 6.81 (7.10) | 0.84 (5.61) |
-| ff_cold | 1.073 (1.056) | -18.89 (-21.82) | 19.14 (16.58) | 1.87 (2.16) | -29.51 (-29.48) | 1.39 (3.07) | 9.94 (10.91) | -2.11 (1.09) |
-| ff_hot | 1.165 (1.143) | -18.88 (-26.84) | 17.68 (15.31) | 2.86 (3.35) | -29.51 (-29.85) | 1.41 (3.70) | 4.31 (6.20) | -0.64 (2.11) |
-| ss_hot_bcs | 0.751 (0.741) | -13.66 (-18.41) | 14.68 (12.36) | 3.74 (4.20) | -28.98 (-29.08) | 1.43 (3.76) | void (8.59) | 0.68 (3.31) |
-| ff_hot_wcs | 1.140 (1.119) | -28.03 (-30.15) | 16.72 (13.06) | 3.12 (3.62) | -29.75 (-30.15) | 1.41 (4.04) | 5.75 (8.21) | 0.47 (5.00) |
-| ss_cold | 0.691 (0.683) | -17.93 (-24.26) | 16.32 (12.20) | 2.37 (2.66) | -28.98 (-28.80) | 1.37 (3.16) | 4.04 (4.39) | -1.17 (4.42) |
+| tt | 0.923 (0.909) | -18.08 (-22.17) | 17.36 (14.67) | 2.68 (3.04) | -29.21 (-32.64) | 1.40 (4.71) | 3.35 (5.08) | -1.16 (1.73) |
+| ss_hot | 0.751 (0.741) | -16.12 (-17.00) | 14.40 (11.55) | 3.72 (4.15) | -29.01 (-32.76) | 1.42 (5.34) | 6.68 (7.10) | 0.84 (4.27) |
+| ff_cold | 1.072 (1.055) | -18.59 (-27.95) | 19.08 (17.53) | 1.87 (2.14) | -29.45 (-32.59) | 1.40 (4.17) | 9.79 (9.39) | -2.08 (-0.48) |
+| ff_hot | 1.164 (1.143) | -18.61 (-23.77) | 17.63 (16.18) | 2.87 (3.31) | -29.45 (-32.83) | 1.43 (5.10) | 4.19 (5.00) | -0.62 (0.74) |
+| ss_hot_bcs | 0.751 (0.741) | -13.55 (-15.69) | 14.65 (13.14) | 3.74 (4.16) | -28.95 (-32.59) | 1.44 (5.12) | 6.64 (7.38) | 0.69 (2.09) |
+| ff_hot_wcs | 1.140 (1.119) | -27.30 (-26.92) | 16.70 (13.87) | 3.12 (3.57) | -29.70 (-33.30) | 1.42 (5.72) | 5.57 (7.15) | 0.47 (3.65) |
+| ss_cold | 0.691 (0.683) | -17.68 (-19.66) | 16.29 (13.07) | 2.37 (2.64) | -28.95 (-32.47) | 1.38 (4.32) | 4.12 (4.19) | -1.16 (2.89) |
 
-Under 30 mismatch samples per corner the extracted netlist gives at most 1.303 mA at ff_hot (limit 1.5 mA, and 1.407 mA as mean plus three sigma), S11 of -15.67 dB at ss_hot_bcs and -13.54 dB at ss_hot as mean plus three sigma (limit -10 dB), gain of 9.79 dB at ss_hot (limit 12 dB, pending), NF of 4.48 dB at ss_hot_bcs (limit 5 dB), S12 of -28.45 dB at ss_cold, and a balance of 0.248 dB at ss_cold and 2.67 degrees at ss_hot (limits 0.5 dB and 3 degrees), in the signoff run of .ci/run at 34b556a. At the seven crossings of `make crossings` every binding row holds except the gain under mismatch at tt, 85 C, 1.08 V and 9 uA (4 of 30 samples below 12 dB), which stands pending. The layout is 639,720 um2 in signoff, far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
+Under 30 mismatch samples per corner the extracted netlist gives at most 1.303 mA at ff_hot (limit 1.5 mA, and 1.407 mA as mean plus three sigma), S11 of -13.58 dB at ss_hot_bcs and -11.99 dB there as mean plus three sigma (limit -10 dB), gain of 10.58 dB at ss_hot (limit 12 dB, pending), NF of 4.43 dB at ss_hot_bcs (limit 5 dB), S12 of -32.38 dB at ss_cold, and a balance of 0.199 dB at ss_cold and 2.37 degrees at ss_hot (limits 0.5 dB and 3 degrees), in the signoff run of .ci/run at 68d92c4. At the seven crossings of `make crossings` at 68d92c4 every binding row holds except the gain's mean less three sigma at tt, 85 C, 1.08 V and 9 uA (11.95 dB), which stands pending (doc/benches.rst). The layout is 642,514 um2 in signoff, far over the 200,000 um2 stretch row, because the four inductor2 spirals are placed one diameter apart.
 
 The reference is one 5 um finger drawn as the pair's, between the two halves of the pair with a dummy finger on each side. Its drain sits at V_GS while the pair's drains sit at vdd, so the pair carries 1.78 to 2.04 times the width ratio's current at tt over 1.08 to 1.32 V and 1.93 to 2.20 times at ff_hot. The sizing predicts that current from the gm/ID tables within 2.6% of .op at every corner (doc/sizing.rst).
 
-The differential gain peaks at 2.437 GHz at tt in the sizing's own runs, which carry the routes' series inductance, and at 2.238 GHz on the extracted netlist (`python -m violet_match.benches.routed` on the netlist with its route inductors shorted, as signoff judges it). The routes' inductance (about 0.3 nH a side for the drains) moves the peak by 1 MHz on the schematic and 6 MHz after extraction, because the tank, C_t and the output pins sit at the far end of each drain route.
+The differential gain peaks at 2.437 GHz at tt in the sizing's own runs, which carry the routes' series inductance, and at 2.274 GHz on the extracted netlist (the sp bench of `violet_match.benches.routed` on the build of efd8b8b, on the netlist with its route inductors shorted, as signoff judges it). The routes' inductance (about 0.5 nH a side for the drains, as the extraction prints it) moves the peak by 5 MHz after extraction, to 2.268 GHz, because the tank, C_t and the output pins sit at the far end of each drain route.
 
 Our spiral model has no field solver and no silicon measurement behind it. Its series L is the current-sheet expression with Rosa's corrections to separate tracks, the inner turn's opening for the leads, the leads' loop and four terms fitted to a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst). Against that reference it lies from -1.03% to +0.78% on a grid of 16 geometries that spans tracks of 2 to 20 um, 1 to 10 turns and outer diameters up to 300 um, and its DC resistance is within 1.3% (`python -m violet_match.spiral_reference --grid` at 3682b79). Before 3682b79 the model read 4.5% high for L_d and 24% high for the PCell's default. With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at ae2004c, which `make figures` runs). The tightest point is L_d at 1.1, where the gain at ss_hot falls from 14.41 dB to 13.41 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
 
