@@ -51,7 +51,7 @@ The reference is one 5 um finger drawn as the pair's, between the two halves of 
 
 The differential gain peaks at 2.437 GHz at tt in the sizing's own runs, which carry the routes' series inductance, and at 2.274 GHz on the extracted netlist (the sp bench of `violet_match.benches.routed` on the build of efd8b8b, on the netlist with its route inductors shorted, as signoff judges it). The routes' inductance (about 0.5 nH a side for the drains, as the extraction prints it) moves the peak by 5 MHz after extraction, to 2.268 GHz, because the tank, C_t and the output pins sit at the far end of each drain route.
 
-Our spiral model has no field solver and no silicon measurement behind it. Its series L is the current-sheet expression with Rosa's corrections to separate tracks, the inner turn's opening for the leads, the leads' loop and four terms fitted to a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst). Against that reference it lies from -1.03% to +0.78% on a grid of 16 geometries that spans tracks of 2 to 20 um, 1 to 10 turns and outer diameters up to 300 um, and its DC resistance is within 1.3% (`python -m violet_match.spiral_reference --grid` at 3682b79). Before 3682b79 the model read 4.5% high for L_d and 24% high for the PCell's default. With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at ae2004c, which `make figures` runs). The tightest point is L_d at 1.1, where the gain at ss_hot falls from 14.41 dB to 13.41 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
+Our spiral model has no field solver and no silicon measurement behind it. Its series L is the current-sheet expression with Rosa's corrections to separate tracks, the inner turn's opening for the leads, the leads' loop and four terms fitted to a Greenhouse sum of partial inductances over the drawn PCell (doc/inductor_model.rst). Against that reference it lies from -1.03% to +0.78% on a grid of 16 geometries that spans tracks of 2 to 20 um, 1 to 10 turns and outer diameters up to 300 um, and its DC resistance is within 1.3% (`python -m violet_match.spiral_reference --grid` at 3682b79). Before 3682b79 the model read 4.5% high for L_d and 24% high for the PCell's default. With the series inductance of L_s or L_d scaled by 0.9 and 1.1 at tt and ss_hot, the schematic misses no binding row (doc/spiral_sensitivity.rst, from `python -m violet_match.sensitivity ccc_lna` at afc00e1, which `make figures` runs). The tightest point is L_d at 1.1, where the gain at ss_hot falls from 14.40 dB to 13.41 dB. On the extracted netlist, which already misses the gain row at ss_hot, that step was not run.
 
 Our own reading of LU.b, of the wide-metal spacing rules and of the NWell ties (doc/layout_checks.rst) gives these worst margins, from `make rules BLOCK=ccc_lna` at 698869f, which reads the same figures as at ae2004c. ccc_lna draws no NWell, so the tie check measures nothing on it. The kit's deck in signoff's drc passes the same layout. It also passes two wide lines, or a notch in a wide shape, closer than the wide-metal space, which our script fails, so that case stands in `signoff/pending` as a `tool:` row.
 
