@@ -265,6 +265,14 @@ same size with the same corners would not fit the 60-minute budget without cheap
 runs. The 6-core run of 50d96bc with six corners took 1214 s, and the 2-core one 2775 s, when
 one two-tone corner took 482 to 547 s.
 
+At 0a8d3f2, with the re-sized design and the two-tone levels of issue 32, ``.ci/run`` took
+3107 s on 2 cores alone (``taskset -c 6,7``), 2482 s of it in the spec check, with two-tone
+corners of 433 to 479 s and P1dB corners of 159 to 216 s. Beside a 6-core run the 2-core run
+took 3536 s, and the 6-core one 1717 s. The runs are slower than at 02f1e81 on the same
+host with nothing in the benches' step counts changed: the P1dB corner at tt of e95302d's own
+extracted netlist took 232 s beside one other run, against 242 s for 0a8d3f2's, so the host,
+not the change, moved. The margin under 60 minutes on 2 cores is 8 minutes.
+
 At c76d663, which still ran ``make figures`` in CI, ``.ci/run`` took 1486 s on 2 cores
 (``taskset -c 6,7``), of which ``make figures`` took 179 s. Before the locked
 limits caught input_w_halved on S11 alone, signoff ran that fault through every bench at every
