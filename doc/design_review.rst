@@ -618,8 +618,9 @@ Device form of the input pair
 A review study at dab0314 stripped the wiring from copies of the extracted netlist and found
 that the pair still lost gain against the schematic, because the extraction wrote its fingers
 in another form than the schematic (issue 32). Fixing it also moved the sizing's tables, the
-design and the two-tone bench. The figures after the fix come from ``make size`` and a signoff
-run at efd8b8b, from the two-tone runs named in case 4, and from the tests named.
+design and the two-tone bench. The figures after the fix come from ``make size`` at efd8b8b,
+from the signoff runs of ``.ci/run`` at 34b556a (before) and 68d92c4 (after), from the two-tone
+runs named in case 4, and from the tests named.
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +653,8 @@ run at efd8b8b, from the two-tone runs named in case 4, and from the tests named
        capacitances by width. Because the card gives the outer fringe and
        the wrapper the end diffusions once per device, the 24-finger pair
        read C_gs 7%, C_gd 11% and C_sb 30% too high at tt (70.3, 48.4 and
-       38.3 fF against 65.3, 43.4 and 29.5 fF).
+       38.3 fF against 65.3, 43.4 and 29.5 fF, from the tt table at the
+       pair's operating point, doc/sizing.rst).
      - medium
      - The tables also sweep an eight-finger device and hold each
        capacitance as a slope per width and a part per device
@@ -679,7 +681,9 @@ run at efd8b8b, from the two-tone runs named in case 4, and from the tests named
    * - 4\. After the re-sizing, the two-tone runs at ss_hot and ss_hot_bcs on
        the extracted netlist were void, because between -40 and -30 dBm the
        lower product rose 3.34 and 2.57 dB per dB, outside 3 +/- 0.3. The
-       iip3 row then had no value at two corners. At ss_hot, from -50 to
+       iip3 row then had no value at two corners. In probe runs on the
+       extracted netlist of efd8b8b outside CI, whose folders were not kept
+       and which were not repeated, at ss_hot, from -50 to
        -25 dBm in 5 dB steps with the bench's uniform 4 ps steps, the lower
        product's intercept reads 11.5, 10.7, 10.4, 10.1, 8.7 and 6.2 dBm,
        so fifth-order terms show above -35 dBm, where Benches, case 4 had
@@ -689,9 +693,12 @@ run at efd8b8b, from the two-tone runs named in case 4, and from the tests named
      - medium
      - The slope is checked at 2.44 GHz between -45 and -35 dBm, where every
        corner rises 2.82 to 3.13 dB per dB on the schematic and after
-       extraction. The band edges stay at -30 dBm alone, because at -35 dBm
-       two of them stood only 11.8 and 9.8 dB above the empty bins after
-       extraction. At ss_hot the -30 dBm intercept lies 1.7 dB below the
+       extraction (2.82 to 3.03 in ``signoff sim --schematic`` twotone at
+       b04b969, 2.94 to 3.13 in the signoff run of ``.ci/run`` at b04b969,
+       both read from their records with twotone_post). The band edges stay
+       at -30 dBm alone, because at -35 dBm two of them stood only 11.8 and
+       9.8 dB above the empty bins after extraction, in the same probe runs.
+       There, at ss_hot, the -30 dBm intercept lies 1.7 dB below the
        -40 dBm one, so the edges err low.
      - The iip3 row in every signoff run. tests/test_twotone_bench.py: the
        cubic stage within 0.5 dB, and the fifth-order stage void.

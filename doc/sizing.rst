@@ -31,7 +31,9 @@ width of an ng-finger device, because the kit's card gives the outer fringe once
 a slope per metre of width, from the difference of the two devices, and a part per device, so a
 pair of 24 fingers gets 24 fingers' slope and one fixed part. At the pair's bias at tt this
 gives C_gs = 65.3 fF, C_gd = 43.4 fF and C_sb = 29.5 fF, where six times the four-finger
-device gave 70.3, 48.4 and 38.3 fF. ``tests/test_gmid.py`` holds the 24-finger values to 1% of
+device gave 70.3, 48.4 and 38.3 fF (``Table.capacitance`` at the operating point that
+``pair_device`` gives for designs/ccc_lna.json, V_GS 0.425 V and V_DS 1.196 V, on the tt table
+built at b04b969, whose table code is that of efd8b8b). ``tests/test_gmid.py`` holds the 24-finger values to 1% of
 a direct .op of w=120u ng=24. Lookups between grid points are cubic splines (I_D, g_ds
 and f_T in log). A point outside the grid, or a length that is not on the L axis, is an
 error rather than an extrapolation.
