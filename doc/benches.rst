@@ -270,8 +270,10 @@ At 0a8d3f2, with the re-sized design and the two-tone levels of issue 32, ``.ci/
 corners of 433 to 479 s and P1dB corners of 159 to 216 s. Beside a 6-core run the 2-core run
 took 3536 s, and the 6-core one 1717 s. The runs are slower than at 02f1e81 on the same
 host with nothing in the benches' step counts changed: the P1dB corner at tt of e95302d's own
-extracted netlist took 232 s beside one other run, against 242 s for 0a8d3f2's, so the host,
-not the change, moved. The margin under 60 minutes on 2 cores is 8 minutes.
+extracted netlist took 232 s beside one other run, against 242 s for 0a8d3f2's. That one corner
+puts 4% on the change, against 18% between the 2-core runs of 02f1e81 (2637 s) and 0a8d3f2, so
+most of the rise came with the host; the other benches were not timed this way. The margin
+under 60 minutes on 2 cores is 8 minutes.
 
 At c76d663, which still ran ``make figures`` in CI, ``.ci/run`` took 1486 s on 2 cores
 (``taskset -c 6,7``), of which ``make figures`` took 179 s. Before the locked
