@@ -51,13 +51,18 @@ $(BLOCKS): %: setup benches
 	$(PY) -m violet_match.extract build/$@/$@.gds build/$@/$@.spice build/$@/$@.extracted.spice \
 	  --routed build/$@/$@.routed.spice || echo "$@: no extracted netlist, see the extract: line above"
 
-# design files from the spec files; `sized` writes them into build/ for signoff's [[rebuilt]]
+# design files from the spec files, each from the equations' first design through the schematic
+# loop and the layout passes (doc/sizing.rst). `sized` writes them into build/ for signoff's
+# [[rebuilt]], each starting from the parasitics and offsets that its committed design file
+# records, so that a converged design costs one layout pass; the committed file is the output of
+# such a run, and `make size` followed by `make sized` and a copy of build/size/ writes it.
 size: benches
 	for block in $(BLOCKS); do $(PY) -m violet_match.cli size specs/$$block.toml || exit 1; done
 
 sized: benches
 	for block in $(BLOCKS); do \
-	  $(PY) -m violet_match.cli size specs/$$block.toml --out build/size/$$block.json --runs build/size/$$block || exit 1; \
+	  $(PY) -m violet_match.cli size specs/$$block.toml --start designs/$$block.json \
+	    --out build/size/$$block.json --runs build/size/$$block || exit 1; \
 	done
 
 # copy the generated schematic and symbol into xschem/ for committing

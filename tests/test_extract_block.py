@@ -197,15 +197,18 @@ def one_line_failure(tmp_path, schematic):
     return lines[0]
 
 
-PAIR = "XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u ng=24 m=1"
+# the pair as the schematic writes it for the committed design: one device of COUNT fingers of 5 um
+COUNT = json.loads((ROOT / "designs" / "ccc_lna.json").read_text())["devices"]["input_pair"]["fingers"]
+HALF = COUNT // 2
+PAIR = f"XM1 outp g1 inp vss sg13_lv_nmos w={5 * COUNT}u l=0.13u ng={COUNT} m=1"
 
 
 @pytest.mark.parametrize("new, words", [
-    ("XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u m=1", "gives no ng"),
-    ("XM1 outp g1 inp vss sg13_lv_nmos l=0.13u ng=24 m=1", "gives no w"),
-    ("XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u ng=abc m=1", "ng=ABC is not a number"),
-    ("XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u ng=2.5 m=1", "ng=2.5 is not a whole number"),
-    ("XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u ng= m=1", "line 4: a parameter has no value"),
+    (f"XM1 outp g1 inp vss sg13_lv_nmos w={5 * COUNT}u l=0.13u m=1", "gives no ng"),
+    (f"XM1 outp g1 inp vss sg13_lv_nmos l=0.13u ng={COUNT} m=1", "gives no w"),
+    (f"XM1 outp g1 inp vss sg13_lv_nmos w={5 * COUNT}u l=0.13u ng=abc m=1", "ng=ABC is not a number"),
+    (f"XM1 outp g1 inp vss sg13_lv_nmos w={5 * COUNT}u l=0.13u ng=2.5 m=1", "ng=2.5 is not a whole number"),
+    (f"XM1 outp g1 inp vss sg13_lv_nmos w={5 * COUNT}u l=0.13u ng= m=1", "line 4: a parameter has no value"),
 ], ids=["no ng", "no w", "ng not a number", "half a finger", "ng empty"])
 def test_garbled_pair_line_fails_in_one_line(tmp_path, new, words):
     line = one_line_failure(tmp_path, edited_schematic(tmp_path, PAIR, new))
@@ -213,9 +216,11 @@ def test_garbled_pair_line_fails_in_one_line(tmp_path, new, words):
 
 
 @pytest.mark.parametrize("new, words", [
-    ("XM1 outp g1 inp vss sg13_lv_nmos w=120u l=0.13u ng=12 m=1", "gives ng=12 and the layout draws 24"),
-    ("XM1 outp g1 inp vss sg13_lv_nmos w=60u l=0.13u ng=12 m=1\n"
-     "XM1b outp g1 inp vss sg13_lv_nmos w=60u l=0.13u ng=12 m=1", "gives ng=12+12 and the layout draws 24"),
+    (f"XM1 outp g1 inp vss sg13_lv_nmos w={5 * COUNT}u l=0.13u ng={HALF} m=1",
+     f"gives ng={HALF} and the layout draws {COUNT}"),
+    (f"XM1 outp g1 inp vss sg13_lv_nmos w={5 * HALF}u l=0.13u ng={HALF} m=1\n"
+     f"XM1b outp g1 inp vss sg13_lv_nmos w={5 * (COUNT - HALF)}u l=0.13u ng={COUNT - HALF} m=1",
+     f"gives ng={HALF}+{COUNT - HALF} and the layout draws {COUNT}"),
 ], ids=["fewer fingers", "two devices"])
 def test_schematic_form_must_be_the_drawn_one(tmp_path, new, words):
     assert words in one_line_failure(tmp_path, edited_schematic(tmp_path, PAIR, new))

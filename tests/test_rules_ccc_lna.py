@@ -94,11 +94,11 @@ def test_wide_space_passes(built):
     assert len(summaries) == len(kit.WIDE_SPACE)
 
 
-# By hand from coordinates read from the built layout (um): the left pair device's N+ Activ is
-# x -18.20 to -5.58, y 177.705 to 182.705. Its ties are the guard ring, whose inner edges are at
-# x -21.40 and y 175.355, and the device's own tie strip starting at x -5.33.
-N_PLUS = (-18.20, 177.705, -5.58, 182.705)
-RING_INNER_LEFT, RING_INNER_BOTTOM, DEVICE_TIE_LEFT = -21.40, 175.355, -5.33
+# By hand from coordinates read from the built layout of the committed design (um): the left pair
+# device's N+ Activ is x -19.22 to -5.58, y 175.18 to 180.18. Its ties are the guard ring, whose
+# inner edges are at x -22.42 and y 172.83, and the device's own tie strip starting at x -5.33.
+N_PLUS = (-19.22, 175.18, -5.58, 180.18)
+RING_INNER_LEFT, RING_INNER_BOTTOM, DEVICE_TIE_LEFT = -22.42, 172.83, -5.33
 
 
 def shape_box(layout, coordinates):
@@ -128,7 +128,7 @@ def test_corner_distance_by_hand(measured):
 
 def test_farthest_point_by_hand(measured):
     layout, _, ties, _ = measured
-    # Halfway between the ring's left inner edge and the device's tie is 8.035 um, more than the
+    # Halfway between the ring's left inner edge and the device's tie is 8.545 um, more than the
     # Activ's upper edge lies above the ring's lower inner edge, so the farthest points are on that
     # upper edge, 7.35 um from the ring, wherever both side ties are at least as far.
     hand = N_PLUS[3] - RING_INNER_BOTTOM
@@ -170,12 +170,12 @@ def test_lifted_reference_row_is_caught(tmp_path):
         assert float(found.group(3)) > latchup.LIMIT
 
 
-# By hand from coordinates read from the built layout (um): the via stack that joins the guard
-# ring to the vss bar has its Metal2 upper edge at y 175.355, from x -3.0 to 3.0. Above it the
-# reference's source strip, from its source strap across to its tie, starts at y 176.725 between
-# x -0.465 and 0.885. Both are wider than 0.39 um, so M2.e judges them: 1.370 um apart over a
-# run of 1.350 um.
-STACK_TOP, STRIP_BOTTOM, STRIP_LEFT, STRIP_RIGHT = 175.355, 176.725, -0.465, 0.885
+# By hand from coordinates read from the built layout of the committed design (um): the via stack
+# that joins the guard ring to the vss bar has its Metal2 upper edge at y 172.83, from x -3.0 to
+# 3.0. Above it the reference's source strip, from its source strap across to its tie, starts at
+# y 174.2 between x -0.465 and 0.885. Both are wider than 0.39 um, so M2.e judges them: 1.370 um
+# apart over a run of 1.350 um.
+STACK_TOP, STRIP_BOTTOM, STRIP_LEFT, STRIP_RIGHT = 172.83, 174.2, -0.465, 0.885
 
 
 def test_wide_space_nearest_by_hand(built):
@@ -203,4 +203,5 @@ def test_drain_pad_strip_is_caught(tmp_path):
     assert result.returncode == 1, result.stdout + result.stderr
     violations = [line for line in result.stdout.splitlines() if "M2.e violated" in line]
     assert len(violations) == 1, result.stdout
-    assert "Metal2 lines 0.230 um apart over a run of 10.420 um" in violations[0]
+    # the pad's width less the 1 um joint: 11.44 um for the 13 fingers a side of the committed design
+    assert "Metal2 lines 0.230 um apart over a run of 11.440 um" in violations[0]

@@ -2,6 +2,9 @@
 
 import json
 import math
+import os
+import re
+import subprocess
 from dataclasses import replace
 from pathlib import Path
 
@@ -197,65 +200,99 @@ def test_resized_keeps_the_boost():
     ccc_cg.resized(devices, 25)
     assert devices["input_pair"]["fingers"] == 25
     assert ccc_cg.mim(devices["c_c"]) == pytest.approx(before * 25 / 20, rel=0.01)
+    # the count stops where C_c reaches its 60 um side, below MAX_FINGERS here
     ccc_cg.resized(devices, 200)
-    assert devices["input_pair"]["fingers"] == ccc_cg.MAX_FINGERS
+    assert devices["input_pair"]["fingers"] < ccc_cg.MAX_FINGERS
+    assert devices["c_c"]["w"] <= ccc_cg.C_C_MAX_SIDE + 0.005
+    # and at MAX_FINGERS where C_c stays small
+    small = {"input_pair": {"w": 5.0, "l": 0.13, "fingers": 20}, "c_c": {"w": 20.0, "l": 20.0}}
+    ccc_cg.resized(small, 200)
+    assert small["input_pair"]["fingers"] == ccc_cg.MAX_FINGERS
 
 
-def test_design_keeps_every_margin_at_every_corner(spec, design):
-    # finding 4: every binding figure simulated on the schematic keeps the spec file's margin
+def test_design_keeps_every_margin_after_extraction(spec, design):
+    # finding 4 and issue 16: every binding figure of the extracted layout keeps the spec file's margin
     goals = ccc_cg.targets(spec)
-    assert set(design["simulated"]) == {corner.name for corner in spec.corners}
-    for name, values in design["simulated"].items():
-        for figure in ccc_cg.FIGURES:
-            assert figure in values, f"{name}: no simulated {figure} in the design file"
+    assert set(design["figures"]) == {corner.name for corner in spec.corners}
+    extracted = {name: views["extracted"] for name, views in design["figures"].items()}
+    for name, values in extracted.items():
+        for figure in ccc_cg.FIGURES + ("peak_ghz",):
+            assert figure in values, f"{name}: no extracted {figure} in the design file"
         assert ("idd_mc_ma" in values) == (name in ccc_cg.MISMATCH_CORNERS)
         assert ("idd_3sigma_ma" in values) == (name in ccc_cg.MISMATCH_CORNERS)
-    found = ccc_cg.misses(design["simulated"], goals)
+    extracted["tt"]["peak_offset_mhz"] = abs(extracted["tt"]["peak_ghz"] - 2.44) * 1e3
+    found = ccc_cg.misses(extracted, goals)
     assert not found, "\n".join(f"{c} {f} = {v} (goal {g})" for c, f, v, g, _ in found)
     assert design["converged"] and not design["misses"]
 
 
-def test_design_file_figures_are_those_of_its_devices(spec, design, tmp_path):
-    """The simulated figures in the design file are what its own devices give now, at tt."""
+def test_design_file_records_each_view_and_the_passes(spec, design):
+    for name, views in design["figures"].items():
+        assert set(views) == {"predicted", "schematic", "extracted"}, name
+        for view in ("predicted", "schematic", "extracted"):
+            for figure in ("idd_ma", "s11_max_db", "av_min_db", "nf_max_db"):
+                assert math.isfinite(views[view][figure]), f"{name} {view} {figure}"
+    passes = design["passes"]
+    assert passes["layout_cap"] == ccc_cg.LAYOUT_PASSES and passes["schematic_cap"] == ccc_cg.MAX_ITERATIONS
+    assert 1 <= passes["chosen"] <= passes["layout"] <= passes["layout_cap"]
+    assert len(passes["schematic"]) == passes["layout"]
+    assert all(1 <= count <= ccc_cg.MAX_ITERATIONS for count in passes["schematic"])
+    # each parasitic carries its unit in its key
+    for net, values in design["read_back"].items():
+        assert set(values) == {"c_ground_ff", "c_to_ff", "r_ohm", "l_nh"}, net
+
+
+def test_design_file_schematic_figures_are_those_of_its_devices(spec, design, tmp_path):
+    """The schematic figures in the design file are what its own devices give now, at tt."""
     tt = corner(spec, "tt")
     runner = ccc_cg.Runner(tmp_path, BENCHES, [ROOT / "models" / "inductor2.lib"])
-    fresh = runner.simulate(design["devices"], spec, [tt], ccc_cg.BENCHES)["tt"]
+    fresh = runner.simulate(runner.cell(design["devices"], spec), spec, [tt], ccc_cg.BENCHES)["tt"]
     for figure in ccc_cg.FIGURES:
-        assert fresh[figure] == pytest.approx(design["simulated"]["tt"][figure], abs=2e-3), figure
+        assert fresh[figure] == pytest.approx(design["figures"]["tt"]["schematic"][figure], abs=2e-3), figure
 
 
-def test_tank_peak_at_tt_lies_in_the_band(spec, design):
-    # the sized tank, with the route inductance and the mixer load, peaks inside the band at tt
-    peaks = {name: values["peak_ghz"] for name, values in design["simulated"].items()}
+def signoff_sp(corner_name):
+    """sp on the extracted netlist of the built block at one corner, as signoff simulates it."""
+    if not (ROOT / "build" / "ccc_lna" / "ccc_lna.extracted.spice").is_file():
+        raise FileNotFoundError("build/ccc_lna/ccc_lna.extracted.spice is missing: run `make ccc_lna` first")
+    run = subprocess.run(["signoff", "sim", "signoff/ccc_lna.toml", "sp", "--corner", corner_name, "--samples", "0"],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600, env=dict(os.environ, PDK="ihp-sg13g2"))
+    found = re.search(rf"^sp {corner_name}: (.*)$", run.stdout, re.M)
+    assert found, f"no sp figures at {corner_name}:\n{run.stdout}\n{run.stderr}"
+    return {key: float(value) for key, value in re.findall(r"(\w+)=([-+0-9.eE]+)", found.group(1))}
+
+
+def test_design_file_extracted_gain_is_what_signoff_simulates(design):
+    # the sizing's own extraction and runs, against signoff sim on the build of the same design file
+    figures = signoff_sp("tt")
+    print(f"tt gain: design file {design['figures']['tt']['extracted']['av_min_db']} dB, "
+          f"signoff sim {figures['av_min_db']} dB")
+    assert figures["av_min_db"] == pytest.approx(design["figures"]["tt"]["extracted"]["av_min_db"], abs=0.05)
+    assert figures["s11_max_db"] == pytest.approx(design["figures"]["tt"]["extracted"]["s11_max_db"], abs=0.1)
+
+
+def test_tank_peak_at_tt_lies_in_the_band_after_extraction(spec, design):
+    # the sized tank, with the wiring read back and the mixer load, peaks inside the band at tt
+    peaks = {name: views["extracted"]["peak_ghz"] for name, views in design["figures"].items()}
     assert set(peaks) == {corner.name for corner in spec.corners}
     assert 2.40 <= peaks["tt"] <= 2.48
     assert abs(peaks["tt"] - 2.44) <= ccc_cg.PEAK_TOLERANCE_MHZ / 1e3
 
 
-def test_route_inductance_is_in_the_design_file(design):
-    # half-circuit inductance of each routed net from the floorplan, the drains far longer than the sources
-    routes = design["routes_nh"]
+def test_read_back_route_inductance_is_in_the_design_file(design):
+    # half-circuit inductance of each routed net, the drains far longer than the sources
+    routes = {net: values["l_nh"] for net, values in design["read_back"].items()}
     assert set(routes) == set(ccc_cg.ROUTED)
-    assert routes["outp"] == routes["outn"] and routes["inp"] == routes["inn"]
-    assert 0.2 < routes["outp"] < 0.4 and 0.02 < routes["inp"] < routes["outp"]
+    assert routes["outp"] == pytest.approx(routes["outn"], rel=0.02)
+    assert routes["inp"] == pytest.approx(routes["inn"], rel=0.02)
+    assert 0.2 < routes["outp"] < 0.4 and 0.01 < routes["inp"] < routes["outp"]
 
 
-def test_routed_netlist_puts_each_route_between_device_and_far_end(spec, design):
-    text = ccc_cg.netlist(design["devices"], spec, {"outp": 3e-10, "outn": 3e-10, "inp": 8e-11, "inn": 8e-11})
-    lines = {line.split()[0]: line.split() for line in text.splitlines() if line and not line.startswith(".")}
-    assert lines["XM1"][1:4] == ["outp_route", "g1", "inp_route"]
-    assert lines["XM2"][1:4] == ["outn_route", "g2", "inn_route"]
-    assert lines["XCc1"][1:3] == ["g2", "inp_route"]
-    assert lines["Lroute_outp"][1:] == ["outp_route", "outp", "3e-10"]
-    assert lines["XLs1"][1] == "inp" and lines["XLd1"][1] == "outp"
-    assert ccc_cg.netlist(design["devices"], spec) == ccc_cg.netlist(design["devices"], spec, {})
-
-
-def test_prediction_is_written_for_every_corner(spec, design):
-    for name in (corner.name for corner in spec.corners):
-        predicted = design["predicted"][name]
-        for figure in ("idd_ma", "s11_max_db", "av_min_db", "nf_max_db"):
-            assert math.isfinite(predicted[figure])
+def test_extraction_options_are_signoff_s(spec):
+    # the sizing's runs start from gmin stepping as signoff's do, or they judge another operating point
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "ccc_lna.toml").read_text())
+    assert config["spice"]["options"] == ngspice.OPTIONS
 
 
 # goals and misses

@@ -19,6 +19,11 @@ def size(argv):
     parser.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables, built when missing")
     parser.add_argument("--benches", help="folder of the netlisted benches (default build/BLOCK/benches)")
     parser.add_argument("--runs", help="folder for the ngspice runs (default build/BLOCK/size)")
+    parser.add_argument("--start", help="a design file whose recorded parasitics and offsets the sizing starts from "
+                                        "(default: none, the floorplan's route inductance alone)")
+    parser.add_argument("--move", nargs=2, type=float, metavar=("FINGERS", "CURRENT"),
+                        help="start from the equations' first design with its finger count and its pair current "
+                             "per finger scaled by these factors, for studying the loop's convergence")
     args = parser.parse_args(argv)
 
     try:
@@ -37,19 +42,36 @@ def size(argv):
     except ValueError as error:
         print(f"size: {error}", file=sys.stderr)
         return 2
+    start = None
+    if args.start:
+        try:
+            start = module.recorded_start(json.loads(Path(args.start).read_text()), spec)
+        except (OSError, ValueError) as error:
+            print(f"size: {args.start}: {error}", file=sys.stderr)
+            return 2
     runner = module.Runner(Path(args.runs or f"build/{spec.block}/size"), benches, [ROOT / "models" / "inductor2.lib"])
     try:
         tables = {corner.name: gmid.table(corner, args.tables) for corner in spec.corners}
-        design = module.size(spec, tables, runner)
+        first = module.moved_start(spec, tables, *args.move) if args.move else None
+        design = module.size(spec, tables, runner, start=start, first=first,
+                             log=lambda line: print(line, flush=True))
+    except module.Unmeetable as error:
+        print(f"size: {spec.block} cannot be met, {error}; no design file written", file=sys.stderr)
+        return 1
     except (ValueError, ngspice.NgspiceError, gmid.TableError, BenchDataError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
 
+    if args.start:
+        design["origin"] += f", starting from the parasitics and offsets recorded in {args.start}"
     out = Path(args.out or f"designs/{spec.block}.json")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(design, indent=2) + "\n")
+    passes = design["passes"]
     state = "converged" if design["converged"] else f"not converged, {len(design['misses'])} misses"
-    print(f"{out}: {state} after {design['iterations']} iterations")
+    print(f"{out}: {state} after {passes['layout']} layout passes of at most {passes['layout_cap']}, "
+          f"schematic loops of {', '.join(str(count) for count in passes['schematic'])} iterations "
+          f"of at most {passes['schematic_cap']}")
     return 0
 
 

@@ -419,6 +419,14 @@ class Extraction:
     def capacitance(self, kinds=None):
         return sum(c for _, _, c, kind in self.capacitors if kinds is None or kind in kinds)
 
+    def _matrix(self):
+        """Self inductances (H), and the matrix with the mutuals of the K lines."""
+        henries = [henry for _, _, henry in self.inductors]
+        matrix = np.diag(henries)
+        for i, j, k in self.couplings:
+            matrix[i, j] = matrix[j, i] = k * math.sqrt(henries[i] * henries[j])
+        return henries, matrix
+
     def inductance(self):
         """Inductance of each net's route between its two ends at low frequency, H.
 
@@ -428,10 +436,7 @@ class Extraction:
         figure is I' M I, where M holds the self terms and the mutuals of the K
         lines. For segments in series each I is +1 or -1.
         """
-        henries = [henry for _, _, henry in self.inductors]
-        matrix = np.diag(henries)
-        for i, j, k in self.couplings:
-            matrix[i, j] = matrix[j, i] = k * math.sqrt(henries[i] * henries[j])
+        henries, matrix = self._matrix()
 
         by_net = defaultdict(list)
         for index, (a, _, _) in enumerate(self.inductors):
@@ -441,9 +446,7 @@ class Extraction:
         for net, indices in by_net.items():
             name = self.net_names[net]
             resistors = [(a, b, ohms) for a, b, ohms, *_ in self.resistors if self.nodes.net[a] == net]
-            for a, b, ohms in resistors:
-                if not (math.isfinite(ohms) and ohms > 0):
-                    raise ExtractionError(f"net {name}: a resistor of {ohms:g} ohm between nodes {a} and {b}")
+            _check_resistors(name, resistors)
             shorts = [self.inductors[index][:2] for index in indices]
             start, finish = self._ends(net, name, resistors, shorts)
             currents = _short_currents(name, resistors, shorts, start, finish)
@@ -452,6 +455,67 @@ class Extraction:
                 raise ExtractionError(f"net {name}: no route inductor lies between the ends of its route")
             figures[name] = float(figure)
         return figures
+
+    def wiring(self, partners):
+        """What the wiring adds to each net of `partners` (name: the partner's name, or None).
+
+        For each net: "c_ground", its capacitance to every net that is not in `partners`, the
+        substrate and the supplies among them (F); "c_to", its capacitance to each other net of
+        `partners` (F); "r_layers", the series resistance of its route between the ends that
+        inductance() uses, split by layer and via at the typical sheet (ohm); and "l", the
+        route's series inductance with its partner's route carrying the opposite current (H),
+        half the inductance of the loop the two make. The spirals' own capacitors (kind
+        "spiral") belong to the spiral model and are left out. A net with no wiring reads zero.
+        """
+        names = {name: net for net, name in self.net_names.items()}
+        missing = sorted(name for name in partners if name not in names)
+        if missing:
+            raise ExtractionError(f"net {', '.join(missing)} is not in the layout")
+        henries, matrix = self._matrix()
+
+        solved = {}
+        for name in partners:
+            net = names[name]
+            resistors = [(a, b, ohms) for a, b, ohms, *_ in self.resistors if self.nodes.net[a] == net]
+            indices = [index for index, (a, _, _) in enumerate(self.inductors) if self.nodes.net[a] == net]
+            if not resistors and not indices:
+                solved[name] = (indices, np.zeros(0), {})
+                continue
+            _check_resistors(name, resistors)
+            shorts = [self.inductors[index][:2] for index in indices]
+            start, finish = self._ends(net, name, resistors, shorts)
+            currents, voltages = _route_solution(name, resistors, shorts, start, finish)
+            solved[name] = (indices, currents, voltages)
+
+        found = {}
+        for name, partner in partners.items():
+            net = names[name]
+            indices, currents, voltages = solved[name]
+            r_layers = defaultdict(float)
+            for a, b, ohms, layer, _ in self.resistors:
+                if self.nodes.net[a] == net and a in voltages and b in voltages:
+                    r_layers[layer] += float((voltages[a] - voltages[b]) ** 2 / ohms)
+            loop = np.zeros(len(henries))
+            loop[indices] = currents
+            if partner is not None:
+                if partner not in solved:
+                    raise ExtractionError(f"net {name}: its partner {partner} is not among the nets read back")
+                other, other_currents, _ = solved[partner]
+                loop[other] = -other_currents
+            inductance = float(loop @ matrix @ loop) / (2 if partner is not None else 1) if henries else 0.0
+            c_ground, c_to = 0.0, defaultdict(float)
+            for a, b, farad, kind in self.capacitors:
+                ends = (self.net_names[self.nodes.net[a]], self.net_names[self.nodes.net[b]])
+                if kind == "spiral" or name not in ends or ends[0] == ends[1]:
+                    continue
+                other_name = ends[1] if ends[0] == name else ends[0]
+                if other_name in partners:
+                    c_to[other_name] += farad
+                else:
+                    c_ground += farad
+            found[name] = {"c_ground": c_ground, "c_to": dict(sorted(c_to.items())),
+                           "r_layers": dict(sorted(r_layers.items())), "l": inductance}
+        return found
 
     def _ends(self, net, name, resistors, shorts):
         """The route's ends as two sets of nodes.
@@ -478,6 +542,12 @@ class Extraction:
         return start, finish
 
 
+def _check_resistors(name, resistors):
+    for a, b, ohms in resistors:
+        if not (math.isfinite(ohms) and ohms > 0):
+            raise ExtractionError(f"net {name}: a resistor of {ohms:g} ohm between nodes {a} and {b}")
+
+
 def _distances(resistors, shorts, start):
     """Least resistance from the start nodes to every node they reach, ohm (Dijkstra)."""
     adjacent = defaultdict(list)
@@ -498,7 +568,13 @@ def _distances(resistors, shorts, start):
 
 
 def _short_currents(name, resistors, shorts, start, finish):
-    """Current through each short, from its first node to its second, for 1 A from start to finish.
+    """Current through each short, from its first node to its second, for 1 A from start to finish."""
+    return _route_solution(name, resistors, shorts, start, finish)[0]
+
+
+def _route_solution(name, resistors, shorts, start, finish):
+    """Currents through the shorts, as _short_currents gives them, and the voltage of every node
+    that the start reaches, for 1 A driven from start to finish.
 
     Modified nodal analysis, with the current of every short as an unknown. The
     nodes of each end are tied together by further shorts.
@@ -540,7 +616,8 @@ def _short_currents(name, resistors, shorts, start, finish):
     solution[kept] = np.linalg.solve(system[np.ix_(kept, kept)], drive[kept])
 
     currents = iter(solution[len(index):])
-    return np.array([next(currents) if a in reached else 0.0 for a, _ in shorts])
+    voltages = {node: solution[order] for node, order in index.items()}
+    return np.array([next(currents) if a in reached else 0.0 for a, _ in shorts]), voltages
 
 
 class _Extractor:

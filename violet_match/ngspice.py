@@ -84,6 +84,12 @@ def figures(stdout):
     return values
 
 
+# On an extracted netlist ngspice's first Newton pass can settle on a false operating point
+# (the gain of the sp bench then peaks at the sweep's edge at ss_hot), so every run starts from
+# gmin stepping, as signoff's runs do by the [spice] options of signoff/ccc_lna.toml.
+OPTIONS = "noopiter"
+
+
 def run(body, folder, corner=None, includes=(), title="violet-match run", expect=()):
     """Run one deck in its own folder with one thread and a fixed seed; `expect` names figures it must print."""
     folder = Path(folder)
@@ -91,7 +97,7 @@ def run(body, folder, corner=None, includes=(), title="violet-match run", expect
     lines = [f"* {title}"]
     if corner is not None:
         lines += corner.lines()
-    lines.append(f".option seed={corner.seed if corner is not None else SEED}")
+    lines.append(f".option seed={corner.seed if corner is not None else SEED} {OPTIONS}")
     lines += [f".include {Path(path).resolve()}" for path in includes]
     lines += [body, ".end"]
     (folder / ".spiceinit").write_text(spiceinit())

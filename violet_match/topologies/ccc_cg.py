@@ -1,10 +1,14 @@
 """Sizing of ccc_lna, the differential capacitor-cross-coupled common-gate LNA.
 
 The equations of the Tran thesis (eq. 3.1, 2.38 and 5.8 to 5.10) give a first design from our
-gm/ID tables at tt. The design is then simulated at every corner of the specification and
-corrected until the simulated figures keep the spec file's margins, at most eight times.
+gm/ID tables at tt. A schematic loop simulates the design at every corner of the specification
+and corrects it until the simulated figures keep the spec file's margins, at most eight times.
+Each layout pass, at most four, runs that loop, draws and extracts its design, and judges the
+extracted netlist at every corner; where it misses, the wiring is read back into the sizing's
+netlist and the next pass corrects on the extracted figures (doc/sizing.rst).
 """
 
+import functools
 import json
 import math
 import os
@@ -16,9 +20,9 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from .. import gmid, ngspice, passives, routes
+from .. import extract, gmid, ngspice, passives, routes
 from ..benches import gain_peak, sp_post
-from ..extract import read_stack
+from ..extract import CORNER_SHEET, SHEET_TC, read_stack
 from ..kits import ihp_sg13g2 as kit
 from ..schematic import spice
 from ..layout.primitives import mim_capacitance, mim_size_for
@@ -247,16 +251,17 @@ class Point:
 def stage(device, spec, frequency, kelvin, c_c, c_t, y_tank, y_source, route=None):
     """Equations of one side at one frequency, the other side in antiphase.
 
-    route holds the series inductance of the drain and source routes (H), between the device
-    and the tank node and between the device and the input pin.
+    route holds what the wiring adds (equation_route): the series inductance (H) and resistance
+    (ohm) of the drain and source routes, between the device and the tank node and between the
+    device and the input pin, and the wiring's capacitance (F) at the output and input nodes.
     """
     omega = 2 * math.pi * frequency
     r_ds = 1 / device.gds
     route = route or {}
 
-    # output node: tank spiral, C_t across the outputs, the mixer load; the drain reaches it over its route
-    y_out = y_tank + 2 / spec.r_mixer + 1j * omega * (spec.c_mixer + 2 * c_t)
-    z_route = 1 / y_out + 1j * omega * route.get("drain", 0.0)
+    # output node: tank spiral, C_t across the outputs, the mixer load, the wiring; the drain reaches it over its route
+    y_out = y_tank + 2 / spec.r_mixer + 1j * omega * (spec.c_mixer + 2 * c_t + route.get("c_out", 0.0))
+    z_route = 1 / y_out + route.get("drain_r", 0.0) + 1j * omega * route.get("drain", 0.0)
     y_load = 1 / z_route + 1j * omega * (device.cdb + device.cgd)
     z_load = 1 / y_load
     carried = abs(1 / y_out / z_route)
@@ -274,12 +279,13 @@ def stage(device, spec, frequency, kelvin, c_c, c_t, y_tank, y_source, route=Non
     # source node: C_sb, and C_gs and C_c each across its own voltage; the pad sits at the pin
     c_in = spec.c_pad + device.csb + (1 + a) * device.cgs + (1 - a) * c_c
     y_channel = channel_admittance(g_eff, r_ds, z_load)
-    z_device = 1 / (y_channel + 1j * omega * (c_in - spec.c_pad)) + 1j * omega * route.get("source", 0.0)
-    y_in = 1 / z_device + 1j * omega * spec.c_pad + y_source
+    z_device = 1 / (y_channel + 1j * omega * (c_in - spec.c_pad)) + route.get("source_r", 0.0) + \
+        1j * omega * route.get("source", 0.0)
+    y_in = 1 / z_device + 1j * omega * (spec.c_pad + route.get("c_in", 0.0)) + y_source
     z_in = 1 / y_in
     s11 = (z_in - spec.r_source) / (z_in + spec.r_source)
     f = noise_factor(device.gm, g_eff, r_ds, spec.r_source, z_load.real, device.gamma, kelvin, y_source.real)
-    y_outside = 1 / spec.r_source + 1j * omega * c_in + y_source
+    y_outside = 1 / spec.r_source + 1j * omega * (c_in + route.get("c_in", 0.0)) + y_source
     f += load_noise(g_eff, r_ds, spec.r_source, y_outside, y_load, y_tank.real, kelvin)
     return Point(s11, gain * carried, f, a, g_eff, c_in, y_channel)
 
@@ -314,16 +320,17 @@ def coupling_for(device, gain, a=BOOST_TARGET):
     return (device.cgs * (1 + a) + device.cgd * (gain + a)) / (1 - a)
 
 
-def tuned(device, spec, corner, geometry, frequency):
+def tuned(device, spec, corner, geometry, frequency, route=None):
     """C_c for the boost target and C_t that resonates the drain node, with the stage at them."""
     omega = 2 * math.pi * frequency
     rsh_tm2, temp = corner.params["rsh_tm2"], corner.temp
+    route = route or {}
     y_tank = passives.admittance(geometry, frequency, rsh_tm2, temp)[0][0]
-    c_t = -(y_tank.imag / omega + spec.c_mixer + device.cdb + device.cgd) / 2
+    c_t = -(y_tank.imag / omega + spec.c_mixer + route.get("c_out", 0.0) + device.cdb + device.cgd) / 2
     c_c, gain = 0.0, 0.0
     for _ in range(20):
         c_c = coupling_for(device, gain)
-        point = stage(device, spec, frequency, temp + KELVIN, c_c, c_t, y_tank, 0j)
+        point = stage(device, spec, frequency, temp + KELVIN, c_c, c_t, y_tank, 0j, route)
         if abs(point.gain - gain) < 1e-6:
             break
         gain = point.gain
@@ -341,11 +348,11 @@ class Candidate:
     point: Point
 
 
-def match_width(table, spec, corner, geometry, vgs, frequency):
+def match_width(table, spec, corner, geometry, vgs, frequency, route=None):
     """Pair width in um at which the channel's input conductance is 1/R_s, or None."""
     def mismatch(width):
         device = device_at(table, width, vgs, corner.vdd)
-        point = tuned(device, spec, corner, geometry, frequency)[2]
+        point = tuned(device, spec, corner, geometry, frequency, route)[2]
         return point.y_channel.real * spec.r_source - 1
 
     low, high = MIN_FINGERS * FINGER_WIDTH, MAX_FINGERS * FINGER_WIDTH
@@ -354,10 +361,15 @@ def match_width(table, spec, corner, geometry, vgs, frequency):
     return brentq(mismatch, low, high, xtol=0.01)
 
 
-def first_design(table, spec, corner, limits):
+class Unmeetable(ValueError):
+    """A row of the specification that the sizing shows out of reach, with its best figure."""
+
+
+def first_design(table, spec, corner, limits, route=None):
     """The least-current pair, tank and coupling that the equations say keep the margins at tt.
 
     The reference fixes the pair's gate voltage, so the candidates differ in tank and width.
+    A supply budget below the least current that matches the source is out of reach.
     """
     frequency = spec.centre
     gain_goal = limits["gain"] + spec.margins["gain"] + GAIN_GUARD_DB
@@ -366,16 +378,20 @@ def first_design(table, spec, corner, limits):
     candidates = []
     for inductance in L_D_CANDIDATES:
         geometry = choose_spiral(inductance, frequency, corner.params["rsh_tm2"])
-        width = match_width(table, spec, corner, geometry, vgs, frequency)
+        width = match_width(table, spec, corner, geometry, vgs, frequency, route)
         if width is None:
             continue
         device = device_at(table, width, vgs, corner.vdd)
-        c_c, c_t, point = tuned(device, spec, corner, geometry, frequency)
+        c_c, c_t, point = tuned(device, spec, corner, geometry, frequency, route)
         if c_t < mim_capacitance(C_T_MIN_SIDE, C_T_MIN_SIDE) or c_c > mim_capacitance(C_C_MAX_SIDE, C_C_MAX_SIDE):
             continue
         candidates.append(Candidate(width, vgs, geometry, c_c, c_t, device, point))
     if not candidates:
         raise ValueError("no pair width matches the source with any tank candidate")
+    least = min(2 * candidate.device.current + corner.params["ibias"] for candidate in candidates)
+    if least > spec.idd_max:
+        raise Unmeetable(f"idd: the match needs {least * 1e3:.3f} mA at {corner.name} by the equations, "
+                         f"against the budget of {spec.idd_max * 1e3:.3f} mA")
 
     def shortfall(candidate):
         gain = db20(candidate.point.gain)
@@ -388,13 +404,14 @@ def first_design(table, spec, corner, limits):
     return min(candidates, key=lambda candidate: (shortfall(candidate), candidate.device.current))
 
 
-def devices_of(candidate, table, spec, corner):
+def devices_of(candidate, table, spec, corner, route=None):
     """Drawn sizes of a candidate, with L_s chosen to resonate its source node."""
     fingers = max(MIN_FINGERS, min(MAX_FINGERS, round(candidate.width / FINGER_WIDTH)))
     device = device_at(table, fingers * FINGER_WIDTH, candidate.vgs, corner.vdd)
-    c_c, c_t, point = tuned(device, spec, corner, candidate.tank, spec.centre)
+    c_c, c_t, point = tuned(device, spec, corner, candidate.tank, spec.centre, route)
     omega = 2 * math.pi * spec.centre
-    source = choose_spiral(1 / (omega ** 2 * point.c_in), spec.centre, corner.params["rsh_tm2"])
+    c_wire = (route or {}).get("c_in", 0.0)
+    source = choose_spiral(1 / (omega ** 2 * (point.c_in + c_wire)), spec.centre, corner.params["rsh_tm2"])
     devices = {
         "input_pair": {"w": FINGER_WIDTH, "l": LENGTH, "fingers": fingers},
         "c_c": square(c_c),
@@ -431,30 +448,145 @@ PARTNERS = {"outp": "outn", "outn": "outp", "inp": "inn", "inn": "inp"}
 LAYOUT = Path(__file__).resolve().parents[1] / "layout" / "ccc_lna.py"
 
 
-def netlist(devices, spec, route=None):
-    """The block as xschem netlists it, with each routed net's series inductance (H) when given.
+# what the wiring adds to each routed net: "c_ground" (F) to vss, the supplies and every net
+# that is not routed, "c_to" (F) to each other routed net, "r" (ohm at the typical sheet) by
+# layer, and "l" (H), the series inductance with the partner's route in antiphase
 
-    The inductors are ideal and stand for the drawn routes in the sizing's own runs only; the
-    signed-off netlists take them from the extraction.
+def floorplan_parasitics(inductance):
+    """The floorplan's estimate before any layout is extracted: each route's series inductance alone."""
+    return {net: {"c_ground": 0.0, "c_to": {}, "r": {}, "l": inductance[net]} for net in ROUTED}
+
+
+def record(parasitics):
+    """Parasitics as the design file records them, each unit in its key, rounded as the sizing uses them."""
+    return {net: {"c_ground_ff": round(values["c_ground"] * 1e15, 2),
+                  "c_to_ff": {other: round(farad * 1e15, 2) for other, farad in sorted(values["c_to"].items())},
+                  "r_ohm": {layer: round(ohms, 4) for layer, ohms in sorted(values["r"].items()) if round(ohms, 4) > 0},
+                  "l_nh": round(values["l"] * 1e9, 4)}
+            for net, values in sorted(parasitics.items())}
+
+
+def from_record(recorded, where="parasitics"):
+    """Parasitics in SI units from the design file's record; anything missing or not a number is an error."""
+    def number(value, name):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise ValueError(f"{where}: {name} is {value!r}, not a number of zero or more")
+        return float(value)
+
+    if not isinstance(recorded, dict) or set(recorded) != set(ROUTED):
+        raise ValueError(f"{where}: needs the nets {', '.join(sorted(ROUTED))}")
+    parasitics = {}
+    for net, values in recorded.items():
+        keys = {"c_ground_ff", "c_to_ff", "r_ohm", "l_nh"}
+        if not isinstance(values, dict) or set(values) != keys:
+            raise ValueError(f"{where}: {net} needs {', '.join(sorted(keys))}")
+        if not isinstance(values["c_to_ff"], dict) or not set(values["c_to_ff"]) <= set(ROUTED) - {net}:
+            raise ValueError(f"{where}: {net}.c_to_ff names a net that is not routed")
+        if not isinstance(values["r_ohm"], dict):
+            raise ValueError(f"{where}: {net}.r_ohm is not a table of layers")
+        parasitics[net] = {
+            "c_ground": number(values["c_ground_ff"], f"{net}.c_ground_ff") * 1e-15,
+            "c_to": {other: number(value, f"{net}.c_to_ff.{other}") * 1e-15 for other, value in values["c_to_ff"].items()},
+            "r": {layer: number(value, f"{net}.r_ohm.{layer}") for layer, value in values["r_ohm"].items()},
+            "l": number(values["l_nh"], f"{net}.l_nh") * 1e-9,
+        }
+    return parasitics
+
+
+def read_back(extraction):
+    """Each routed net's wiring from an extraction, without the spirals' own capacitors, rounded as recorded."""
+    found = extraction.wiring(PARTNERS)
+    return from_record(record({net: {"c_ground": values["c_ground"], "c_to": values["c_to"],
+                                     "r": values["r_layers"], "l": values["l"]} for net, values in found.items()}))
+
+
+@functools.lru_cache(maxsize=1)
+def typical_sheets():
+    return {name: conductor.sheet for name, conductor in read_stack().conductors.items()}
+
+
+def resistor_value(layer, ohms):
+    """A wire resistor's value at the corner's sheet and temperature, as the extracted netlist writes it."""
+    if layer in CORNER_SHEET:
+        return f"{ohms:.6g} scale={{{CORNER_SHEET[layer]}/{typical_sheets()[layer]:g}}} tc1={SHEET_TC[layer]:g}"
+    if layer in SHEET_TC:
+        return f"{ohms:.6g} tc1={SHEET_TC[layer]:g}"
+    return f"{ohms:.6g}"
+
+
+def corner_resistance(values, corner):
+    """A net's series resistance at a corner (ohm), as resistor_value() writes it."""
+    total = 0.0
+    for layer, ohms in values["r"].items():
+        if layer in CORNER_SHEET:
+            ohms *= corner.params[CORNER_SHEET[layer]] / typical_sheets()[layer]
+        total += ohms * (1 + SHEET_TC.get(layer, 0.0) * (corner.temp - 27))
+    return total
+
+
+def equation_route(parasitics, corner):
+    """What the wiring adds, for stage(): one side's route inductance, resistance and shunt capacitance.
+
+    The partner's coupling carries twice the voltage, and the other side's same-side coupling
+    (drain to source) is taken to ground.
+    """
+    if not parasitics:
+        return {}
+
+    def shunt(net):
+        values = parasitics[net]
+        return values["c_ground"] + sum(farad * (2 if other == PARTNERS[net] else 1)
+                                        for other, farad in values["c_to"].items())
+
+    return {"drain": parasitics["outp"]["l"], "source": parasitics["inp"]["l"],
+            "drain_r": corner_resistance(parasitics["outp"], corner),
+            "source_r": corner_resistance(parasitics["inp"], corner),
+            "c_out": shunt("outp"), "c_in": shunt("inp")}
+
+
+def netlist(devices, spec, parasitics=None):
+    """The block as xschem netlists it, with what the wiring adds to each routed net when given.
+
+    Each routed net's device pins move to NET_route, which reaches NET through the route's
+    resistors and inductor; the wiring's capacitance stands half at each end. These ideal
+    elements stand for the drawn wiring in the sizing's own runs only; the signed-off
+    netlists take it from the extraction.
     """
     text = spice({"block": spec.block, "ports": list(PORTS), "devices": devices})
-    if not route:
+    if not parasitics:
         return text
     lines = text.splitlines()
+    ends, added = {}, []
     for net, pins in ROUTED.items():
+        values = parasitics[net]
+        series = [(f"Rwire_{net}_{layer}", resistor_value(layer, ohms)) for layer, ohms in values["r"].items() if ohms > 0]
+        if values["l"] > 0:
+            series.append((f"Lroute_{net}", f"{values['l']:.6g}"))
+        ends[net] = f"{net}_route" if series else net
         for name, position in pins:
             index = next(i for i, line in enumerate(lines) if line.split()[0] == name)
             words = lines[index].split()
             if words[1 + position] != net:
                 raise ValueError(f"{name} has {words[1 + position]} where the route of {net} should start")
-            words[1 + position] = f"{net}_route"
+            words[1 + position] = ends[net]
             lines[index] = " ".join(words)
-        lines.insert(len(lines) - 1, f"Lroute_{net} {net}_route {net} {route[net]:.6g}")
+        nodes = [ends[net]] + [f"{net}_w{index}" for index in range(1, len(series))] + [net]
+        added += [f"{name} {a} {b} {value}" for (name, value), a, b in zip(series, nodes, nodes[1:])]
+    for net, values in parasitics.items():
+        if values["c_ground"] > 0:
+            added += [f"Cwire_{net}_device {ends[net]} vss {values['c_ground'] / 2:.6g}",
+                      f"Cwire_{net}_end {net} vss {values['c_ground'] / 2:.6g}"]
+        for other, farad in values["c_to"].items():
+            if net < other and farad > 0:
+                added += [f"Cwire_{net}_{other}_device {ends[net]} {ends[other]} {farad / 2:.6g}",
+                          f"Cwire_{net}_{other}_end {net} {other} {farad / 2:.6g}"]
+    lines[-1:-1] = added
     return "\n".join(lines) + "\n"
 
 
 def floorplan_routes(devices, spec, folder):
-    """Route segments that the floorplan draws for a design, from one klayout run in folder."""
+    """Route segments that the floorplan draws for a design, from one klayout run in folder,
+    which also leaves the layout there as floorplan.gds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     design = folder / "design.json"
@@ -482,32 +614,95 @@ def route_inductance(segments):
     return {net: routes.half_circuit_inductance(drawn, net, PARTNERS[net]) for net in ROUTED}
 
 
+# offsets: the extracted figures less those of the sizing's netlist for one design, which the
+# next schematic loop adds to its own figures, so that it judges what the layout will give
+
+OFFSET_FIGURES = ("idd_ma", "s11_max_db", "av_min_db", "nf_max_db", "s12_max_db", "idd_mc_ma", "idd_3sigma_ma")
+
+
+def offsets_between(extracted, model):
+    found = {}
+    for corner, values in extracted.items():
+        other = model[corner]
+        found[corner] = {figure: round(values[figure] - other[figure], 4) for figure in OFFSET_FIGURES if figure in values}
+        found[corner]["peak_mhz"] = round((values["peak_ghz"] - other["peak_ghz"]) * 1e3, 3)
+        difference = (values["_y_side"] - other["_y_side"]) * 1e3
+        found[corner]["y_side_ms"] = [round(difference.real, 4), round(difference.imag, 4)]
+    return found
+
+
+def check_offsets(offsets, spec, where="offsets"):
+    """Offsets as the design file records them; a corner or figure that the sizing does not know is an error."""
+    names = {corner.name for corner in spec.corners}
+    if not isinstance(offsets, dict) or set(offsets) != names:
+        raise ValueError(f"{where}: needs the corners {', '.join(sorted(names))}")
+    for corner, values in offsets.items():
+        if not isinstance(values, dict) or not set(values) <= set(OFFSET_FIGURES) | {"peak_mhz", "y_side_ms"}:
+            raise ValueError(f"{where}: {corner} holds a figure the sizing does not know")
+        for figure, value in values.items():
+            numbers = value if figure == "y_side_ms" else [value]
+            if figure == "y_side_ms" and (not isinstance(value, list) or len(value) != 2):
+                raise ValueError(f"{where}: {corner}.y_side_ms is not two numbers")
+            if any(isinstance(n, bool) or not isinstance(n, (int, float)) or not math.isfinite(n) for n in numbers):
+                raise ValueError(f"{where}: {corner}.{figure} is {value!r}, not a number")
+    return offsets
+
+
+def with_offsets(simulated, offsets):
+    for corner, values in (offsets or {}).items():
+        for figure, delta in values.items():
+            if figure == "peak_mhz":
+                simulated[corner]["peak_ghz"] += delta / 1e3
+            elif figure == "y_side_ms":
+                simulated[corner]["_y_side"] += complex(*delta) * 1e-3
+            elif figure in simulated[corner]:
+                simulated[corner][figure] += delta
+    return simulated
+
+
 class Runner:
-    """ngspice runs of one sizing, each in its own numbered folder."""
+    """ngspice, klayout and extraction runs of one sizing, each in its own numbered folder."""
 
     def __init__(self, folder, benches, models):
-        self.folder = folder
+        self.folder = Path(folder)
         self.benches = benches
         self.models = models
         self.count = 0
-        self.routes = {}
+        self.inductances = {}
+        self.layouts = 0
 
-    def route(self, devices, spec):
-        """Series inductance of the routes for a design, from its floorplan, kept per design."""
+    def parasitics(self, devices, spec, fixed=None):
+        """The wiring of a design: `fixed` where a layout was read back, else the floorplan's route inductance."""
+        if fixed is not None:
+            return fixed
         key = json.dumps(devices, sort_keys=True)
-        if key not in self.routes:
-            self.routes[key] = route_inductance(floorplan_routes(devices, spec, self.folder / f"floorplan{len(self.routes) + 1}"))
-        return self.routes[key]
+        if key not in self.inductances:
+            folder = self.folder / f"floorplan{len(self.inductances) + 1}"
+            self.inductances[key] = route_inductance(floorplan_routes(devices, spec, folder))
+        return floorplan_parasitics(self.inductances[key])
 
-    def cell(self, devices, spec):
+    def cell(self, devices, spec, parasitics=None):
         self.count += 1
         path = self.folder / f"cell{self.count}.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(netlist(devices, spec, self.route(devices, spec)))
+        path.write_text(netlist(devices, spec, parasitics))
         return path
 
-    def jobs(self, devices, spec, corners, benches):
-        cell = self.cell(devices, spec)
+    def layout(self, devices, spec):
+        """The layout of a design, built and extracted: the netlist with its route inductors shorted,
+        as signoff judges it, and the extraction."""
+        self.layouts += 1
+        folder = self.folder / f"layout{self.layouts}"
+        floorplan_routes(devices, spec, folder)
+        schematic = folder / "schematic.spice"
+        schematic.write_text(netlist(devices, spec))
+        extraction = extract.extract(folder / "floorplan.gds", schematic)
+        path = folder / "extracted.spice"
+        extract.write(extraction, path, source=str(folder / "floorplan.gds"), inductors=False)
+        return path, extraction
+
+    def jobs(self, cell, spec, corners, benches):
+        self.count += 1
         jobs = []
         for corner in corners:
             for bench in benches:
@@ -517,14 +712,14 @@ class Runner:
         return jobs
 
     def bias(self, devices, spec, corners):
-        results = ngspice.run_all(self.jobs(devices, spec, corners, ("bias",)))
+        results = ngspice.run_all(self.jobs(self.cell(devices, spec), spec, corners, ("bias",)))
         return {corner.name: result.figures["pair_ua"] * 1e-6 for corner, result in zip(corners, results)}
 
-    def supply_under_mismatch(self, devices, spec, corners, samples):
+    def supply_under_mismatch(self, cell, spec, corners, samples):
         """Largest supply current, and the mean plus three sample sigma, in mA of `samples`
         mismatch samples at each corner."""
         drawn = [replace(corner, sample=sample) for corner in corners for sample in range(1, samples + 1)]
-        jobs = self.jobs(devices, spec, drawn, ("op",))
+        jobs = self.jobs(cell, spec, drawn, ("op",))
         for job, corner in zip(jobs, drawn):
             job["folder"] = job["folder"].with_name(f"op_{corner.name}_sample_{corner.sample}")
         results = ngspice.run_all(jobs)
@@ -533,8 +728,8 @@ class Runner:
             values.setdefault(corner.name, []).append(result.figures["idd_ma"])
         return {name: (max(found), three_sigma(found)) for name, found in values.items()}
 
-    def simulate(self, devices, spec, corners, benches):
-        jobs = self.jobs(devices, spec, corners, benches)
+    def simulate(self, cell, spec, corners, benches):
+        jobs = self.jobs(cell, spec, corners, benches)
         results = ngspice.run_all(jobs)
         figures = {corner.name: {} for corner in corners}
         index = 0
@@ -556,10 +751,34 @@ class Runner:
             figures[name]["peak_ghz"] = frequency / 1e9
         return figures
 
+    def figures(self, cell, spec, offsets=None):
+        """Every figure the loops judge, of one netlist at every corner, with `offsets` added:
+        op, sp and noise, the gain peak, each side's input admittance at the centre, and the
+        supply current under mismatch."""
+        simulated = self.simulate(cell, spec, spec.corners, BENCHES)
+        sampled = [corner for corner in spec.corners if corner.name in MISMATCH_CORNERS]
+        for name, (worst, spread) in self.supply_under_mismatch(cell, spec, sampled, MISMATCH_SAMPLES).items():
+            simulated[name]["idd_mc_ma"] = worst
+            simulated[name]["idd_3sigma_ma"] = spread
+        for values in simulated.values():
+            values["_y_side"] = side_admittance(values["_sp"][0], spec)
+        with_offsets(simulated, offsets)
+        simulated[spec.corners[0].name]["peak_offset_mhz"] = peak_offset(simulated, spec)
+        return simulated
 
-# correction loop
+    def keep(self, name, content):
+        """A pass's record in the run folder, so that a run can be followed."""
+        path = self.folder / name
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(content, indent=2) + "\n")
 
+
+# correction loops
+
+# caps on the passes of each loop: `make size` converged with schematic loops of 5, 4 and 2
+# iterations and 3 layout passes, and `make sized` with one loop of 5 and one pass (doc/sizing.rst)
 MAX_ITERATIONS = 8
+LAYOUT_PASSES = 4
 BENCHES = ("op", "sp", "noise")
 FIGURES = ("idd_ma", "s11_max_db", "av_min_db", "nf_max_db", "s12_max_db")
 
@@ -573,6 +792,9 @@ PEAK_TOLERANCE_MHZ = 20.0
 
 # largest change of the finger count in one correction
 FINGER_STEP = 1.15
+
+# the rows of the specification, by the figure that judges them
+ROWS = {"idd": "idd_ma", "s11": "s11_max_db", "gain": "av_min_db", "nf": "nf_max_db", "s12": "s12_max_db"}
 
 
 def targets(spec):
@@ -588,6 +810,16 @@ def targets(spec):
         "idd_3sigma_ma": ("max", spec.idd_max * 1e3),
         "peak_offset_mhz": ("max", PEAK_TOLERANCE_MHZ),
     }
+
+
+def limits(spec):
+    """Each row's figure with its sense and the limit itself, for judging what cannot be met."""
+    found = {}
+    for row, figure in ROWS.items():
+        limit = spec.rows[row]
+        found[figure] = ("max", limit.max) if limit.max is not None else ("min", limit.min)
+    found["idd_mc_ma"] = ("max", spec.idd_max * 1e3)
+    return found
 
 
 def three_sigma(values):
@@ -612,7 +844,7 @@ def misses(simulated, goals):
 
 
 # a tenth of a milliampere, or 10 MHz of the peak, weighs as much as a decibel
-WEIGHTS = {"idd_ma": 10.0, "peak_offset_mhz": 0.1}
+WEIGHTS = {"idd_ma": 10.0, "idd_mc_ma": 10.0, "idd_3sigma_ma": 10.0, "peak_offset_mhz": 0.1}
 
 
 def score(found):
@@ -645,50 +877,59 @@ def peak_offset(simulated, spec):
 
 
 def resized(devices, fingers):
-    """The design with another finger count, C_c scaled with it to keep the boost."""
+    """The design with another finger count, C_c scaled with it to keep the boost. The count stays
+    within MIN_FINGERS and MAX_FINGERS, and where C_c would outgrow C_C_MAX_SIDE, at the count
+    whose C_c still fits, so that the step never asks for what the floorplan cannot draw."""
     pair = devices["input_pair"]
-    fingers = max(MIN_FINGERS, min(MAX_FINGERS, fingers))
+    per_finger = mim(devices["c_c"]) / pair["fingers"]
+    largest = math.floor(mim_capacitance(C_C_MAX_SIDE, C_C_MAX_SIDE) / per_finger)
+    fingers = max(MIN_FINGERS, min(MAX_FINGERS, largest, fingers))
     devices["c_c"] = square(mim(devices["c_c"]) * fingers / pair["fingers"])
     pair["fingers"] = fingers
 
 
-def corrected(devices, simulated, spec, goals, route):
-    """The next design from the simulated misses and the gain peak at tt."""
+def corrected(devices, simulated, spec, goals, parasitics):
+    """The next design from the misses, the gain peak at tt and the input admittances."""
     omega = 2 * math.pi * spec.centre
     tt = spec.corners[0]
     rsh_tm2 = tt.params["rsh_tm2"]
+    route = parasitics["outp"]["l"]
     devices = {name: dict(size) for name, size in devices.items()}
     found = misses({name: values for name, values in simulated.items()}, goals)
-    input_two_port, _ = simulated[tt.name]["_sp"]
 
     # retune the source spiral at the centre, at tt
     source = spiral(devices["l_s"])
     l_source = passives.effective_inductance(source, spec.centre, rsh_tm2=rsh_tm2, temp=tt.temp)
-    b_side = side_admittance(input_two_port, spec).imag
-    devices["l_s"] = spiral_size(choose_spiral(1 / (omega * (1 / (omega * l_source) + b_side)), spec.centre, rsh_tm2))
+    b_side = simulated[tt.name]["_y_side"].imag
+    retuned = buildable_spiral(1 / (omega * (1 / (omega * l_source) + b_side)), spec.centre, rsh_tm2)
+    if retuned is not None:
+        devices["l_s"] = spiral_size(retuned)
 
     # move the gain peak at tt onto the centre: each side's tank capacitance scales with (f_peak / f_centre)^2,
     # and C_t counts twice on each side
     tank = spiral(devices["l_d"])
-    l_tank = passives.effective_inductance(tank, spec.centre, rsh_tm2=rsh_tm2, temp=tt.temp) + route["outp"]
+    l_tank = passives.effective_inductance(tank, spec.centre, rsh_tm2=rsh_tm2, temp=tt.temp) + route
     omega_peak = 2 * math.pi * simulated[tt.name]["peak_ghz"] * 1e9
     c_t = mim(devices["c_t"]) + (1 / (omega ** 2 * l_tank) - 1 / (omega_peak ** 2 * l_tank)) / 2
 
     # gain: a larger tank inductance, C_t retuned for it
     gain_short = max((shortfall for _, figure, _, _, shortfall in found if figure == "av_min_db"), default=0.0)
+    new_tank = None
     if gain_short > 0:
+        new_tank = buildable_spiral((l_tank - route) * 10 ** (gain_short / 20) * 1.05, spec.centre, rsh_tm2)
+    if new_tank is not None:
         l_old = l_tank
-        new_tank = choose_spiral((l_old - route["outp"]) * 10 ** (gain_short / 20) * 1.05, spec.centre, rsh_tm2)
-        l_new = passives.effective_inductance(new_tank, spec.centre, rsh_tm2=rsh_tm2, temp=tt.temp) + route["outp"]
+        l_new = passives.effective_inductance(new_tank, spec.centre, rsh_tm2=rsh_tm2, temp=tt.temp) + route
         c_t -= (1 / (2 * omega * l_old) - 1 / (2 * omega * l_new)) / omega
         devices["l_d"] = spiral_size(new_tank)
-    devices["c_t"] = square(max(c_t, mim_capacitance(C_T_MIN_SIDE, C_T_MIN_SIDE)))
+    c_t = min(max(c_t, mim_capacitance(C_T_MIN_SIDE, C_T_MIN_SIDE)), mim_capacitance(C_C_MAX_SIDE, C_C_MAX_SIDE))
+    devices["c_t"] = square(c_t)
 
     # current, through the finger count: up for match and noise, down for the supply
     up, down = 1.0, 1.0
     for corner, figure, value, goal, shortfall in found:
         if figure == "s11_max_db":
-            conductance = side_admittance(simulated[corner]["_sp"][0], spec).real * spec.r_source
+            conductance = simulated[corner]["_y_side"].real * spec.r_source
             if conductance < 1:
                 up = max(up, (1 / conductance) ** 1.25)
             else:
@@ -710,6 +951,15 @@ def corrected(devices, simulated, spec, goals, route):
     return devices
 
 
+def buildable_spiral(inductance, frequency, rsh_tm2):
+    """The best-Q inductor2 for an inductance, or None where no geometry within SPIRAL_MAX_OUTER gives it,
+    so that a correction keeps the spiral it has rather than ask for one that the PCell cannot draw."""
+    try:
+        return choose_spiral(inductance, frequency, rsh_tm2)
+    except ValueError:
+        return None
+
+
 def next_fingers(fingers, scale):
     """The finger count for a wished current scale: one finger at least, and at most FINGER_STEP, either way.
 
@@ -727,46 +977,165 @@ def rounded(value):
     return float(f"{value:.5g}")
 
 
-def size(spec, tables, runner, log=print):
-    """The sized design of ccc_lna as a dict for designs/ccc_lna.json."""
-    goals = targets(spec)
-    tt = spec.corners[0]
-    limits = {"gain": spec.rows["gain"].min, "nf": spec.rows["nf"].max}
-    candidate = first_design(tables[tt.name], spec, tt, limits)
-    devices = devices_of(candidate, tables[tt.name], spec, tt)
-    benches = BENCHES
+def shown(simulated, figures):
+    """The named figures of every corner, rounded, for the design file and the pass records."""
+    return {corner: {figure: rounded(values[figure]) for figure in figures if figure in values}
+            for corner, values in simulated.items()}
 
+
+@dataclass
+class Loop:
+    """What one schematic loop ended with: its best design and the figures it judged."""
+    devices: dict
+    simulated: dict
+    found: list
+    iterations: int
+    parasitics: dict
+
+
+def equation_design(spec, tables, fixed=None):
+    """The equations' first design at tt, with the wiring of `fixed` where given."""
+    tt = spec.corners[0]
+    route = equation_route(fixed, tt)
+    candidate = first_design(tables[tt.name], spec, tt, {"gain": spec.rows["gain"].min, "nf": spec.rows["nf"].max},
+                             route)
+    return devices_of(candidate, tables[tt.name], spec, tt, route)
+
+
+def moved_start(spec, tables, fingers=1.0, current=1.0):
+    """The equations' first design with its finger count times `fingers` (C_c scaled with it) and its
+    pair current per finger times `current`, through a reference of 1/`current` of its width, for
+    starting the sizing away from where the equations put it."""
+    if not (fingers > 0 and current > 0):
+        raise ValueError(f"a start moved by {fingers} in fingers and {current} in current")
+    devices = equation_design(spec, tables)
+    resized(devices, round(devices["input_pair"]["fingers"] * fingers))
+    devices["reference"]["w"] = round(round(devices["reference"]["w"] / current / 0.005) * 0.005, 3)
+    return devices
+
+
+def schematic_loop(spec, tables, runner, goals, fixed=None, offsets=None, start=None, log=print):
+    """Corrections on the sizing's own netlist, at most MAX_ITERATIONS, from the equations' first design
+    (or from `start`), with the wiring of `fixed` (else the floorplan's route inductance) and with
+    `offsets` added to every figure it judges."""
+    tt = spec.corners[0]
+    if start is None:
+        devices = equation_design(spec, tables, fixed)
+    else:
+        devices = {name: dict(size) for name, size in start.items()}
     history = []
     for iteration in range(1, MAX_ITERATIONS + 1):
-        route = runner.route(devices, spec)
-        simulated = runner.simulate(devices, spec, spec.corners, benches)
-        simulated[tt.name]["peak_offset_mhz"] = peak_offset(simulated, spec)
-        sampled = [corner for corner in spec.corners if corner.name in MISMATCH_CORNERS]
-        for name, (worst, spread) in runner.supply_under_mismatch(devices, spec, sampled, MISMATCH_SAMPLES).items():
-            simulated[name]["idd_mc_ma"] = worst
-            simulated[name]["idd_3sigma_ma"] = spread
+        parasitics = runner.parasitics(devices, spec, fixed)
+        simulated = runner.figures(runner.cell(devices, spec, parasitics), spec, offsets)
         found = misses(simulated, goals)
-        history.append((score(found), iteration, devices, simulated, found, route))
-        log(f"iteration {iteration}: {len(found)} misses, score {score(found):.3f}, "
+        history.append((score(found), iteration, devices, simulated, found, parasitics))
+        log(f"  iteration {iteration}: {len(found)} misses, score {score(found):.3f}, "
             f"{devices['input_pair']['fingers']} fingers, peak {simulated[tt.name]['peak_ghz']:.4f} GHz at tt")
         for corner, figure, value, goal, _ in found:
-            log(f"  {corner} {figure} = {value:.3f} (goal {goal:g})")
+            log(f"    {corner} {figure} = {value:.3f} (goal {goal:g})")
         if not found:
             break
-        devices = corrected(devices, simulated, spec, goals, route)
+        devices = corrected(devices, simulated, spec, goals, parasitics)
+    _, _, devices, simulated, found, parasitics = min(history, key=lambda entry: (entry[0], entry[1]))
+    return Loop(devices, simulated, found, len(history), parasitics)
 
-    best = min(history, key=lambda entry: (entry[0], entry[1]))
-    _, iteration, devices, simulated, found, route = best
+
+@dataclass
+class Pass:
+    """One layout pass: the schematic loop it ran, what it started from, and the extracted figures."""
+    number: int
+    loop: Loop
+    fixed: dict
+    offsets: dict
+    extracted: dict
+    found: list
+    readback: dict
+
+
+def kept(passes):
+    """The pass with the least shortfall after extraction, the earlier of two that tie."""
+    return min(passes, key=lambda entry: (score(entry.found), entry.number))
+
+
+def unmet_row(extracted, spec):
+    """The row that the extracted figures miss by most, as one line, or None."""
+    found = misses(extracted, limits(spec))
+    if not found:
+        return None
+    corner, figure, value, limit, _ = max(found, key=lambda entry: (entry[4] * WEIGHTS.get(entry[1], 1.0), entry[0]))
+    row = next((name for name, known in ROWS.items() if known == figure), "idd_mc")
+    unit = "mA" if figure.startswith("idd") else "dB"
+    word = "at most" if figure.startswith(("idd", "s11", "nf", "s12")) else "at least"
+    return f"{row}: {value:.3f} {unit} at {corner} after extraction, against {word} {limit:g} {unit}"
+
+
+def size(spec, tables, runner, start=None, first=None, log=print):
+    """The sized design of ccc_lna as a dict for designs/ccc_lna.json.
+
+    Each layout pass runs the schematic loop, builds and extracts the layout of its design,
+    and judges the extracted netlist at every corner of the spec. A pass that misses reads the
+    wiring back into the sizing's netlist, simulates the same design on it, and hands the next
+    pass the extracted figures less those. `start` holds the parasitics and offsets that a
+    design file recorded, so that a converged design costs one pass. The first pass's
+    schematic loop starts from the equations' first design, or from `first` where given, and
+    each later one from the design of the pass before. A row of the specification that the
+    best pass misses after extraction raises Unmeetable.
+    """
+    goals = targets(spec)
+    tt = spec.corners[0]
+    fixed = start["parasitics"] if start else None
+    offsets = start["offsets"] if start else None
+    passes = []
+    for number in range(1, LAYOUT_PASSES + 1):
+        log(f"layout pass {number}: schematic loop on " +
+            ("the floorplan's route inductance" if fixed is None else "the parasitics read back")
+            + (" with the extracted offsets" if offsets else ""))
+        loop = schematic_loop(spec, tables, runner, goals, fixed, offsets, start=first, log=log)
+        cell, extraction = runner.layout(loop.devices, spec)
+        extracted = runner.figures(cell, spec)
+        found = misses(extracted, goals)
+        readback = read_back(extraction)
+        done = Pass(number, loop, fixed, offsets, extracted, found, readback)
+        passes.append(done)
+        log(f"layout pass {number}: {len(found)} misses after extraction, score {score(found):.3f}, "
+            f"schematic loop of {loop.iterations}, peak {extracted[tt.name]['peak_ghz']:.4f} GHz at tt")
+        for corner, figure, value, goal, _ in found:
+            log(f"  {corner} {figure} = {value:.3f} (goal {goal:g}) after extraction")
+        runner.keep(f"pass{number}.json", {
+            "devices": loop.devices, "schematic_iterations": loop.iterations,
+            "parasitics": record(fixed) if fixed else None, "offsets": offsets,
+            "extracted": shown(extracted, FIGURES + ("idd_mc_ma", "idd_3sigma_ma", "peak_ghz")),
+            "misses": [f"{corner} {figure} = {rounded(value)} (goal {goal:g})" for corner, figure, value, goal, _ in found],
+            "read_back": record(readback)})
+        if not found:
+            break
+        fixed, first = readback, loop.devices
+        model = runner.figures(runner.cell(loop.devices, spec, fixed), spec)
+        offsets = offsets_between(extracted, model)
+
+    best = kept(passes)
+    unmet = unmet_row(best.extracted, spec)
+    if unmet:
+        raise Unmeetable(f"{unmet}, the best of {len(passes)} layout passes")
+    return design_file(spec, tables, runner, best, passes)
+
+
+def design_file(spec, tables, runner, best, passes):
+    devices = best.loop.devices
+    goals = targets(spec)
     bias = runner.bias(devices, spec, spec.corners)
+    schematic = runner.figures(runner.cell(devices, spec), spec)
     predicted, currents = {}, {}
     for corner in spec.corners:
-        table = tables[corner.name]
-        device = pair_device(table, devices, corner)
+        device = pair_device(tables[corner.name], devices, corner)
         currents[corner.name] = device.current
-        figures = predict(devices, device, spec, corner, {"drain": route["outp"], "source": route["inp"]})
+        figures = predict(devices, device, spec, corner, equation_route(best.readback, corner))
         figures["idd_ma"] = (2 * device.current + corner.params["ibias"]) * 1e3
         predicted[corner.name] = figures
-
+    views = {"predicted": {name: {figure: rounded(value) for figure, value in sorted(values.items())}
+                           for name, values in predicted.items()},
+             "schematic": shown(schematic, FIGURES + ("peak_ghz",)),
+             "extracted": shown(best.extracted, FIGURES + ("idd_mc_ma", "idd_3sigma_ma", "peak_ghz"))}
     return {
         "block": spec.block,
         "kit": spec.kit,
@@ -775,14 +1144,26 @@ def size(spec, tables, runner, log=print):
         "devices": devices,
         "bias": {"pair_current_ua": {name: rounded(value * 1e6) for name, value in bias.items()},
                  "predicted_pair_current_ua": {name: rounded(value * 1e6) for name, value in currents.items()}},
-        "routes_nh": {net: rounded(value * 1e9) for net, value in route.items()},
         "goals": {figure: {sense: goal} for figure, (sense, goal) in goals.items()},
-        "predicted": {corner: {name: rounded(value) for name, value in sorted(values.items())}
-                      for corner, values in predicted.items()},
-        "simulated": {corner: {name: rounded(value) for name, value in sorted(values.items()) if not name.startswith("_")}
-                      for corner, values in simulated.items()},
-        "iterations": len(history),
-        "chosen_iteration": iteration,
-        "converged": not found,
-        "misses": [f"{corner} {figure} = {rounded(value)} (goal {goal:g})" for corner, figure, value, goal, _ in found],
+        "figures": {corner.name: {view: values[corner.name] for view, values in views.items()} for corner in spec.corners},
+        "parasitics": record(best.fixed) if best.fixed else None,
+        "offsets": best.offsets,
+        "read_back": record(best.readback),
+        "passes": {"layout": len(passes), "layout_cap": LAYOUT_PASSES, "chosen": best.number,
+                   "schematic": [entry.loop.iterations for entry in passes], "schematic_cap": MAX_ITERATIONS},
+        "converged": not best.found,
+        "misses": [f"{corner} {figure} = {rounded(value)} (goal {goal:g})" for corner, figure, value, goal, _ in best.found],
     }
+
+
+def recorded_start(design, spec):
+    """The parasitics and offsets that a design file recorded, for a sizing that starts from them."""
+    parasitics = design.get("parasitics") if isinstance(design, dict) else None
+    offsets = design.get("offsets") if isinstance(design, dict) else None
+    if not isinstance(design, dict) or "parasitics" not in design or "offsets" not in design:
+        raise ValueError("the design file records no parasitics and offsets")
+    if (parasitics is None) != (offsets is None):
+        raise ValueError("the design file records parasitics without offsets, or offsets without parasitics")
+    if parasitics is None:
+        return None
+    return {"parasitics": from_record(parasitics), "offsets": check_offsets(offsets, spec)}
