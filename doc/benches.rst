@@ -92,7 +92,8 @@ specification's ranges are run once, outside CI, with op, sp and noise on the ex
 and 30 mismatch samples each: ``make crossings`` runs ``signoff sim`` on
 signoff/ccc_lna.crossings.toml, which adds them to the configuration. The thick-metal sheet
 resistances follow the resistors' corner (21 and 14.5 mohm/sq with wcs, 15 and 7.5 with bcs,
-18 and 11 at typical). The table comes from that run on the tree of 68d92c4, outside CI.
+18 and 11 at typical). The table comes from that run on the tree of 2ec4232, outside CI (61 s on
+8 cores).
 
 .. list-table::
    :header-rows: 1
@@ -108,75 +109,73 @@ resistances follow the resistors' corner (21 and 14.5 mohm/sq with wcs, 15 and 7
      - Gain, mean less 3 sigma (dB)
    * - tt_hot_lowbias
      - tt, 1.08 V, 85 C, 9 uA, wcs, bcs
-     - 0.800
-     - -16.15
-     - 13.32
-     - 4.08
-     - 12.45
-     - 11.95
+     - 0.847
+     - -16.07
+     - 14.86
+     - 3.92
+     - 13.97
+     - 13.76
    * - ff_hot_lowv
      - ff, 1.08 V, 85 C, 11 uA, bcs, bcs
-     - 1.008
-     - -19.48
-     - 15.17
-     - 3.50
-     - 14.44
-     - 14.00
+     - 1.068
+     - -18.38
+     - 16.80
+     - 3.36
+     - 16.04
+     - 15.86
    * - ss_cold_bcs
      - ss, 1.08 V, -40 C, 9 uA, wcs, bcs
-     - 0.683
-     - -17.38
-     - 14.96
-     - 2.65
-     - 14.03
-     - 13.45
+     - 0.728
+     - -16.23
+     - 16.87
+     - 2.51
+     - 15.92
+     - 15.65
    * - ff_cold_highv_wcs
      - ff, 1.32 V, -40 C, 11 uA, wcs, wcs
-     - 1.040
-     - -32.91
-     - 15.22
-     - 2.26
-     - 14.47
-     - 13.99
+     - 1.105
+     - -25.64
+     - 18.64
+     - 2.15
+     - 17.92
+     - 17.71
    * - ss_hot_highv_bcs
      - ss, 1.32 V, 85 C, 9 uA, wcs, bcs
-     - 0.845
-     - -18.34
-     - 14.20
-     - 3.91
-     - 13.31
-     - 12.81
+     - 0.894
+     - -18.53
+     - 15.72
+     - 3.76
+     - 14.79
+     - 14.60
    * - sf
      - sf, 1.2 V, 27 C, 10 uA, typical
-     - 0.875
-     - -21.67
-     - 14.58
-     - 3.07
-     - 13.72
-     - 13.21
+     - 0.928
+     - -20.14
+     - 17.30
+     - 2.93
+     - 16.45
+     - 16.25
    * - fs
      - fs, 1.2 V, 27 C, 10 uA, typical
-     - 0.933
-     - -23.04
-     - 14.80
-     - 3.00
-     - 13.99
-     - 13.50
+     - 0.990
+     - -21.01
+     - 17.48
+     - 2.87
+     - 16.68
+     - 16.48
 
-Every binding row holds at every crossing, nominally and under mismatch, except the gain's mean
-less three sigma at tt_hot_lowbias, 11.95 dB against 12 dB, while all 30 of its samples stay
-above 12 dB (least 12.45 dB). That miss has the cause of the pending gain rows (the drain tank
-sits below the band after extraction), and it stands in signoff/pending under
-``crossings:ccc_lna:tt_hot_lowbias``. Over the 210 samples of the seven crossings the supply
-current is at most 1.204 mA (ff_cold_highv_wcs), S11 at most -14.08 dB and NF at most 4.33 dB
-(tt_hot_lowbias), S12 at most -31.77 dB, and the balance at most 0.161 dB and 1.85 degrees.
-twotone and p1db are not run at the crossings. At 50e32f4, before the device form of issue 32
-and the re-sizing, 4 of 30 samples at tt_hot_lowbias fell below 12 dB (least 11.68 dB).
+Every binding row holds at every crossing, nominally and under mismatch. Over the 210 samples
+of the seven crossings the supply current is at most 1.291 mA (ff_cold_highv_wcs), S11 at most
+-13.84 dB (ss_cold_bcs), the gain at least 13.97 dB and NF at most 4.17 dB (tt_hot_lowbias), S12
+at most -31.49 dB, and the balance at most 0.187 dB and 1.37 degrees. twotone and p1db are not
+run at the crossings. On the design of 68d92c4, before the sizing closed on the layout, the
+gain's mean less three sigma at tt_hot_lowbias read 11.95 dB against 12 dB, and at 50e32f4,
+before the device form of issue 32, 4 of 30 samples there fell below 12 dB (least 11.68 dB).
 
 Run time
 --------
 
-The extracted netlist writes each pair finger (48 in the design now) at its own nodes, which makes a
+The extracted netlist writes each pair finger (52 in the design of 2ec4232) at its own nodes, which makes a
 transient step about 25 times as long as on the schematic. In ``.ci/run`` at e53e843 on 6 cores
 one two-tone transient took about 6 seconds on the schematic and 2 minutes on the extracted
 netlist, and a whole P1dB run at one corner about 10 seconds and 2.5 minutes. ``make figures``
@@ -274,6 +273,13 @@ extracted netlist took 232 s beside one other run, against 242 s for 0a8d3f2's. 
 puts 4% on the change, against 18% between the 2-core runs of 02f1e81 (2637 s) and 0a8d3f2, so
 most of the rise came with the host; the other benches were not timed this way. The margin
 under 60 minutes on 2 cores is 8 minutes.
+
+At 2ec4232, with the layout pass in the sizing (issue 16), ``.ci/run`` took 3152 s on 2 cores
+alone (``taskset -c 6,7``, folder /tmp/ci_A2core_2OEh, the only run on the host), 2576 s of it in
+the spec check, and exited 0 with every spec row met. ``make sized``, which now starts from the
+parasitics recorded in the committed design file and runs one layout pass, took 134 s (from the
+extracted netlist's file time to the design file's), against 85 s at 02f1e81 without the layout
+pass; pytest took 197 s. The margin under 60 minutes on 2 cores is 7.5 minutes.
 
 At c76d663, which still ran ``make figures`` in CI, ``.ci/run`` took 1486 s on 2 cores
 (``taskset -c 6,7``), of which ``make figures`` took 179 s. Before the locked

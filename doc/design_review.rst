@@ -7,7 +7,9 @@ runs on the kit's models, and reported nine faults they could show. We fixed the
 plan before the first cut. A second review of the plan and the specification
 later found three more cases by reading alone, with nothing simulated. The tables
 give each case, what we did about it and the test or run that covers it. Where
-that test or run does not exist yet, the step that will bring it is named.
+that test or run does not exist yet, the step that will bring it is named. A later round of
+the plan, read by hand calculation when the sizing was made to close on the layout, gave four
+more cases, which Layout passes holds.
 
 First review
 ------------
@@ -568,8 +570,10 @@ design is that of dab0314, and from ``make crossings`` (doc/benches.rst).
        and noise with 30 samples at seven crossings outside the lock, sf
        and fs among them. Every binding row holds there but the gain under
        mismatch at tt_hot_lowbias (4 of 30 below 12 dB).
-     - ``make crossings``, outside CI. The miss stands pending as
-       ``crossings:ccc_lna:tt_hot_lowbias``.
+     - ``make crossings``, outside CI. The miss stood pending as
+       ``crossings:ccc_lna:tt_hot_lowbias`` until the design of 2ec4232,
+       on which every binding row holds at all seven crossings (least
+       gain of 30 samples there 13.97 dB, doc/benches.rst).
    * - 4\. In a fault draw at review, a bare NWell square of 0.62 um (the
        NW.a minimum) under C_dec with no ntap in it passed signoff's drc
        (the kit's deck), lvs and pex, the guard check and our own rules,
@@ -702,3 +706,99 @@ runs named in case 4, and from the tests named.
        -40 dBm one, so the edges err low.
      - The iip3 row in every signoff run. tests/test_twotone_bench.py: the
        cubic stage within 0.5 dB, and the fifth-order stage void.
+
+Layout passes
+-------------
+
+The plan's second round (its cases 10 to 13, read by hand calculation only) asked that the
+sizing close on the layout, after the first sized design lost its gain to the wiring (issue
+16). The cases below are those four, the gain lost to the output wiring that started the
+round, and one fault found while the layout pass was built. The figures come from ``make
+size`` and ``make sized`` at 2ec4232 (doc/sizing.rst, Result), from the signoff run of
+``.ci/run`` at 2ec4232, and from the tests named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 32 28
+
+   * - Case
+     - Severity
+     - Fix or reason for none
+     - Covering test or run
+   * - 1\. Gain lost to the output wiring. The wiring on each drain net
+       (78 fF to ground and 13 to 14 fF to the source net of the same side in
+       every layout read back here) pulled the drain tank below the band: in
+       the signoff run of ``.ci/run`` at
+       68d92c4 the gain at ss_hot read 14.40 dB on the schematic and 11.55 dB
+       after extraction, and the gain peak at tt lay at 2.27 GHz.
+     - high
+     - The sizing closes on the extracted layout (doc/sizing.rst, Layout
+       passes). The first layout pass of ``make size`` reproduced the loss
+       (11.55 dB at ss_hot, peak 2.274 GHz at tt); the third met every goal.
+       The committed design reads 14.60 dB at ss_hot after extraction.
+     - tests/test_sizing.py: every goal holds on the design file's extracted
+       figures, the extracted gain at tt lies within 0.05 dB of ``signoff sim
+       sp --corner tt`` on the build of the same file, and the extracted
+       peak at tt lies within 20 MHz of 2.44 GHz. The gain rows in the
+       signoff run of ``.ci/run`` at 2ec4232.
+   * - 2\. The layout pass was reached only after the schematic loop
+       converged (review case 11), so a loop stopped at its cap would reach
+       signoff tuned on the schematic alone.
+     - high
+     - The schematic loop hands its best iteration to the layout pass when it
+       ends, converged or not. Convergence and misses are judged on the
+       extracted figures only, and "cannot be met" is said of a row of the
+       specification, after extraction, never of a margin.
+     - tests/test_layout_loop.py: a loop stopped at two iterations with a
+       miss still builds the layout. The start with 20% less current per
+       finger (doc/sizing.rst) stopped its first schematic loop at eight of
+       eight and converged after three layout passes.
+   * - 3\. The read-back left out route resistance and inductance (review case
+       12), which move the tank and its loss as much as the capacitance does.
+     - medium
+     - The read-back takes each routed net's series resistance by layer and
+       via, from a 1 A solve between the route's ends, and its inductance with
+       the partner's route in antiphase, from the extraction's inductors and K
+       lines. The sizing's netlist writes them in series between the device
+       and the far end, at the corner's sheet and temperature. For the
+       committed layout outp reads 2.06 ohm (1.37 ohm of it on TopMetal2) and
+       0.295 nH.
+     - tests/test_layout_loop.py: the drain route drawn alone reads its
+       TopMetal2 resistance within 10% of its squares times 0.011 ohm, and
+       the committed read-back inductance of outp lies within 5% of the
+       floorplan's Grover sum of the same segments. tests/test_extract.py
+       holds the extraction's inductance of a TopMetal2 line against a hand
+       calculation.
+   * - 4\. The read-back counted the spirals' capacitance twice (review case
+       13): the extracted netlist writes each spiral's oxide and substrate
+       capacitors, and the spiral model holds them too.
+     - medium
+     - The read-back skips the capacitors of kind "spiral". A layout of one
+       spiral and no wiring reads 0.85 fF on each net, not the zero the
+       review asked for: the kit's PCell draws a 9 um by 1 um TopMetal1 lead
+       stub outside its IND marker on each pin, which is wire that the spiral
+       model does not hold, so the read-back keeps it. The spiral's own
+       capacitors there are 84 fF per pin.
+     - tests/test_layout_loop.py: the one-spiral layout reads the stub's
+       area and fringe by hand within 5%, and none of the spiral's own
+       capacitors. The drain route drawn alone reads its segments' area and
+       fringe by hand within 10%. In the block the same net reads about
+       twice that, the rest at the device end, which no hand sum covers.
+   * - 5\. CI time with the layout pass (review case 10): up to eight passes
+       of about 75 s each would have pushed CI past 60 minutes on 2 cores.
+     - high
+     - Each loop has a stated cap: eight schematic iterations and four layout
+       passes. In CI ``make sized`` starts from the parasitics and offsets
+       recorded in the committed design file and converges in one layout
+       pass. It took 109 to 140 s on 2 cores (85 s at 02f1e81 without the
+       layout pass).
+     - ``.ci/run`` on 2 cores at 2ec4232: exit 0 after 3152 s, 2576 s of it in signoff's spec check (doc/benches.rst).
+   * - 6\. The sizing's own ngspice runs did not start from gmin stepping, as
+       signoff's runs do (``options = "noopiter"`` in signoff/ccc_lna.toml).
+       On one extracted layout of the loop the sp runs at ss_hot and
+       ss_hot_bcs settled on a false operating point, the gain peaked at the
+       sweep's edge, and the sizing stopped.
+     - medium
+     - Every run of ``ngspice.run`` carries ``.option noopiter``. The same
+       deck with it read a peak of 2.421 GHz.
+     - tests/test_sizing.py: the sizing's options are signoff's.

@@ -30,12 +30,13 @@ schematic name, so ``g1`` and ``g2`` keep their names although they carry no lab
 that does not match writes no netlist, and ``make ccc_lna`` goes on so that signoff's lvs and
 pex report the fault.
 
-A multi-finger transistor is written finger by finger (``xm1_1`` to ``xm1_24``), so each finger
+A multi-finger transistor is written finger by finger (``xm1_1`` to ``xm1_26`` for the 26 fingers of
+the committed design), so each finger
 sits at its own nodes of the wiring. Every finger is written as its share of the whole
 transistor: w and ng are those of all the fingers on its diffusion, m is 1/ng, and as, ad, ps
 and pd are ng times what klayout measures for the finger, where shared diffusion is split
 between its two fingers. Connected in parallel without wiring, the shares are exactly the
-schematic's ``w=120u ng=24`` device. The next section gives the reason.
+schematic's ``w=130u ng=26`` device. The next section gives the reason.
 
 The schematic must give every transistor w, l and a whole ng, and the fingers that the layout
 draws on one diffusion must be those ng (a device of 24 fingers drawn as two rows of 12 is
@@ -55,9 +56,10 @@ on each side once, however many fingers it has. The wrapper also computes as, ad
 from ng when they are zero and takes them as given otherwise, with a note that an extractor
 which gives them must make the ng adjustment itself.
 
-We write the pair as 24 fingers of one ng=24 transistor everywhere, because that is how the
-layout draws it (24 gates on one diffusion, as the kit's PCell with ng=24) and how the card
-describes such a device. Before issue 32 the extraction wrote each finger as a lone w=5u ng=1
+We write the pair as ng fingers of one transistor everywhere, because that is how the layout
+draws it (all its gates on one diffusion, as the kit's PCell with that ng) and how the card
+describes such a device. The figures of this section are those of the 24-finger design of
+efd8b8b, where the study was made. Before issue 32 the extraction wrote each finger as a lone w=5u ng=1
 transistor, which gives every finger the full fringe, and the pair lost 0.63 dB of gain and
 40 MHz of peak at tt against the schematic with no wiring at all.
 
@@ -340,6 +342,18 @@ series with the drain's own capacitance only, and on the schematic 0.3 nH moves 
 1 MHz at tt. The peak lies at 2.24 GHz here against 2.44 GHz on the schematic, a shift that
 doc/design_review.rst (Extraction, case 4) traced to the output wiring's capacitance.
 
+What the sizing reads back
+--------------------------
+
+``Extraction.wiring`` gives the sizing's layout pass (doc/sizing.rst, Wiring) each routed net's
+capacitance to ground and to the other routed nets, without the spirals' own capacitors (kind
+"spiral"), its series resistance by layer at the typical sheet, from a 1 A solve between the
+ends that the inductance uses (the same nodal solve, which also gives every node's voltage, so
+each resistor's share is I^2 R), and its series inductance with the partner's route carrying the
+opposite current, half the inductance of the loop the two make. A net with no wire reads zero.
+``tests/test_layout_loop.py`` holds the capacitance and the resistance of the drain route drawn
+alone against hand sums, and a layout of one spiral against its lead stubs.
+
 Checks
 ------
 
@@ -352,11 +366,11 @@ outside the model has the same Y parameters as the model with them inside.
 ``tests/test_extract_magic.py`` extracts a cell of our primitives without spirals with both
 our code and Magic (``signoff extract``) and prints the ratio of the totals.
 ``tests/test_extract_block.py`` extracts the built ccc_lna and checks the port order, every
-finger of each pair transistor at its own gate node as a 1/24 share of the ng=24 device, the
+finger of each pair transistor at its own gate node as a 1/ng share of the whole device, the
 reference and its two dummies on their nets, the measured spiral sizes against the design
 file, that only the four signal nets carry inductors, and that a schematic with one device
-removed, a pair line without ng or w, with ng not a number or not whole, or with ng=12 or
-two devices of 12 against the 24 drawn fingers is refused with one ``extract:`` line and no
+removed, a pair line without ng or w, with ng not a number or not whole, or with half the drawn
+fingers or two devices of half each (13 and 13 against the 26 drawn) is refused with one ``extract:`` line and no
 netlist. It also writes the extraction with every wire removed (``extract.without_wiring``,
 which keeps the spirals' own capacitances and substrate resistors) and runs the sp bench on it
 and on the schematic at tt and ss_hot: gain must agree within 0.1 dB and the peak within
