@@ -11,13 +11,11 @@ import klayout.db as db
 import pytest
 
 from violet_match import cli, extract, gmid
-from violet_match import spec as spec_reader
 from violet_match.kits import ihp_sg13g2 as kit
 from violet_match.topologies import ccc_cg
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "ccc_lna.toml"
-DESIGN = ROOT / "designs" / "ccc_lna.json"
 CASES = ROOT / "tests" / "cases" / "sizing"
 BENCHES = ROOT / "build" / "ccc_lna" / "benches"
 TABLES = ROOT / "build" / "gmid"
@@ -37,16 +35,6 @@ THICKNESS = {"TopMetal1": 2.0, "TopMetal2": 3.0}
 def kit_environment(monkeypatch):
     monkeypatch.setenv("PDK", kit.NAME)
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return spec_reader.load(SPEC)
-
-
-@pytest.fixture(scope="module")
-def design():
-    return json.loads(DESIGN.read_text())
 
 
 def to_substrate(layer, area, edges):

@@ -4,16 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from violet_match import spec as spec_reader
 from violet_match.benches import BenchDataError, routed
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "ccc_lna.toml"
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return spec_reader.load(SPEC)
 
 
 def good(spec, **changes):

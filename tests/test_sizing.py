@@ -1,6 +1,5 @@
 """The ccc_cg equations against hand calculations and ngspice, and the design file the sizing wrote."""
 
-import json
 import math
 import os
 import re
@@ -12,26 +11,14 @@ import numpy as np
 import pytest
 
 from violet_match import cli, gmid, ngspice, passives
-from violet_match import spec as spec_reader
 from violet_match.topologies import ccc_cg
 
 ROOT = Path(__file__).resolve().parents[1]
-DESIGN = ROOT / "designs" / "ccc_lna.json"
 SPEC = ROOT / "specs" / "ccc_lna.toml"
 CASES = ROOT / "tests" / "cases" / "sizing"
 BENCHES = ROOT / "build" / "ccc_lna" / "benches"
 TABLES = ROOT / "build" / "gmid"
 BOLTZMANN = 1.380649e-23
-
-
-@pytest.fixture(scope="module")
-def spec():
-    return spec_reader.load(SPEC)
-
-
-@pytest.fixture(scope="module")
-def design():
-    return json.loads(DESIGN.read_text())
 
 
 def corner(spec, name):

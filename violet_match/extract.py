@@ -1374,6 +1374,16 @@ def without_wiring(extraction):
     return copy
 
 
+def resistor_value(layer, ohms, sheets):
+    """A wire resistor's value as the netlist writes it: the thick metals scaled by the corner's sheet
+    over the typical one in `sheets` (ohm/sq by layer), and every layer with its temperature coefficient."""
+    if layer in CORNER_SHEET:
+        return f"{ohms:.6g} scale={{{CORNER_SHEET[layer]}/{sheets[layer]:g}}} tc1={SHEET_TC[layer]:g}"
+    if layer in SHEET_TC:
+        return f"{ohms:.6g} tc1={SHEET_TC[layer]:g}"
+    return f"{ohms:.6g}"
+
+
 def write(extraction, path, source="", inductors=True):
     """The extraction as one subcircuit. Without `inductors` every inductor is a short and no K line is written."""
     shorted = not inductors and bool(extraction.inductors)
@@ -1405,14 +1415,7 @@ def write(extraction, path, source="", inductors=True):
                      f" nr_r={int(params['nr_r'])} caps=0"
         lines.append(f"{name} {nodes} {model} {values}")
     for index, (a, b, ohms, layer, squares) in enumerate(extraction.resistors, 1):
-        if layer in CORNER_SHEET:
-            typical = extraction.sheets[layer]
-            value = f"{ohms:.6g} scale={{{CORNER_SHEET[layer]}/{typical:g}}} tc1={SHEET_TC[layer]:g}"
-        elif layer in SHEET_TC:
-            value = f"{ohms:.6g} tc1={SHEET_TC[layer]:g}"
-        else:
-            value = f"{ohms:.6g}"
-        lines.append(f"R{index} {names[a]} {names[b]} {value}")
+        lines.append(f"R{index} {names[a]} {names[b]} {resistor_value(layer, ohms, extraction.sheets)}")
     for index, (a, b, farad, kind) in enumerate(extraction.capacitors, 1):
         lines.append(f"C{index} {names[a]} {names[b]} {farad:.6g}")
     if not shorted:

@@ -505,17 +505,8 @@ def typical_sheets():
     return {name: conductor.sheet for name, conductor in read_stack().conductors.items()}
 
 
-def resistor_value(layer, ohms):
-    """A wire resistor's value at the corner's sheet and temperature, as the extracted netlist writes it."""
-    if layer in CORNER_SHEET:
-        return f"{ohms:.6g} scale={{{CORNER_SHEET[layer]}/{typical_sheets()[layer]:g}}} tc1={SHEET_TC[layer]:g}"
-    if layer in SHEET_TC:
-        return f"{ohms:.6g} tc1={SHEET_TC[layer]:g}"
-    return f"{ohms:.6g}"
-
-
 def corner_resistance(values, corner):
-    """A net's series resistance at a corner (ohm), as resistor_value() writes it."""
+    """A net's series resistance at a corner (ohm), as extract.resistor_value() writes it."""
     total = 0.0
     for layer, ohms in values["r"].items():
         if layer in CORNER_SHEET:
@@ -559,7 +550,8 @@ def netlist(devices, spec, parasitics=None):
     ends, added = {}, []
     for net, pins in ROUTED.items():
         values = parasitics[net]
-        series = [(f"Rwire_{net}_{layer}", resistor_value(layer, ohms)) for layer, ohms in values["r"].items() if ohms > 0]
+        series = [(f"Rwire_{net}_{layer}", extract.resistor_value(layer, ohms, typical_sheets()))
+                  for layer, ohms in values["r"].items() if ohms > 0]
         if values["l"] > 0:
             series.append((f"Lroute_{net}", f"{values['l']:.6g}"))
         ends[net] = f"{net}_route" if series else net
